@@ -1,0 +1,20 @@
+* step: 0 to 7 V step with a 10 ns rise through 50 Ohm into the unpowered rail
+.include ../cells/gomrail.spice
+
+.param t_end=30u
+.csparam t_end={t_end}
+
+vstep src 0 pwl(0 0 10n 7)
+rsrc src pad 50
+rbus pad vddh 0.5
+xdut vddh 0 gomrail
+
+.control
+tran 1n $&t_end 0 20n
+* The rail current stands for the clamp current. The other blocks take a few
+* mA of displacement current during the 10 ns edge and under 50 uA after it.
+let rail_ma = -i(vstep)*1e3
+wrdata step_current.dat rail_ma
+meas tran peak_rail_v max v(pad)
+.endc
+.end
