@@ -4,16 +4,17 @@ import subprocess
 import numpy as np
 import pytest
 
+from conftest import CASES
 from gomrail.raw import RawError, read_raw
 
 STEP = {"time": [0.0, 1e-9, 2e-9], "v(A)": [0.0, 1.25, -3.5], "i(V1)": [1e-3, 0.0, -2e-3]}
 
 
 @pytest.fixture(scope="module")
-def divider(tmp_path_factory, cases):
+def divider(tmp_path_factory):
     """Both raw files of the divider deck, written by ngspice in a scratch folder."""
     folder = tmp_path_factory.mktemp("divider")
-    shutil.copy(cases / "divider.sp", folder)
+    shutil.copy(CASES / "divider.sp", folder)
     subprocess.run(["ngspice", "-b", "divider.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
     return folder
 
