@@ -19,6 +19,14 @@ xddn VSS VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=3876 perim=254
 * card). Its leakage, under 0.1 nA at 85 C, is left out.
 cpw VX VDDH 0.8p
 
+* VX BALANCE
+* While the rail ramps, VX moves only by coupling, because its leakage paths need
+* milliseconds at ss and 0 C. MU's drain junction and the p-well give VX less
+* capacitance to VDDH than ML's drain gives it to VSS, so VX lagged VMID by
+* 0.12 V. 0.6 pF more to VDDH evens the two and keeps MU's drain-source voltage
+* near VDDH/2 through the ramp.
+xcbal VDDH VX sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
 * WIRE LOADS (estimates until drawn)
 cwvx VX VSS 0.5p
 cwdrv DRV VSS 0.2p

@@ -15,9 +15,11 @@ xc2 VRC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 
 * p+ in an n-well on VDDH, so VRC can never sit a diode above a falling rail,
 * where P1's gate would otherwise hold the rail's whole drop for about one RC.
+* A 0.1 us power-down from 3.6 V pulls 0.1 A out of the 2.9 pF, so the diode is
+* 20 x 20 um to keep VRC within about 0.6 V of VDDH even at ss and 0 C.
 * rs_int=0 as in the kit's own ESD diodes, because its 0.6 pOhm default stops
 * the operating point from converging on VRC.
-xdr VRC VDDH sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40 rs_int=0
+xdr VRC VDDH sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
 
 * WIRE LOADS (estimates until drawn)
 cwrc VRC VSS 20f

@@ -25,3 +25,21 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** With P1 at 100 um and L = 0.15 um the ramp drew 103 mA at ff and 575 mA at ff_rchigh, and the hot standby current was 6.2 uA.
 - **Cause.** At ff and 85 C a 0.15 um pfet_01v8 leaks 7.6 nA/um with no gate drive and passes 0.3 uA/um at the ramp's 0.3 V lag. P1 lifted DRV to 0.8 V during the ramp and to 0.23 V in standby.
 - **Fix.** P1 at L = 0.25 um. Its leakage falls about 1000 times (3.5 pA/um off, 0.3 nA/um at 0.3 V) for a quarter less drive at full gate voltage. The ramp now draws at most 6.6 uA and hot standby is 0.22 uA.
+
+## P1 holds 2 V at DC with a short P2
+
+- **Seen.** With P1 at L = 0.25 um and P2 still at 0.15 um, the wake bench measured 2.06 V across P1 at the operating point at ff.
+- **Cause.** N1 settles where P1's leakage equals P2's. A 0.15 um P2 leaks about 1000 times more per um, so it pulled N1 down to 1.54 V instead of near V23.
+- **Fix.** P2 and P3 at L = 0.25 um as well, widened to 2000 and 1200 um (and P1 to 200 um) to win back the HBM turn-on. The worst HBM peak went from 6.33 V with the narrower stack back to 5.85 V.
+
+## VRC lags a fast power-down
+
+- **Seen.** Over the 0.1 us power-down VRC stayed up to 0.85 V above VDDH at ss_rclow with a 2 x 2 um detector diode, and P1's gate-drain voltage reached 1.95 V.
+- **Cause.** The diode must discharge the 2.9 pF detector capacitor at 36 V/us, about 0.1 A, which a small diode carries only with a large forward drop.
+- **Fix.** A 20 x 20 um diode. The largest device voltage over the power-down is now 1.87 V, on MU at the start of the power-down.
+
+## VX lags VMID during the ramp
+
+- **Seen.** The largest device voltage at ss_rclow was MU's drain-source voltage, 1.92 V, at the end of the ramp, with VX 0.12 V below VMID.
+- **Cause.** During the ramp VX follows by capacitive coupling alone, and VX had less capacitance to VDDH (MU's drain junction, the p-well) than to VSS (ML's drain junction, the wire).
+- **Fix.** A 0.6 pF MIM from VDDH to VX. MU's worst drain-source voltage fell to 1.83 V. A 1 pF capacitor overshot and gave 1.92 V again.
