@@ -11,4 +11,9 @@ xdut vddh 0 gomrail
 .tran 1u 200u
 .meas tran rail_ua avg par('-i(vsup)*1e6') from=150u to=200u
 .meas tran rail_start_ua find par('-i(vsup)*1e6') at=1u
+
+.control
+set num_threads=1
+run
+.endc
 .end

@@ -10,6 +10,7 @@ rbus pad vddh 0.5
 xdut vddh 0 gomrail
 
 .control
+set num_threads=1
 tran 1n $&t_end 0 20n
 * The rail current stands for the clamp current. The other blocks take a few
 * mA of displacement current during the 10 ns edge and under 50 uA after it.

@@ -12,6 +12,7 @@ rsup sup vddh 1
 xdut vddh 0 gomrail
 
 .control
+set num_threads=1
 * A one-point DC sweep is the operating point at the supply, because the
 * transient must start from 0 V.
 dc vsup $&vdd_dc $&vdd_dc 1

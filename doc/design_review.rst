@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 9
      - A stress parser that matches no device reports 0 V, and an HBM run stopped by a time-step error reports a low peak.
      - minor
-     - The stress measurement fails when it measures fewer devices than the netlist holds. The HBM deck measures the pad at 199.9 ns and rests a figure on it, so a cut run leaves a failed measure that voids it. The on-time fails on a record that ends early.
+     - The stress measurement fails when it measures fewer devices than the netlist holds. The HBM deck measures the pad at 199.9 ns and computes a figure from it, so a run cut short gives no figures (tried once with the run cut to 150 ns). The on-time fails on a record that ends early.
      - Unit tests with a missing net, a netlist with no MOS and truncated records.
    * - 10
      - The plan stated no area.
