@@ -1,7 +1,8 @@
 * Cascoded clamp: MU on the mid-rail over ML on DRV
 .subckt gomrail_clamp VDDH VMID DRV VSS
 
-* 3000 um each carries 1.3 A with MU's gate near VDDH/2 at ss, 0.44 mA/um.
+* 3000 um each. MU, with its gate near VDDH/2, sets the voltage at the 1.3 A
+* peak, where the pad reads about 4.1 V at tt.
 * 600 fingers of 5 um, 0.29 um of diffusion on each side of a finger.
 xmu VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=3000 l=0.15 nf=600 ad=870 as=870 pd=3348 ps=3348
 xml VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=3000 l=0.15 nf=600 ad=870 as=870 pd=3348 ps=3348

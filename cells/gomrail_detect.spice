@@ -1,4 +1,4 @@
-* Edge detector: VRC lags a rising rail by RC, and follows a falling one through DR
+* Edge detector: VRC lags a rising rail by RC, and follows a falling one through its diode
 .subckt gomrail_detect VDDH VRC VSS
 
 * RC = 202 kOhm * 2.9 pF = 0.59 us nominal. The lag at 0.36 V/us stays near 0.3 V
