@@ -24,7 +24,7 @@ set num_threads=1
 run
 meas tran peak_rail_v max v(pad)
 meas tran peak_current_a max i(vsense)
-meas tran drv_1v when v(xdut.drv)=1 rise=1
+meas tran drv_1v when v(xdut.drv)=1 rise=1 > /dev/null
 meas tran ml_vgs_max_v max v(xdut.drv)
 let p1_vsg = v(vddh)-v(xdut.vrc)
 meas tran p1_vsg_max_v max p1_vsg

@@ -15,8 +15,8 @@ xp2 N2 V23 N1 N1 sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=400 ad=580 as=580 pd=2
 xp3 DRV V13 N2 N2 sky130_fd_pr__pfet_01v8 w=1200 l=0.25 nf=240 ad=348 as=348 pd=1339.2 ps=1339.2
 
 * BLEEDER
-* 202 kOhm holds DRV under 0.2 mV against the stack's leakage at ff and 85 C, and takes
-* only 20 uA of the driver's current at 4 V.
+* 202 kOhm holds DRV under 0.2 mV against the stack's leakage at ff and 85 C,
+* and takes only 20 uA of the driver's current at 4 V.
 xrb1 DRV NB1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrb2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrb3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
