@@ -34,6 +34,9 @@ meas tran p1_vsg_max_v max p1_vsg
 meas tran end_v find v(pad) at=199.9n
 let ran_to_end = end_v*0+1
 
+* waveform for the datasheet
+wrdata hbm_wave.dat v(pad) i(vsense) v(xdut.drv)
+
 let drv_1v_ns = drv_1v*1e9
 let drive_ratio = peak_current_a/(0.65*kv)
 print drv_1v_ns drive_ratio

@@ -12,121 +12,117 @@ xd3 VMID V13 V13 VMID sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 xd2 V13 N12 N12 V13 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd1 N12 VSS VSS N12 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOADS (estimates until drawn)
-cw23 V23 VSS 0.1p
-cwmid VMID VSS 0.3p
-cw13 V13 VSS 0.1p
-
+* MIM LADDER
 * The ladder sets the taps during a ramp or a discharge, because at ss and 0 C
-* the string needs milliseconds to move a tap. Each half is 17 units in series
-* with 34 units, 20.6 pF, so MU's gate and the tap strays move VMID little.
+* the string needs milliseconds to move a tap. Each tap must see ten times the
+* gate that it drives, as its capacitance to both rails through the ladder, with
+* Cox = 8.3 fF/um2: MU's 450 um2 on VMID (3.7 pF against 38.8 pF), P2's 500 um2
+* on V23 (4.2 pF against 43.7 pF) and P3's 300 um2 on V13 (2.5 pF against 43.7 pF).
+* One pair fewer of each kind leaves VMID and V23 short.
 * LADDER (typed out by cells/ladder.py, do not edit by hand)
-* V13 to VSS, 17 units, 30.9 pF
-xcv13_1 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_2 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_3 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_4 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_5 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_6 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_7 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_8 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_9 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_10 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_11 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_12 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_13 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_14 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_15 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_16 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13_17 V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* VMID to V13, 34 units, 61.8 pF
-xcmid_1 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_2 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_3 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_4 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_5 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_6 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_7 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_8 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_9 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_10 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_11 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_12 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_13 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_14 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_15 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_16 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_17 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_18 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_19 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_20 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_21 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_22 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_23 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_24 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_25 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_26 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_27 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_28 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_29 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_30 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_31 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_32 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_33 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmid_34 VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* V23 to VMID, 34 units, 61.8 pF
-xcv23_1 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_2 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_3 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_4 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_5 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_6 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_7 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_8 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_9 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_10 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_11 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_12 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_13 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_14 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_15 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_16 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_17 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_18 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_19 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_20 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_21 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_22 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_23 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_24 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_25 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_26 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_27 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_28 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_29 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_30 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_31 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_32 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_33 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv23_34 V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* VDDH to V23, 17 units, 30.9 pF
-xctop_1 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_2 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_3 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_4 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_5 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_6 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_7 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_8 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_9 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_10 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_11 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_12 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_13 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_14 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_15 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_16 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop_17 VDDH V23 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* V13 to VSS: 16 units, 29.1 pF
+* VMID to V13: 32 units, 58.2 pF
+* V23 to VMID: 32 units, 58.2 pF
+* VDDH to V23: 16 units, 29.1 pF
+* low stacks: VSS on met3, V13 on met4, VMID on met5
+xclow1_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow1_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow2_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow2_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow3_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow3_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow4_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow4_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow5_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow5_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow6_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow6_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow7_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow7_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow8_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow8_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow9_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow9_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow10_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow10_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow11_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow11_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow12_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow12_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow13_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow13_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow14_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow14_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow15_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow15_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xclow16_lower V13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclow16_upper VMID V13 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+* middle stacks: V13 on met3, VMID on met4, V23 on met5
+xcmiddle1_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle1_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle2_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle2_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle3_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle3_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle4_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle4_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle5_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle5_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle6_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle6_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle7_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle7_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle8_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle8_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle9_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle9_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle10_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle10_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle11_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle11_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle12_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle12_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle13_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle13_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle14_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle14_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle15_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle15_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xcmiddle16_lower VMID V13 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcmiddle16_upper V23 VMID sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+* high stacks: VMID on met3, V23 on met4, VDDH on met5
+xchigh1_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh1_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh2_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh2_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh3_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh3_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh4_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh4_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh5_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh5_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh6_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh6_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh7_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh7_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh8_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh8_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh9_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh9_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh10_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh10_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh11_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh11_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh12_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh12_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh13_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh13_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh14_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh14_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh15_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh15_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+xchigh16_lower V23 VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh16_upper VDDH V23 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 * END LADDER
 
 .ends gomrail_bias

@@ -11,31 +11,71 @@ CELL = pathlib.Path(__file__).with_name("gomrail_bias.spice")
 BEGIN = "* LADDER (typed out by cells/ladder.py, do not edit by hand)"
 END = "* END LADDER"
 
-UNIT = "sky130_fd_pr__cap_mim_m3_1 w=30 l=30"  # largest unit the kit's generator draws, 1.82 pF
-UNIT_PF = 2.0e-3 * 30.15 * 30.15
+# UNIT CAPACITORS
+# Both MIM layers have the same area and perimeter cards in the kit's models (camimc
+# 2.0 fF/um2, cpmimc 0.19 fF/um, 25 nm shrink), so a met4-met5 unit equals a met3-met4
+# unit and the stacked ladder keeps the tap ratios.
+SIDE_UM = 30  # largest unit the kit's generator draws
+LOWER = f"sky130_fd_pr__cap_mim_m3_1 w={SIDE_UM} l={SIDE_UM}"  # met3 to met4
+UPPER = f"sky130_fd_pr__cap_mim_m3_2 w={SIDE_UM} l={SIDE_UM}"  # met4 to met5
+EDGE_UM = SIDE_UM - 0.025
+UNIT_PF = 2.0e-3 * EDGE_UM**2 + 0.19e-3 * 4 * EDGE_UM
 
-# Bottom to top: C, 2C, 2C, C. Top plate (c0) first, bottom plate on the lower node.
-SECTIONS = [
-    ("v13", "V13", "VSS", 17),
-    ("mid", "VMID", "V13", 34),
-    ("v23", "V23", "VMID", 34),
-    ("top", "VDDH", "V23", 17),
+# STACKS
+# Each footprint carries one unit of each layer on a shared met4 plate, listed as the
+# met3, met4 and met5 nets. Bottom to top the sections are C, 2C, 2C, C.
+STACKS = [
+    ("low", "VSS", "V13", "VMID"),
+    ("middle", "V13", "VMID", "V23"),
+    ("high", "VMID", "V23", "VDDH"),
 ]
+FOOTPRINTS = 16  # of each kind, the fewest that keep every tap at ten times its gate load
+
+# GATE LOADS
+# Cox of the thin oxide from the kit's nfet_01v8 card (toxe 4.148 nm, epsrox 3.9).
+COX_PF_UM2 = 3.9 * 8.854e-3 / 4.148
+GATE_UM2 = {
+    "V13": 1200 * 0.25,  # P3 of the driver
+    "VMID": 60 * 50 * 0.15,  # MU of the clamp
+    "V23": 2000 * 0.25,  # P2 of the driver
+}
+TAPS = ["VSS", "V13", "VMID", "V23", "VDDH"]
+
+
+def sections():
+    """(upper net, lower net, units) from VSS up, counting both layers."""
+    units = {}
+    for _, met3, met4, met5 in STACKS:
+        for top, bottom in ((met4, met3), (met5, met4)):
+            units[(top, bottom)] = units.get((top, bottom), 0) + FOOTPRINTS
+    return [(TAPS[index + 1], TAPS[index], units.get((TAPS[index + 1], TAPS[index]), 0))
+            for index in range(len(TAPS) - 1)]
+
+
+def tap_pf(tap):
+    """Capacitance from a tap to VDDH and VSS through the ladder, both rails held."""
+    index = TAPS.index(tap)
+    below = [units * UNIT_PF for _, _, units in sections()[:index]]
+    above = [units * UNIT_PF for _, _, units in sections()[index:]]
+    return sum(1 / sum(1 / value for value in part) for part in (below, above))
+
+
+def series_pf():
+    """Capacitance of the whole ladder from VDDH to VSS."""
+    return 1 / sum(1 / (units * UNIT_PF) for _, _, units in sections())
 
 
 def block():
     lines = [BEGIN]
-    for name, top, bottom, units in SECTIONS:
-        lines.append(f"* {top} to {bottom}, {units} units, {units * UNIT_PF:.1f} pF")
-        lines += [f"xc{name}_{index} {top} {bottom} {UNIT}" for index in range(1, units + 1)]
+    for top, bottom, units in sections():
+        lines.append(f"* {top} to {bottom}: {units} units, {units * UNIT_PF:.1f} pF")
+    for name, met3, met4, met5 in STACKS:
+        lines.append(f"* {name} stacks: {met3} on met3, {met4} on met4, {met5} on met5")
+        for index in range(1, FOOTPRINTS + 1):
+            lines.append(f"xc{name}{index}_lower {met4} {met3} {LOWER}")
+            lines.append(f"xc{name}{index}_upper {met5} {met4} {UPPER}")
     lines.append(END)
     return "\n".join(lines)
-
-
-def half_pf():
-    """Series capacitance of one half of the ladder, C in series with 2C."""
-    low, high = SECTIONS[0][3] * UNIT_PF, SECTIONS[1][3] * UNIT_PF
-    return low * high / (low + high)
 
 
 def rewritten(text):

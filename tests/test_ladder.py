@@ -7,19 +7,69 @@ sys.path.insert(0, "cells")
 import ladder  # noqa: E402
 
 
+def ladder_lines():
+    text = ladder.CELL.read_text()
+    body = text.split(ladder.BEGIN)[1].split(ladder.END)[0]
+    return [line.split() for line in body.splitlines() if line.startswith("x")]
+
+
+# THE CELL
+
 def test_cell_holds_the_typed_out_ladder():
     subprocess.run([sys.executable, "cells/ladder.py", "--check"], check=True)
 
 
-def test_each_half_holds_at_least_20_pf():
-    assert ladder.half_pf() >= 20
+def test_stacked_pairs_share_their_met4_net():
+    lines = {tokens[0]: tokens for tokens in ladder_lines()}
+    lowers = [name for name in lines if name.endswith("_lower")]
+    assert len(lowers) == 3 * ladder.FOOTPRINTS
+    for name in lowers:
+        lower, upper = lines[name], lines[name.replace("_lower", "_upper")]
+        assert lower[3] == "sky130_fd_pr__cap_mim_m3_1"
+        assert upper[3] == "sky130_fd_pr__cap_mim_m3_2"
+        assert upper[2] == lower[1]  # upper unit's bottom plate is the lower unit's top plate
 
 
 def test_taps_divide_by_three():
-    units = [section[3] for section in ladder.SECTIONS]
-    assert units == [17, 34, 34, 17]
+    assert [units for _, _, units in ladder.sections()] == [16, 32, 32, 16]
+    assert [(top, bottom) for top, bottom, _ in ladder.sections()] == [
+        ("V13", "VSS"), ("VMID", "V13"), ("V23", "VMID"), ("VDDH", "V23")]
 
+
+# CAPACITANCE FIGURES
+
+def test_unit_and_oxide_figures():
+    assert ladder.UNIT_PF == pytest.approx(1.82, abs=0.01)
+    assert ladder.COX_PF_UM2 == pytest.approx(8.32e-3, rel=0.01)
+
+
+def test_tap_capacitance_known_answers():
+    end = 16 * ladder.UNIT_PF
+    assert ladder.tap_pf("VMID") == pytest.approx(4 / 3 * end)
+    assert ladder.tap_pf("V13") == pytest.approx(1.5 * end)
+    assert ladder.tap_pf("V23") == pytest.approx(1.5 * end)
+    assert ladder.series_pf() == pytest.approx(end / 3)
+
+
+def test_each_tap_holds_ten_times_its_gate():
+    for tap, area in ladder.GATE_UM2.items():
+        assert ladder.tap_pf(tap) >= 10 * area * ladder.COX_PF_UM2, tap
+
+
+def test_one_pair_fewer_breaks_the_rule(monkeypatch):
+    monkeypatch.setattr(ladder, "FOOTPRINTS", ladder.FOOTPRINTS - 1)
+    short = [tap for tap, area in ladder.GATE_UM2.items()
+             if ladder.tap_pf(tap) < 10 * area * ladder.COX_PF_UM2]
+    assert short == ["VMID", "V23"]
+
+
+# BROKEN INPUT
 
 def test_missing_markers_fail():
     with pytest.raises(SystemExit, match="markers"):
         ladder.rewritten("* a cell with no ladder\n")
+
+
+def test_missing_end_marker_fails():
+    with pytest.raises(SystemExit, match="markers"):
+        ladder.rewritten(f"{ladder.BEGIN}\nxc1 A B C\n")

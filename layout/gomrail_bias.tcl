@@ -1,0 +1,175 @@
+proc rect {layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc ring {layer x0 y0 x1 y1 width} {
+    rect $layer $x0 $y0 $x1 [expr {$y0 + $width}]
+    rect $layer $x0 [expr {$y1 - $width}] $x1 $y1
+    rect $layer $x0 $y0 [expr {$x0 + $width}] $y1
+    rect $layer [expr {$x1 - $width}] $y0 $x1 $y1
+}
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    label $name n $layer
+    port make
+}
+
+# FLOORPLAN
+# Three rows of stacked MIM pairs, VSS at the bottom and VDDH at the top. The
+# diode string and the tap spines sit in a column on the left.
+set columns 16                        ;# stacked pairs a row
+set pitch 35.65                       ;# met4 plate to the next pair's A strip
+set rise 35.2                         ;# row pitch, set by the met5 band between rows
+set arrayx 33.0                       ;# centre of the first met3-met4 unit
+set rowy {20.0 55.2 90.4}             ;# low, middle, high
+set width [expr {$arrayx + ($columns - 1) * $pitch + 15.93 + 2.4}]
+set height 110.5
+set fetx 5.3
+set fety {46 54 62 70 78 86}          ;# xd1 (VSS) to xd6 (VDDH)
+set v13x 10.0                         ;# tap spines, met3
+set v23x 12.2
+set vmidx 14.4
+
+# DEVICES
+# The lower unit's top-plate contact is cut to 90% and pushed west, so that the
+# upper plate covers it whole (cap2m.8) and still clears the lower unit's met4
+# strip by the 1.34 um of cap2m.11.
+set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ccov +90]
+set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 30 l 30]
+set diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1 guard 1]
+
+load gomrail_bias_parts
+foreach row {low middle high} y $rowy {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$arrayx + $column * $pitch}]
+        place $lower xc${row}[expr {$column + 1}]_lower $x $y
+        place $upper xc${row}[expr {$column + 1}]_upper [expr {$x - 2.0}] $y
+    }
+}
+foreach index {1 2 3 4 5 6} y $fety {
+    place $diode xd$index $fetx $y
+}
+
+# Paint over the flat copy so that the added metal merges with the generator's own.
+flatten gomrail_bias
+load gomrail_bias
+
+# ROWS
+# Each pair holds met3 (A), met4 (B) and met5 (C). A runs along the row on met3
+# and drops to the band below, B climbs on met4 to the band above, and C climbs
+# on met5. The upper units' B strips drop on met5 to the band below.
+set left [expr {$arrayx - 18.745}]
+set right [expr {$arrayx + ($columns - 1) * $pitch + 15.93}]
+foreach y $rowy name {low middle high} {
+    rect m3 [expr {$arrayx - 15.93}] [expr {$y - 15.2}] $right [expr {$y + 15.2}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$arrayx + $column * $pitch}]
+        if {$name ne "high"} {
+            rect m4 [expr {$x - 18.745}] [expr {$y + 15.0}] [expr {$x + 14.745}] [expr {$y + 16.5}]
+        }
+        rect m5 [expr {$x - 18.265}] [expr {$y + 14.5}] [expr {$x + 11.575}] [expr {$y + 17.6}]
+        if {$name ne "low"} {
+            rect m5 [expr {$x + 13.255}] [expr {$y - 17.6}] [expr {$x + 14.855}] [expr {$y - 15.0}]
+        }
+    }
+}
+
+# BANDS BETWEEN ROWS
+# V13 between low and middle, VMID between middle and high: met3 and met4 of
+# one net with via3, and met5 of the next net up.
+foreach y [lrange $rowy 0 1] {
+    set top [expr {$y + $rise}]
+    rect m3 $left [expr {$y + 16.34}] $right [expr {$top - 15.0}]
+    rect m4 $left [expr {$y + 15.54}] $right [expr {$top - 16.6}]
+    rect via3 [expr {$left + 0.5}] [expr {$y + 16.5}] [expr {$right - 0.5}] [expr {$top - 16.8}]
+    rect m5 $left [expr {$y + 17.005}] $right [expr {$top - 16.52}]
+}
+
+# VSS AND VDDH BANDS
+set low [lindex $rowy 0]
+set high [lindex $rowy 2]
+rect m3 1.5 0.1 $right [expr {$low - 15.0}]
+rect m4 0.1 0.1 [expr {$width - 0.1}] [expr {$low - 16.34}]
+rect via3 1.7 0.4 [expr {$right - 0.5}] [expr {$low - 16.6}]
+rect m4 0.1 [expr {$high + 16.34}] [expr {$width - 0.1}] $height
+rect m5 0.1 [expr {$high + 17.005}] [expr {$width - 0.1}] [expr {$height - 0.1}]
+rect via4 [expr {$left + 0.5}] [expr {$high + 17.4}] [expr {$right - 0.5}] [expr {$height - 0.5}]
+
+# VSS GUARD RING
+ring psd 0 0 $width $height 1.0
+ring li 0.1 0.1 [expr {$width - 0.1}] [expr {$height - 0.1}] 0.8
+ring m1 0 0 $width $height 1.0
+ring psc 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.4
+ring mcon 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.4
+rect m2 1.5 0.1 $right 2.0
+rect via1 1.7 0.25 [expr {$right - 0.2}] 0.75
+rect via2 1.7 1.2 [expr {$right - 0.2}] 1.8
+
+# DIODE STRING
+# Source and n-well on the west side, gate and drain on the east. Each
+# junction is an L of met2 from one diode's drain pad to the source pad below.
+foreach y $fety {
+    rect li [expr {$fetx - 2.7}] [expr {$y - 1.0}] [expr {$fetx - 2.06}] [expr {$y + 1.0}]
+    rect li [expr {$fetx + 1.9}] [expr {$y + 1.9}] [expr {$fetx + 2.23}] [expr {$y + 2.405}]
+    rect li [expr {$fetx + 1.9}] [expr {$y - 2.405}] [expr {$fetx + 2.23}] [expr {$y - 1.9}]
+    rect m1 [expr {$fetx - 2.35}] [expr {$y + 0.9}] [expr {$fetx - 1.95}] [expr {$y + 1.5}]
+    rect via1 [expr {$fetx - 2.28}] [expr {$y + 1.07}] [expr {$fetx - 2.02}] [expr {$y + 1.33}]
+    rect m1 [expr {$fetx + 1.95}] [expr {$y - 1.5}] [expr {$fetx + 2.35}] [expr {$y - 0.9}]
+    rect via1 [expr {$fetx + 2.02}] [expr {$y - 1.33}] [expr {$fetx + 2.28}] [expr {$y - 1.07}]
+}
+foreach below [lrange $fety 0 end-1] above [lrange $fety 1 end] {
+    rect m2 [expr {$fetx + 1.9}] [expr {$below + 0.95}] [expr {$fetx + 2.4}] [expr {$above - 0.95}]
+    rect m2 [expr {$fetx - 2.4}] [expr {$below + 0.95}] [expr {$fetx + 2.4}] [expr {$below + 1.45}]
+}
+
+# VSS from xd1, VDDH to xd6
+set first [lindex $fety 0]
+set last [lindex $fety end]
+rect m2 [expr {$fetx + 1.9}] 0.1 [expr {$fetx + 2.4}] [expr {$first - 0.95}]
+rect m2 [expr {$fetx - 2.4}] [expr {$last + 0.95}] [expr {$fetx - 1.9}] [expr {$height - 1.4}]
+rect m3 [expr {$fetx - 2.7}] [expr {$high + 16.6}] [expr {$fetx - 0.3}] [expr {$height - 1.2}]
+rect via2 [expr {$fetx - 2.35}] [expr {$height - 2.2}] [expr {$fetx - 1.95}] [expr {$height - 1.5}]
+rect via3 [expr {$fetx - 1.5}] [expr {$high + 16.9}] [expr {$fetx - 0.7}] [expr {$height - 1.6}]
+
+# TAP SPINES
+# V13 taps the band below the middle row. VMID and V23 start at their junctions,
+# so that no spine crosses the V13 band. V23 drops from the met5 band through a
+# met4 island that stays clear of the VMID met4. Stacked via3 and via4 gave no
+# cuts, so the two sit side by side on the island.
+proc tap {x y} {
+    global fetx
+    rect m2 [expr {$fetx + 2.4}] [expr {$y + 0.95}] [expr {$x + 1.2}] [expr {$y + 1.45}]
+    rect via2 [expr {$x + 0.3}] [expr {$y + 1.0}] [expr {$x + 0.9}] [expr {$y + 1.4}]
+}
+set middle [lindex $rowy 1]
+rect m3 $v13x [expr {$low + 16.34}] [expr {$v13x + 1.2}] $height
+rect m3 $v13x [expr {$low + 16.34}] $left [expr {$middle - 15.0}]
+tap $v13x [lindex $fety 1]
+rect m3 $vmidx [expr {[lindex $fety 2] + 0.95}] [expr {$vmidx + 1.2}] $height
+tap $vmidx [lindex $fety 2]
+rect m3 $v23x [expr {[lindex $fety 3] + 0.95}] [expr {$v23x + 1.2}] $height
+tap $v23x [lindex $fety 3]
+rect m4 [expr {$v13x - 0.6}] [expr {$middle + 16.7}] [expr {$v23x + 1.4}] [expr {$middle + 18.9}]
+rect via3 [expr {$v23x + 0.1}] [expr {$middle + 17.1}] [expr {$v23x + 1.1}] [expr {$middle + 18.5}]
+rect m5 [expr {$v13x - 0.6}] [expr {$middle + 16.8}] [expr {$v13x + 1.4}] [expr {$middle + 18.9}]
+rect m5 [expr {$v13x - 0.6}] [expr {$middle + 17.005}] $left [expr {$high - 16.52}]
+rect via4 [expr {$v13x - 0.2}] [expr {$middle + 17.25}] [expr {$v13x + 1.0}] [expr {$middle + 18.45}]
+
+# PORTS
+pin VDDH m4 1.5 [expr {$high + 16.6}] [expr {$width - 1.5}] $height
+pin VSS m4 1.5 0.1 [expr {$width - 1.5}] [expr {$low - 16.6}]
+pin V13 m3 $v13x [expr {$height - 1.0}] [expr {$v13x + 1.2}] $height
+pin V23 m3 $v23x [expr {$height - 1.0}] [expr {$v23x + 1.2}] $height
+pin VMID m3 $vmidx [expr {$height - 1.0}] [expr {$vmidx + 1.2}] $height
+
+select top cell
+gds write build/layout/gomrail_bias.gds
+quit -noprompt
