@@ -8,7 +8,8 @@ VDD ?=
 KV ?=
 RAMP ?=
 
-DRAWN := gomrail_clamp gomrail_detect gomrail_driver
+DRAWN := gomrail_clamp gomrail_detect gomrail_driver gomrail_bias
+MACRO := gomrail
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,7 +23,9 @@ $(BENCHES): pex
 		--temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)"
 
 # LAYOUT
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
+
+build/layout/$(MACRO).gds: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -32,18 +35,19 @@ build/layout/%.gds: layout/%.tcl
 # The match runs inside signoff extract, which writes build/extracted/CELL.spice.
 lvs: layout
 	@for cell in $(DRAWN); do signoff extract -D pex= signoff/$$cell.toml $$cell || exit 1; done
+	@signoff extract -D pex= signoff/$(MACRO)_macro.toml $(MACRO)
 
 pex: lvs
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) $(MACRO); do \
 		python3 -m gomrail.extracted build/extracted/$$cell.spice -o build/pex/$$cell.spice || exit 1; \
 	done
 
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout
-	python3 -m gomrail.capm $(DRAWN:%=build/layout/%.gds)
+	python3 -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
 
 pictures: layout
-	$(PYTHON_EXE) doc/pictures.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) doc/pictures.py $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
 
 # TESTS
 test: unit capm signoff
