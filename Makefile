@@ -14,7 +14,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: $(BENCHES) test unit signoff ladder clean layout lvs pex capm pictures
+.PHONY: $(BENCHES) test unit signoff ladder clean layout lvs pex capm pictures datasheet
 
 # BENCHES
 # The benches simulate the drawn cells as their merged extractions.
@@ -61,6 +61,15 @@ signoff: pex
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# DATASHEET
+# Written from the last make signoff, which runs first when a configuration has no whole run.
+datasheet:
+	@python3 -m gomrail.datasheet --ready || $(MAKE) signoff
+	python3 -m gomrail.model sweep --kv 1:8:0.5 --csv build/model/hbm_levels.csv > build/model/hbm_levels.txt
+	python3 -m gomrail.model ramp --ramps 0.5 0.7 1 1.5 2 2.5 3 4 5 7 10 15 20 --csv build/model/ramp.csv > build/model/ramp.txt
+	python3 -m gomrail.model leak --csv build/model/leak.csv > build/model/leak.txt
+	python3 -m gomrail.datasheet
 
 # GENERATED NETLIST
 ladder:

@@ -92,3 +92,33 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **MU's p-well.** Magic rebuilds the p-well from GDS only across gaps under about 1.1 um, so the MU rows end 0.5 um from the VX tap ring, through which each row's body joins VX.
 - **Open resistor ends.** A 0.4 um gap between the driver's gate columns and their track stubs left the V23 and V13 resistor ends open, which LVS reported.
 - **Generator under -dnull.** `magic::gencell` fails on its first call in batch mode, so the scripts build each device with `magic::gencell_makecell` and place it with `getcell`.
+
+## Stacked MIM shorts the shared plate
+
+- **Seen.** The first stacked ladder unit failed Magic's cap2m.8 and cap2m.11 checks. A centred cap_mim_m3_2 covered the m3_1 generator's met4 bottom-plate strip, and an offset one left the full top-plate contact straddling its edge.
+- **Cause.** The two generators put their plate contacts on the same met4, and neither leaves room for the other's.
+- **Fix.** The m3_1 units are drawn with their top-plate contact anchored west (`ccov +90`) and each m3_2 unit is placed 2 um west of its m3_1.
+
+## Stacked vias wrote no cuts
+
+- **Seen.** LVS of the first drawn bias cell split V23 into two nets, while Magic's DRC reported nothing.
+- **Cause.** A via3 stacked directly on a via4 on the V23 island was written to GDS without cuts.
+- **Fix.** The two vias sit side by side. The same cell also had its row bands 0.94 um from the next row's met4 plate, which KLayout flagged 64 times as cap2m.2b, and the bands now stop 1.2 um away.
+
+## The macro's first floorplans
+
+- **Seen.** The first macro left the bias's room above the other three cells, which would have made it about 586 x 253 um. The next one put the bias strip beside the 140 um driver at 741 x 140 um (103,971 um2), of which about 24,000 um2 was empty.
+- **Cause.** The bias came out as a 586 x 110.5 um strip, and the driver is taller than it.
+- **Fix.** The driver is turned by 90 degrees and laid across the clamp and the detector, so the three small cells fit in a column no taller than the bias. The macro is now 769.05 x 111.825 um (85,999 um2).
+
+## Top-level wiring near wide metal
+
+- **Seen.** Magic flagged met2.3a where the VRC line met the detector's wide VRC plate at the corner of its riser, and met4.5b where VMID's turn ran 0.35 um from the bias's 3.76 um met4 band.
+- **Cause.** Metal wider than 3 um needs 0.4 um of space, and a line that touches a wide plate only at a corner is spaced from it as from a separate shape.
+- **Fix.** The VRC line joins the plate 0.3 um clear of the riser's corner, and VMID and V23 were moved up by 0.05 um.
+
+## Pin stripes over the detector's capacitors
+
+- **Seen.** With the detector unmirrored, the VDDH met5 stripe lay over its MIM top plates, and VRC's coupling to VDDH in the extraction rose from 31 to 106 fF.
+- **Cause.** The MIM top plate is VRC, and met5 over it forms a second capacitor from the rail to the detector's node, which speeds VRC's response to a rail edge.
+- **Fix.** The detector is mirrored so that its MIMs sit at the far end, and both stripes stop 1.4 um short of them (36 fF).
