@@ -1,7 +1,7 @@
 Gomrail design review
 =====================
 
-The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added seven cases (R1 to R7). Every figure in the last column is from ``signoff run signoff/gomrail.toml`` on this revision, with gomrail_clamp, gomrail_detect and gomrail_driver extracted and gomrail_bias as its schematic, unless it names another run.
+The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. Every figure in the last column is from the sign-off run in ``.ci/run`` on revision 0341421, with all four leaf cells and the macro drawn and extracted, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reading it against the specification
      - At ff, 85 C and 3.6 V, MU with its body on the substrate leaks far less than ML, VX sags about 0.35 V below VMID and MU holds over 2 V. A keeper from VMID cannot carry ML's leakage through the diode string.
      - blocking
      - MU sits in an isolated p-well on VX over a deep n-well on VDDH. No keeper.
-     - Rows stress and stress_mismatch (worst 1.846 V at ff_rchigh), mid_rail and mid_rail_mismatch. VX settles at 1.798 V against VMID 1.798 V at ff.
+     - Rows stress and stress_mismatch (worst 1.881 V at ff_rchigh, 1.882 V at three sigma), mid_rail and mid_rail_mismatch (0.491 to 0.494).
    * - 2
      - At ss and 0 C the diode string needs about 0.1 s to move a tap, so a small ladder leaves VMID at 0.43 of VDDH 100 us after the ramp.
      - serious
      - The ladder (C, 2C, 2C, C) holds 20.6 pF a half and sets the taps. The string sets only the DC point.
-     - Rows mid_rail and mid_rail_mismatch, 0.498 to 0.501 at every corner. A unit test holds each half at 20 pF or more.
+     - Rows mid_rail and mid_rail_mismatch, 0.491 to 0.494 at every corner, and bias_mid_rail on the extracted bias (0.490 at ss_rclow). A unit test holds each tap at ten times the gate that it drives (L1).
    * - 3
      - At ss the rail passes 5.35 V about 0.7 ns into a 2 kV discharge unless the clamp conducts, and the P stack only starts at three thresholds.
      - serious
      - P1, P2 and P3 sized for the first nanosecond (200, 2000, 1200 um), and 0.6 pF from VDDH to DRV (R3). The HBM bench steps at 10 ps.
-     - Rows hbm_peak_typ (4.26 V) and hbm_peak (4.51 V at ss, 85 C). The bench prints the time to DRV = 1 V, 0.74 to 1.36 ns.
+     - Rows hbm_peak_typ (4.27 V) and hbm_peak (4.52 V at ss, 85 C). The bench prints the time to DRV = 1 V, 0.74 to 1.35 ns.
    * - 4
      - At ff_rchigh the detector's RC is 1.36 times nominal and the ramp's lag brings P1 close to its threshold.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reading it against the specification
      - After the 7 V step the driver re-arms and the clamp slews off over several microseconds, so a short run clips the on-time and would pass a clamp that never turns off.
      - serious
      - The step runs to 30 us. The on-time fails with a named cause when the current never reaches 20 mA or never falls below 10%.
-     - Row step_on_time, 3.09 to 10.4 us. Unit tests of the on-time measurement on records that never fall and never rise.
+     - Row step_on_time, 1.39 to 4.47 us. Unit tests of the on-time measurement on records that never fall and never rise.
    * - 6
      - A fast power-down leaves VRC up while VDDH falls, so P1's gate holds the whole drop.
      - serious
      - A 20 x 20 um p+/n-well diode from VRC to VDDH. The wake bench ends with a 0.1 us power-down.
-     - The project's row wake_down_stress, 1.825 V at ff_rchigh.
+     - The project's row wake_down_stress, 1.831 V at ss_rclow.
    * - 7
      - The stack's inner nodes track the ramp worst at ss and 0 C, which no corner paired with 3.6 V.
      - serious
      - ss_rclow runs at 3.6 V. 101 kOhm from VX to VMID holds VX to the mid-rail through the ramp (R4).
-     - Rows stress, stress_mismatch and wake_clamp_current at ss_rclow (1.829 V, 5.4 uA). The crossings are the locked configuration gomrail_crossings (R1).
+     - Rows stress, stress_mismatch and wake_clamp_current at ss_rclow (1.837 V, 5.4 uA). The crossings are the locked configuration gomrail_crossings (R1).
    * - 8
      - Extracted finger arrays make each run minutes long, so CI could pass its time.
      - serious
@@ -60,18 +60,18 @@ The plan was reviewed before design work by reading it against the specification
    * - 10
      - The plan stated no area.
      - minor
-     - The area comes from the drawn cells.
-     - signoff's area figures of the drawn cells: gomrail_clamp 5186 um2, gomrail_driver 5224 um2, gomrail_detect 4676 um2. The bias cell, the macro and the datasheet are on the pending list.
+     - The area comes from the drawn cells. MIM cannot lie over the arrays (capm.10), so the ladder sits beside them, stacked two high.
+     - signoff's area figures: the macro 85,999 um2 (5.7 times the kit clamp's 15,000 um2), gomrail_bias 64,936, gomrail_clamp 5,186, gomrail_driver 5,224 and gomrail_detect 4,676 um2, in the datasheet.
    * - 11
      - During a discharge ML's gate and P1's gate take most of the rail.
      - minor
      - No change now. The later gate-voltage limiter must cover DRV and P1's gate.
-     - The HBM bench prints both, up to 3.86 V on ML and 3.20 V on P1.
+     - The HBM bench prints both, up to 3.87 V on ML and 3.21 V on P1.
    * - B1
      - Only the leaf cells are drawn and checked, so a swap of V13 and V23 in the macro's wiring would pass every leaf check.
      - serious
-     - The macro is to be drawn as the top cell with its own configuration of kind analog, and the extracted rows judged on it.
-     - Not built yet: listed as layout/gomrail on the pending list.
+     - The macro is drawn as one top cell (layout/gomrail.tcl) with its own configuration of kind analog, gomrail_macro.
+     - gomrail_macro: DRC clean, 239 devices and 2 ports match against the macro's netlist, and macro_hbm_peak 4.30 V at ff_rchigh on the whole extracted macro.
    * - B2
      - The tester's 7.5 uH cuts a 2 kV discharge to 1.22 A, while the limit is set at 1.3 A.
      - serious
@@ -81,22 +81,22 @@ The plan was reviewed before design work by reading it against the specification
      - An on-time taken at the last 10% crossing passes a clamp that drops out and fires again.
      - serious
      - The on-time ends at the first downward crossing after the current first passes 10% of its peak.
-     - A unit test with a record that drops out at 0.3 us and fires again. No separate stability run exists for the rail, driver and ML loop, and that run is on the pending list.
+     - A unit test with a record that drops out at 0.3 us and fires again, and the loop's stability rows tlp_ringing and tlp_ringing_fast_edge (T1).
    * - R1
      - The driver's inner nodes had no DC path, so leakage ratios set them: at ss, 3.0 V, 85 C N1 sat at 0.78 V and P1's gate-drain voltage was 2.22 V, and at sf, 3.6 V, 85 C P1 held 2.34 V drain-source.
      - blocking
      - 101 kOhm from N1 to V23 and from N2 to V13.
-     - The locked configuration gomrail_crossings: crossing_stress 1.868 V at sf_hot, every row met. Wake and leak at fs, 3.6 V, 0 C and at tt, 3.0 and 3.6 V, 0 and 85 C, once outside CI (design notes), worst 1.845 V.
+     - The locked configuration gomrail_crossings: crossing_stress 1.875 V at sf_hot, every row met. Wake and leak at fs, 3.6 V, 0 C and at tt, 3.0 and 3.6 V, 0 and 85 C, once outside CI on revision 9cd2836 (design notes), worst 1.845 V.
    * - R2
      - At ff_rchigh a 5 us ramp fired the clamp (351 mA, 2.52 V on a device), so the 10 us rows held with only 1.3 times margin in ramp time.
      - serious
      - Detector RC halved to 0.29 us and the bleeder to 101 kOhm.
-     - The project's rows ramp5_stress (1.939 V) and ramp5_clamp_current (15 uA) at every corner, and step_on_time (1.39 us at ss_rclow). A ramp sweep outside CI gives the shortest ramp each corner tolerates (design notes).
+     - The project's rows ramp5_stress (1.946 V) and ramp5_clamp_current (15 uA) at every corner, and step_on_time (1.39 us at ss_rclow). A ramp sweep outside CI on revision 9cd2836 and the model's ramp sweep give the shortest ramp each corner tolerates (design notes).
    * - R3
      - The HBM peak was a spike at 0.75 ns before ML conducted, 5.84 V at ss_rclow, 0 C, which left 0.16 V for the drawn nets.
      - serious
      - 0.6 pF MIM from VDDH to DRV, so ML conducts with the rail's first edge. The wire loads left the cells once drawn.
-     - Rows hbm_peak (4.51 V) and hbm_peak_stretch (5 V, met at every corner), and each drawn cell's own HBM row. The bench prints DRV's 1 V time and the ML and P1 gate voltages.
+     - Rows hbm_peak (4.52 V) and hbm_peak_stretch (5 V, met at every corner), and the HBM rows of the clamp (4.27 V), the driver (4.26 V) and the macro (4.30 V). The bench prints DRV's 1 V time and the ML and P1 gate voltages.
    * - R4
      - Extraction carries no ideal element, no p-well to deep n-well junction and no deep n-well diode, so the 0.6 pF MIM that balanced VX through the ramp lost its partner (with the junction restored ML held 1.983 V at ss_rclow). Magic also writes the detector diode without ``rs_int=0``, and the extracted detector's step run stalled.
      - blocking
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
      - The RC-swap fault patched only the schematic, so once the detector was drawn its extraction still held the right circuit.
      - serious
      - The fault patches the schematic and the layout script together and rebuilds the extracted netlists (``build = "make pex"``). A layout fault, the clamp without its deep n-well, is planted beside it.
-     - The faults check of gomrail (hbm_peak_typ fails, 7.68 V at tt) and of gomrail_clamp (lvs fails, VX joins VSS).
+     - The faults check of gomrail (the RC swap fails hbm_peak_typ at 7.77 V at tt, and half of ML fails tlp_clamp_v at 6.05 V at ff_rchigh) and of gomrail_clamp (lvs fails, VX joins VSS).
    * - R6
      - The clamp and driver hold 1,880 fingers, and finger by finger the extracted rows would need about 265 CPU minutes.
      - serious
@@ -116,9 +116,39 @@ The plan was reviewed before design work by reading it against the specification
      - The kit's rule capm.10 (no MIM straddling an edge of nwell, diff, tap, poly, li or met1) may be missing from the deck that signoff runs.
      - serious
      - Neither the KLayout deck nor Magic's rules that signoff runs code capm.10. ``make capm`` refuses any of those layers under a MIM, which is stricter than the rule.
-     - ``make capm`` in CI, on the two MIMs of the detector and the one of the driver, and its unit tests. The tool's gap stands on the pending list.
+     - ``make capm`` in CI, on every MIM of the detector, the driver, the bias and the macro, and its unit tests. The tool's gap stands on the pending list.
    * - R8
      - An instance of 600 fingers puts all of MU's impact-ionisation current through one body resistance, which lowered its threshold from 0.71 to 0.39 V at the HBM peak and the peak rail voltage by 0.22 V.
      - serious
      - MU and ML are written out as 60 devices of 10 fingers, and the merged extraction writes at most 10 fingers a device.
      - Extracted clamp at tt: 4.272 V merged against 4.275 V finger by finger (``signoff sim signoff/gomrail_clamp.toml hbm --corner tt`` with and without ``extracted``).
+   * - L1
+     - The ladder's 10.3 pF of series capacitance is most of the rail's capacitance in the first nanosecond, so a smaller ladder was estimated to raise the tt HBM peak near 6.6 V, while the full ladder is six times the kit clamp's footprint.
+     - serious
+     - The ladder sized by its taps' gate loads (ten times each gate) against the HBM peak at ss_rclow and 0 C, the time to DRV = 1 V and the 5 us ramp rows: 16 stacked pairs of each kind (96 units, 9.7 pF), cap_mim_m3_2 over cap_mim_m3_1.
+     - Half the ladder gave 4.241 V and the chosen one 4.262 V at ss_rclow, 0 C, with the bias as its schematic (design notes). On this run hbm_peak 4.52 V, ramp5_stress 1.946 V, bias_mid_rail 0.490, and a unit test of the ten-to-one rule that fails with one pair fewer.
+   * - T1
+     - The loop from the rail through the detector, the driver and ML back to the rail had no stability run, so a ringing clamp would pass every peak row.
+     - serious
+     - The tlp bench: ten 100 ns pulses, 0.1 to 2.6 A, 10 ns and 1 ns rises, the ripple over 70 to 90% of each pulse held by rows of the project's own.
+     - Rows tlp_ringing (0.83 mV at ff) and tlp_ringing_fast_edge (0.75 mV at ff), at most 20 mV at every corner.
+   * - M1
+     - The model's clamp is a DC table scaled onto stepped TLP points, in which the ladder taps carry charge from earlier pulses, so its current at a given voltage may be off at the top levels.
+     - minor
+     - The gate dynamics are fitted to a fresh single 1 ns pulse at 1.3 A, and the agreement row judges the whole solve at 2 kV.
+     - Row model_agreement, 1.84 to 2.60% at every corner. The model bench's 4 kV runs agree within 1.01 to 2.56%.
+   * - M2
+     - The model has no snapback and no self-heating, because the kit has neither, so above about 5 kV at ff its rail passes the top of its table.
+     - minor
+     - The sweep reports a rail over 15 V as not held instead of extrapolating, and the datasheet says so.
+     - ``python3 -m gomrail.model sweep --kv 1:8:0.5`` in ``make datasheet``. No transistor run above 4 kV bounds the model there.
+   * - M3
+     - The model's ramp immunity takes the device voltage from a line through two transistor ramps (10 and 5 us) instead of modelling it, and leaves out every voltage pair but MU's and ML's drain-source, the P stack, the power-down and mismatch.
+     - minor
+     - The transistor rows stay the judge of ramp stress (stress, ramp5_stress, wake_down_stress), and the model's shortest ramp is quoted beside the transistor sweep.
+     - The model's shortest ramps (1.0 to 3.98 us) against the transistor sweep on revision 9cd2836 (1 us or less to 3 us), in the design notes. The model is stricter at ff_rchigh (3.98 against 3 us).
+   * - M4
+     - The standby model fits four temperatures at the corner's own supply, so it does not follow the supply, and a fit law with free exponent and activation energy can hide a wrong point.
+     - minor
+     - The fit's error is printed by the model bench, and the datasheet plots the transistor points with the fitted curve.
+     - The model bench's leak_fit_error_pct, 0.7 to 4.5% across the corners, and rows standby_typ (3.09 nA) and standby_hot (0.223 uA) on the transistors.

@@ -4,6 +4,7 @@ import csv
 import json
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -98,10 +99,14 @@ def wrdata(path):
 
 
 # ROWS
-def source(row, figure, used):
+def source(row, figure, used, drawn):
+    """Where a row's figures come from. signoff calls the netlists that a configuration gives
+    "configured", which are the extractions when every cell of it is drawn, and a drawn block's
+    own extraction "layout"."""
     if figure.startswith("model."):
         return "model"
-    kinds = used.get(row, set())
+    kinds = {"extracted" if kind == "layout" or (kind == "configured" and drawn) else kind
+             for kind in used.get(row, set())}
     if not kinds:
         return "not run"
     if kinds == {"extracted"}:
@@ -111,17 +116,23 @@ def source(row, figure, used):
     return "schematic and extracted layout"
 
 
+def all_drawn(config):
+    cells = tomllib.loads(pathlib.Path(config).read_text()).get("cell", [])
+    return bool(cells) and all(cell.get("layout") and cell.get("extracted") for cell in cells)
+
+
 def spec_table(name):
     """Markdown rows for one configuration: row, limit, worst, where and source."""
     specs = config_specs(ROOT / "signoff" / f"{name}.toml")
     by_about = {spec.get("about", spec["name"]): spec for spec in specs}
     used = netlists(ROOT / "build/signoff" / name / "spec/values.csv")
+    drawn = all_drawn(ROOT / "signoff" / f"{name}.toml")
     lines = ["| Row | Limit | Worst | Unit | Corner | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in table_rows(ROOT / "build/signoff" / name / "spec/table.md"):
         spec = by_about.get(row["Row"])
         if spec is None:
             raise Missing(f"{name}: table row '{row['Row']}' matches no [[spec]] about")
-        kind = source(spec["name"], spec["figure"], used)
+        kind = source(spec["name"], spec["figure"], used, drawn)
         label = f"{row['Row']} ({spec['name']})"
         lines.append(f"| {label} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | {kind} | {row['Status']} |")
     return lines
@@ -237,7 +248,8 @@ def plot_hbm_wave(runs, out):
     current.plot(times * 1e9, columns[:, 1], "k--", label="discharge (A)")
     current.set_ylabel("A")
     axes.set_title("2 kV HBM at tt, 27 C")
-    axes.legend(loc="upper right")
+    lines = axes.get_lines() + current.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], loc="upper right")
     save(pyplot, plot, out)
 
 
@@ -266,7 +278,7 @@ def plot_leakage(records, parameters, out):
             axes.semilogy(leak["temps_c"], np.array(leak["current_a"]) * 1e6, "o", color=line.get_color())
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("standby current (uA)")
-    axes.set_title("Standby current at each corner's supply (lines model, dots transistors)")
+    axes.set_title("Standby current (lines model, dots transistors)")
     axes.legend(fontsize=7)
     save(pyplot, plot, out)
 
@@ -349,6 +361,14 @@ def shortest_ramps(ramps):
     return lines
 
 
+def revision():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise Missing(f"no git revision to name the runs by: {error}") from None
+
+
 def write(doc, model):
     runs = ROOT / "build/signoff/gomrail/spec"
     parameters = model_parameters(model)
@@ -364,7 +384,7 @@ def write(doc, model):
 
     text = ["# Gomrail datasheet", "",
             "This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's "
-            "sweeps; change the generator, not this file.", "", INTRO, "", "## Pins", "", *PINS, "",
+            f"sweeps, here on revision {revision()}; change the generator, not this file.", "", INTRO, "", "## Pins", "", *PINS, "",
             "## Operating conditions", "",
             "| Condition | Range |", "|---|---|",
             "| Supply VDDH | 3.0 to 3.6 V |",

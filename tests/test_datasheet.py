@@ -34,10 +34,26 @@ def test_table_rows_fails_on_short_row_or_missing_table(cases):
 
 def test_source_names_model_schematic_and_extracted(cases):
     used = datasheet.netlists(cases / "datasheet_values.csv")
-    assert datasheet.source("hbm_peak_typ", "hbm.peak_rail_v", used) == "extracted layout"
-    assert datasheet.source("step_on_time", "step.on_time_us", used) == "schematic and extracted layout"
-    assert datasheet.source("model_agreement", "model.hbm_error_pct", used) == "model"
-    assert datasheet.source("standby_typ", "leak.rail_ua", used) == "not run"
+    assert datasheet.source("hbm_peak_typ", "hbm.peak_rail_v", used, False) == "extracted layout"
+    assert datasheet.source("step_on_time", "step.on_time_us", used, False) == "schematic and extracted layout"
+    assert datasheet.source("model_agreement", "model.hbm_error_pct", used, False) == "model"
+    assert datasheet.source("standby_typ", "leak.rail_ua", used, False) == "not run"
+
+
+def test_source_reads_configured_netlists_as_extracted_only_when_every_cell_is_drawn():
+    used = {"hbm_peak": {"configured"}}
+    assert datasheet.source("hbm_peak", "hbm.peak_rail_v", used, True) == "extracted layout"
+    assert datasheet.source("bias_mid_rail", "wake.mid_ratio", {"bias_mid_rail": {"layout"}}, False) == "extracted layout"
+    assert datasheet.source("hbm_peak", "hbm.peak_rail_v", used, False) == "schematic and extracted layout"
+
+
+def test_all_drawn_needs_layout_and_extraction_on_every_cell(tmp_path):
+    config = tmp_path / "one.toml"
+    config.write_text('[[cell]]\nname = "a"\nlayout = "a.gds"\nextracted = "a.spice"\n'
+                      '[[cell]]\nname = "b"\nlayout = ""\n')
+    assert not datasheet.all_drawn(config)
+    config.write_text('[[cell]]\nname = "a"\nlayout = "a.gds"\nextracted = "a.spice"\n')
+    assert datasheet.all_drawn(config)
 
 
 def test_wrdata_splits_value_columns(cases):

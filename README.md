@@ -1,6 +1,6 @@
 # Gomrail
 
-Gomrail is a power-rail ESD clamp for the 3.3 V I/O rail of a SKY130 chip, built only from 1.8 V thin-oxide devices (nfet_01v8, pfet_01v8) and the kit's res_high_po and cap_mim_m3_1. Every MOS device sits in a stack, so that no gate oxide or channel holds more than 1.98 V at DC or while the supply ramps. It holds the rail under 6 V at the 1.3 A peak of a 2 kV human-body-model discharge and draws nA in standby.
+Gomrail is a power-rail ESD clamp for the 3.3 V I/O rail of a SKY130 chip, built only from 1.8 V thin-oxide devices (nfet_01v8, pfet_01v8) and the kit's res_high_po, cap_mim_m3_1 and cap_mim_m3_2. Every MOS device sits in a stack, so that no gate oxide or channel holds more than 1.98 V at DC or while the supply ramps. It holds the rail under 6 V at the 1.3 A peak of a 2 kV human-body-model discharge and draws nA in standby.
 
 The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-Chip ESD Protection Circuits with Consideration of Gate-Oxide Reliability", Chapter 4, with its substrate trigger replaced by a gate drive because ngspice has no snapback model. The discharge is carried by the channels of MU and ML alone.
 
@@ -22,35 +22,40 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 
 | Cell | Ports | Contents |
 |---|---|---|
-| gomrail_bias | VDDH V23 VMID V13 VSS | six diode-connected pfet_01v8 (4/4 um), each in its own n-well, and a MIM ladder of C, 2C, 2C, C (20.6 pF a half) |
+| gomrail_bias | VDDH V23 VMID V13 VSS | six diode-connected pfet_01v8 (4/4 um), each in its own n-well, and a MIM ladder of C, 2C, 2C, C in 48 stacked pairs (9.7 pF from VDDH to VSS) |
 | gomrail_detect | VDDH VRC VSS | 101 kOhm res_high_po to VRC, 2.9 pF MIM to VSS, a 20 x 20 um p+/n-well diode from VRC to VDDH |
 | gomrail_driver | VDDH VRC V23 V13 DRV VSS | P1, P2, P3 (200, 2000, 1200 um at L = 0.25 um) in series from VDDH to DRV, gates on VRC, V23 and V13, N1 and N2 tied to V23 and V13 through 101 kOhm, a 101 kOhm bleeder on DRV and 0.6 pF from VDDH to DRV |
 | gomrail_clamp | VDDH VMID DRV VSS | MU (3000 um, isolated p-well on VX, deep n-well on VDDH) over ML (3000 um), and 101 kOhm from VX to VMID that keeps VX at the mid-rail through the ramp |
-| gomrail | VDDH VSS | the four cells above |
+| gomrail | VDDH VSS | the four cells above, drawn as one top cell |
 
 ## Results
 
-gomrail_clamp, gomrail_detect and gomrail_driver are drawn, and every row below runs them as extracted netlists (`make pex`). gomrail_bias is not drawn yet and runs as its schematic, which is why signoff still reports these rows as met on the schematic. The extracted column is from `signoff run signoff/gomrail.toml` on this revision, and the schematic column from `signoff sim signoff/gomrail.toml hbm leak step wake --schematic` on the same revision. Each figure is the worst over the corners of its row.
+Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
 
-| Row | Limit | Schematic | Extracted | At (extracted) |
+| Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
-| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0031 uA | 0.0031 uA | tt |
-| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.223 uA | 0.223 uA | ff |
-| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.27 V | 4.26 V | tt |
-| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.52 V | 4.51 V | ss, 85 C |
-| Clamp on-time after the 7 V step | at least 1 us | 1.31 us | 1.39 us | ss_rclow |
-| Peak clamp current, 10 us ramp | at most 1 mA | 0.0065 mA | 0.0070 mA | ff_rchigh |
-| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.492 | 0.493 | ff_rchigh |
-| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.492 | 0.492 | ff_rchigh |
-| Largest device voltage, DC and ramp | at most 1.98 V | 1.871 V | 1.874 V | ff_rchigh |
-| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V | 1.873 V | 1.876 V | ff_rchigh |
-| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.828 V | 1.825 V | ff_rchigh |
-| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V | 1.926 V | 1.939 V | ff_rchigh |
-| Peak clamp current, 5 us ramp | at most 1 mA | 0.0136 mA | 0.0149 mA | ff_rchigh |
-| HBM bench peak current at 2 kV | at least 1.3 A | 1.303 A | 1.303 A | ss, 85 C |
-| Model HBM peak against the transistors | within 10% | not built | not built | |
+| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0031 uA | tt | extracted |
+| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.223 uA | ff | extracted |
+| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.27 V | tt | extracted |
+| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.52 V | ss, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | 4.30 V | ff_rchigh | extracted macro |
+| Clamp on-time after the 7 V step | at least 1 us | 1.39 us | ss_rclow | extracted |
+| Peak clamp current, 10 us ramp | at most 1 mA | 0.0070 mA | ff_rchigh | extracted |
+| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.491 | ss_rclow | extracted |
+| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.491 | ff_rchigh | extracted |
+| Largest device voltage, DC and ramp | at most 1.98 V | 1.881 V | ff_rchigh | extracted |
+| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V | 1.882 V | ff_rchigh | extracted |
+| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.831 V | ss_rclow | extracted |
+| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V | 1.946 V | ff_rchigh | extracted |
+| Peak clamp current, 5 us ramp | at most 1 mA | 0.0148 mA | ff_rchigh | extracted |
+| HBM bench peak current at 2 kV | at least 1.3 A | 1.303 A | ss, 85 C | extracted |
+| TLP ripple over 70 to 90% of each pulse, 10 ns and 1 ns rise | at most 20 mV | 0.83 mV | ff | extracted |
+| TLP pad voltage at 1.3 A | at most 4.75 V | 4.19 V | ff_rchigh | extracted |
+| Model HBM peak against the transistors, 2 kV | within 10% | 2.6% | tt | model |
 
-The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.868 V of device stress and a 4.51 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.30 V HBM peak for the clamp and 4.29 V for the driver (ff_rchigh), and a 1.38 us on-time for the detector (ss_rclow). The design notes give every corner, the shortest supply ramp each corner tolerates (3 us at ff and ff_rchigh, 2 us or less elsewhere), and the crossings run outside CI.
+The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
+
+The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 
@@ -61,21 +66,24 @@ bash .ci/install && make hbm
 bash .ci/install && make test
 ```
 
-`.ci/install` installs what the project uses from Debian and PyPI (numpy, pytest, and klayout for the MIM check). The specification names scipy for the model, which is not built yet, so it is not installed. ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list and calls `make test`: the unit tests, then the layouts, the match and the merged extraction of the three drawn cells, the MIM check, and `signoff run` of every configuration in `signoff/`. The whole `.ci/run` in a fresh clone with an empty HOME took 6.4 minutes of wall time and 27 CPU minutes (1533 s user, 60 s system) on 8 cores. A 2-core machine was not tried, and by CPU time it should need about 14 minutes.
+`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 0341421, in a fresh clone with an empty HOME, took 13.1 minutes of wall time and 58 CPU minutes (3409 s user, 95 s system) on 8 cores. A 2-core machine was not tried, and by CPU time it should need about 30 minutes.
+
+Then `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On this revision gomrail_clamp, gomrail_detect, gomrail_driver and gomrail_crossings end in SIGNOFF PASS. gomrail, gomrail_bias and gomrail_macro end in SIGNOFF OPEN, because everything that fails in them is on the pending list `signoff/pending`, which CI prints: the model, and the bias cell and the macro, which are not drawn yet. The pending list also holds one `tool:` row, the kit's MIM rule capm.10 that neither DRC deck of signoff codes, for which `make capm` stands in.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 0341421 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds two rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). The other is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 
 | Target | Does |
 |---|---|
-| `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` |
-| `make lvs` | `signoff extract` on each drawn cell: the match against its schematic, and `build/extracted/CELL.spice` |
+| `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells and then the macro |
+| `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice` |
 | `make pex` | merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
-| `make pictures` | `doc/CELL.png` for each drawn cell, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make pictures` | `doc/CELL.png` for each drawn cell and the macro, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make datasheet` | the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
 
 The bench targets build the merged extractions first.
 
@@ -88,6 +96,8 @@ The bench targets build the merged extractions first.
 | `make step` | 0 to 7 V in 10 ns through 50 Ohm into the unpowered rail, 30 us | step.on_time_us, peak_ma |
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
+| `signoff sim signoff/gomrail.toml tlp` | ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A, through the 0.5 Ohm bus into the unpowered rail, 10 ns rise (`--at rise=1n` for 1 ns) | tlp.v_1p3a_v, ring_max_mv, overshoot_max_v, and each level's voltage, current, overshoot and ripple |
+| `signoff sim signoff/gomrail.toml model` | the model bench: block runs at the corner, the fit, and transistor HBM at 2 and 4 kV | model.hbm_error_pct, model and transistor peaks, fit figures |
 
 Each target runs `signoff sim` on one bench. The variables CORNER (tt, ss, ff, ff_rchigh or ss_rclow, default tt), TEMP, VDD, KV, RAMP and SAMPLES pass through, for example `make hbm KV=2 CORNER=ss TEMP=85` or `make wake RAMP=10u`. An unknown corner or a value that is not a number stops the target before anything runs. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`.
 
@@ -99,8 +109,8 @@ The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharg
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, the macro, and `ladder.py`, which types out the MIM ladder in gomrail_bias |
 | benches/ | ngspice decks |
-| gomrail/ | the stress and on-time measurements, the raw-file and netlist readers, the make argument check, the finger merge of extracted netlists and the MIM check |
+| gomrail/ | the model and its block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the finger merge of extracted netlists, the MIM check and the datasheet writer |
 | layout/ | one Magic script a drawn cell |
 | signoff/ | the locked limits, one configuration each for the macro's rows, the crossings and each block, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design notes, the design review table, the failure log, and the layout pictures with `pictures.py`, which writes them |
+| doc/ | the datasheet and its plots (generated), design notes, the design review table, the failure log, and the layout pictures with `pictures.py`, which writes them |

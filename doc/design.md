@@ -2,88 +2,90 @@
 
 Gomrail clamps VDDH to VSS with two 3000 um nfet_01v8 in series. MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 0.6 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts. The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
 
-Unless a section names another run, the extracted figures in these notes are from `signoff sim signoff/gomrail.toml hbm leak step wake -j 8` on this revision, with gomrail_clamp, gomrail_detect and gomrail_driver extracted (`make pex`) and gomrail_bias as its schematic. The schematic figures are from the same command with `--schematic`. The device figures that the budgets rest on come last.
+Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision 0341421, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The device figures that the budgets rest on come last.
 
 ## HBM discharge
 
-With ML's gate coupled to the rail, the clamp conducts through the first nanosecond, and the peak rail voltage now falls at the 1.3 A current peak (about 18 ns), where MU sets it. The turn-on spike of the first cut (5.84 V at ss_rclow, 0 C) is gone.
+With ML's gate coupled to the rail, the clamp conducts through the first nanosecond, and the peak rail voltage falls at the 1.3 A current peak (about 18 ns), where MU sets it. The turn-on spike of the first cut (5.84 V at ss_rclow, 0 C) is gone.
 
-| Corner | Temp (C) | Peak rail, schematic (V) | Peak rail, extracted (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) |
-|---|---|---|---|---|---|---|
-| tt | 27 | 4.27 | 4.26 | 0.86 | 3.61 | 3.04 |
-| tt | 0 | 4.18 | 4.18 | 0.89 | 3.52 | 3.05 |
-| tt | 85 | 4.44 | 4.43 | 0.80 | 3.78 | 3.04 |
-| ss | 0 | 4.28 | 4.27 | 0.81 | 3.62 | 3.15 |
-| ss | 85 | 4.52 | 4.51 | 0.79 | 3.86 | 3.17 |
-| ff | 0 | 3.80 | 3.79 | 1.35 | 3.13 | 2.79 |
-| ff | 85 | 4.28 | 4.27 | 0.85 | 3.62 | 2.86 |
-| ss_rclow | 0 | 4.27 | 4.26 | 0.78 | 3.61 | 3.20 |
-| ss_rclow | 85 | 4.50 | 4.50 | 0.74 | 3.84 | 3.15 |
-| ff_rchigh | 0 | 3.81 | 3.81 | 1.36 | 3.15 | 2.77 |
-| ff_rchigh | 85 | 4.30 | 4.29 | 0.89 | 3.64 | 3.01 |
+| Corner | Temp (C) | Peak rail (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) |
+|---|---|---|---|---|---|
+| tt | 27 | 4.27 | 0.85 | 3.62 | 3.04 |
+| tt | 0 | 4.19 | 0.89 | 3.53 | 3.05 |
+| tt | 85 | 4.44 | 0.80 | 3.79 | 3.05 |
+| ss | 0 | 4.28 | 0.80 | 3.63 | 3.15 |
+| ss | 85 | 4.52 | 0.78 | 3.87 | 3.18 |
+| ff | 0 | 3.80 | 1.33 | 3.15 | 2.80 |
+| ff | 85 | 4.29 | 0.85 | 3.63 | 2.87 |
+| ss_rclow | 0 | 4.28 | 0.78 | 3.62 | 3.21 |
+| ss_rclow | 85 | 4.51 | 0.74 | 3.86 | 3.16 |
+| ff_rchigh | 0 | 3.82 | 1.35 | 3.16 | 2.77 |
+| ff_rchigh | 85 | 4.30 | 0.88 | 3.65 | 3.02 |
 
-- The worst peak is 4.51 V extracted (ss, 85 C), inside the 6 V row, the 5.4 V target of this revision and the 5 V stretch row at every corner. The three crossings reach 4.51 V (ss_hot_lowv, `signoff sim signoff/gomrail_crossings.toml hbm`).
-- The drawn cells add little, because the peak no longer depends on the turn-on. The extracted peak is within 10 mV of the schematic's at every point.
-- DRV passes 1 V at 0.74 to 1.36 ns. The late figures are at ff and 0 C, where the rail itself peaks lowest.
-- ML's gate and P1's gate-source take up to 3.86 and 3.20 V during the discharge. No row covers this, and the gate-voltage limiter of a later revision must hold DRV and P1's gate.
+- The worst peak is 4.52 V (ss, 85 C), inside the 6 V row and the 5 V stretch row at every corner. On revision 9cd2836, with the bias as its schematic, it was 4.51 V, so drawing the ladder moved it by 10 mV.
+- The whole macro, extracted as one top cell with its wiring, peaks at 4.27 to 4.30 V in its own configuration (below).
+- DRV passes 1 V at 0.74 to 1.35 ns. The late figures are at ff and 0 C, where the rail itself peaks lowest.
+- ML's gate and P1's gate-source take up to 3.87 and 3.21 V during the discharge. No row covers this, and the gate-voltage limiter of a later revision must hold DRV and P1's gate.
 - The bench charges 100 pF to 1.07 times the named voltage, which gives a 1.303 A peak at 2 kV at every corner.
+- At 4 kV the transistors reach 6.27 V (ss_rclow) to 8.97 V (ff_rchigh), from the 4 kV runs of the model bench. The specification sets no limit there, and the channels alone, with no snapback in the kit's models, carry 2.6 A only at that voltage.
 
 ### What a faster trigger costs
 
-The DRV coupling MIM and the shorter detector RC make the trigger faster, and both push DRV up during a slow supply edge too. The MIM drives about 0.4 uA into DRV on a 5 us ramp to 3.6 V, which the 101 kOhm bleeder holds to 44 mV, and the shorter RC lags VRC less behind the rail, so P1 sees less gate drive on a ramp. Over a 0.1 us power-down the largest device voltage stays at 1.83 V or less (MU gate-drain, ff_rchigh), after either ramp. The ramp stress is set by MU's drain-source voltage at the end of the ramp and is given below.
+The DRV coupling MIM and the shorter detector RC make the trigger faster, and both push DRV up during a slow supply edge too. The MIM drives about 0.4 uA into DRV on a 5 us ramp to 3.6 V, which the 101 kOhm bleeder holds to 44 mV, and the shorter RC lags VRC less behind the rail, so P1 sees less gate drive on a ramp. Over a 0.1 us power-down the largest device voltage stays at 1.84 V or less after either ramp. The ramp stress is set by MU's drain-source voltage at the end of the ramp and is given below.
 
 ## Supply ramp window
 
 The detector's RC is 101 kOhm times 2.9 pF, 0.29 us nominal. The project's own rows run the wake bench at a 5 us ramp, twice the specification's rate, with MU's p-well junction left out (as extraction leaves it) and put back as 0.8 pF at the bench (pwell).
 
-| Corner | Stress, 10 us ramp, extracted (V) | Stress, 5 us ramp, extracted (V) | Peak clamp current, 5 us (uA) | Shortest ramp tolerated |
-|---|---|---|---|---|
-| tt | 1.677 | 1.685 | 10.9 | 2 us (1 us draws 367 mA) |
-| ss | 1.522 | 1.529 | 11.0 | 2 us (1 us draws 224 mA) |
-| ff | 1.856 | 1.892 | 11.4 | 3 us (2 us gives 1.998 V) |
-| ss_rclow | 1.829 | 1.834 | 10.8 | 1 us or less (1.889 V, 57 uA) |
-| ff_rchigh | 1.874 | 1.939 | 14.9 | 3 us (1.979 V), 4 us with 16 mV to spare |
+| Corner | Stress, 10 us ramp (V) | Stress, 5 us ramp (V) | Peak clamp current, 10 us / 5 us (uA) | Shortest ramp, transistors | Shortest ramp, model (us) |
+|---|---|---|---|---|---|
+| tt | 1.683 | 1.691 | 5.4 / 10.9 | 2 us (1 us draws 367 mA) | 1.41 |
+| ss | 1.528 | 1.534 | 5.4 / 10.9 | 2 us (1 us draws 224 mA) | 1.33 |
+| ff | 1.863 | 1.899 | 5.6 / 11.4 | 3 us (2 us gives 1.998 V) | 2.37 |
+| ss_rclow | 1.837 | 1.842 | 5.4 / 10.8 | 1 us or less (1.889 V, 57 uA) | 1.0 |
+| ff_rchigh | 1.881 | 1.946 | 7.0 / 14.8 | 3 us (1.979 V) | 3.98 |
 
-- Every figure is the worse of pwell = 0 and 0.8 pF. On the schematic the 5 us ramp gives 1.926 V at ff_rchigh.
+- Every 5 us figure is the worse of pwell = 0 and 0.8 pF.
 - MU's drain-source voltage at the end of the ramp sets every figure, and VX tracks VMID through its 101 kOhm in about 0.3 us.
-- The shortest ramps come from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p`, extracted. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less.
+- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p` on revision 9cd2836, with the bias as its schematic, and was not repeated on this one. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less.
+- The model's column is the shortest ramp that holds both, from the model bench's parameters (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps, so it judges a short ramp at ff_rchigh by that line rather than by a run (model section).
 
 ## Standby current
 
-| Corner | Rail current, schematic | Rail current, extracted |
-|---|---|---|
-| tt, 27 C, 3.3 V | 3.06 nA | 3.09 nA |
-| ff, 85 C, 3.6 V | 0.223 uA | 0.223 uA |
+| Corner | Rail current |
+|---|---|
+| tt, 27 C, 3.3 V | 3.09 nA |
+| ff, 85 C, 3.6 V | 0.223 uA |
 
-The hot figure is a tenth of the plan's 1 to 2 uA estimate for the clamp stack alone, and well inside the 2 uA stretch row.
+The hot figure is a tenth of the plan's 1 to 2 uA estimate for the clamp stack alone, and well inside the 2 uA stretch row. The model's fit of the standby current against temperature gives the curve in the datasheet.
 
 ## Device voltages at DC and during wake-up
 
 The stress measurement reads every MOS of the simulated netlist and reports the largest of its gate-source, gate-drain, gate-bulk and drain-source voltages.
 
-| Corner | DC and 10 us ramp, schematic (V) | Extracted (V) | Power-down, extracted (V) |
-|---|---|---|---|
-| tt | 1.685 | 1.677 | 1.669 |
-| ss | 1.530 | 1.522 | 1.516 |
-| ff | 1.857 | 1.856 | 1.819 |
-| ss_rclow | 1.838 | 1.829 | 1.823 |
-| ff_rchigh | 1.871 | 1.874 | 1.825 |
+| Corner | DC and 10 us ramp (V) | Power-down (V) |
+|---|---|---|
+| tt | 1.683 | 1.676 |
+| ss | 1.528 | 1.522 |
+| ff | 1.863 | 1.823 |
+| ss_rclow | 1.837 | 1.831 |
+| ff_rchigh | 1.881 | 1.829 |
 
-- MU sets every extracted figure, by its drain-source voltage at the end of the ramp and by its gate-drain voltage over the power-down.
+- MU sets every figure, by its drain-source voltage at the end of the ramp and by its gate-drain voltage over the power-down.
 - In the P stack, N1 and N2 are tied through 101 kOhm to V23 and V13, so each pfet holds about VDDH/3 whatever the leakage ratios.
-- Three sigma over ten mismatch samples adds about 2 mV to the worst figure (1.876 V extracted), because every device that sets it is large.
+- Three sigma over ten mismatch samples adds under 1 mV to the worst figure (1.882 V), because every device that sets it is large.
 
 ### Crossings
 
 The locked configuration gomrail_crossings runs HBM and wake where the five corners do not reach. Every row is met.
 
-| Crossing | Stress, schematic (V) | Stress, extracted (V) | HBM peak, extracted (V) |
+| Crossing | Stress (V) | Peak clamp current (uA) | HBM peak (V) |
 |---|---|---|---|
-| ff, 3.0 V, 85 C, res and cap high | 1.554 | 1.554 | 4.29 |
-| ss, 3.0 V, 85 C, res and cap high | 1.536 | 1.529 | 4.51 |
-| sf, 3.6 V, 85 C, res and cap high | 1.868 | 1.868 | 4.36 |
+| ff, 3.0 V, 85 C, res and cap high | 1.559 | 5.7 | 4.30 |
+| ss, 3.0 V, 85 C, res and cap high | 1.535 | 5.4 | 4.52 |
+| sf, 3.6 V, 85 C, res and cap high | 1.875 | 6.8 | 4.37 |
 
-The other crossings were run once outside CI with wake and leak, extracted, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak`, whose first lines give the corners).
+The other crossings were run once outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak`, whose first lines give the corners), on revision 9cd2836 with the bias as its schematic. They were not repeated on this revision.
 
 | Crossing | Stress (V) | Peak clamp current (uA) | Mid-rail ratio | Standby (nA) |
 |---|---|---|---|---|
@@ -95,40 +97,102 @@ The other crossings were run once outside CI with wake and leak, extracted, from
 
 None fails, so none is kept as a row.
 
-## Mid-rail
+## Mid-rail and the ladder
 
-The ladder holds VMID at 0.492 to 0.495 of VDDH 100 us after the ramp at every corner, and at 0.492 at three sigma of ten mismatch samples. The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
+The ladder holds VMID at 0.491 to 0.494 of VDDH 100 us after the ramp at every corner, and at 0.491 at three sigma of ten mismatch samples. The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
+
+The ladder is sized by its taps' gate loads, not by the HBM spike. Each tap must see ten times the gate that it drives, counted as its capacitance to both rails through the ladder, with Cox = 8.3 fF/um2 from the kit's nfet_01v8 card. VMID drives MU's 450 um2 (3.7 pF) and has 38.8 pF, V23 drives P2's 500 um2 (4.2 pF) and V13 drives P3's 300 um2 (2.5 pF), and both have 43.7 pF. One stacked pair fewer of each kind leaves VMID and V23 short of that, so the ladder is 16 pairs of each kind: 96 units of 30 x 30 um, 9.7 pF in series from VDDH to VSS, against 102 units and 10.3 pF before.
+
+We sized it with the bias as its schematic and the other cells extracted, on a copy of the sign-off configuration with the bias netlist as a variable.
+
+| Pairs of each kind | HBM peak, ss_rclow, 0 C (V) | DRV = 1 V (ns) | 5 us ramp at ff_rchigh, stress with pwell 0 / 0.8 pF (V) |
+|---|---|---|---|
+| 17 (the old capacitance) | 4.264 | 0.784 | |
+| 9 (half) | 4.241 | 0.740 | 1.966 / 1.937 |
+| 16 | 4.262 | 0.777 | 1.941 / 1.921 |
+
+Halving the ladder does not raise the HBM peak, against the 6.6 V of the plan's estimate, because the DRV coupling MIM starts ML before the rail has charged the ladder, and the peak now falls at the current crest. The rail capacitance that the ladder gives is therefore not worth area of its own, and a separate rail capacitor was not added. The half ladder would still hold the 5 us ramp at 1.966 V, but it leaves the taps at about half the ten-to-one rule.
+
+cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's models, so each stacked pair (met3, met4 and met5 on three successive taps) keeps the tap ratios exactly and halves the ladder's footprint.
 
 ## Detector and on-time
 
-After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.39 us at ss_rclow and up to 4.46 us at ff_rchigh, extracted (1.31 and 4.26 us on the schematic). The halved RC (0.59 to 0.29 us) bought the ramp window with on-time that the 1 us row can spare.
+After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.39 us at ss_rclow and up to 4.47 us at ff_rchigh. The halved RC (0.59 to 0.29 us) bought the ramp window with on-time that the 1 us row can spare.
 
-| Corner | On-time, schematic (us) | On-time, extracted (us) |
-|---|---|---|
-| tt | 2.17 | 2.28 |
-| ss | 2.27 | 2.38 |
-| ff | 2.44 | 2.59 |
-| ss_rclow | 1.31 | 1.39 |
-| ff_rchigh | 4.26 | 4.46 |
+| Corner | On-time (us) |
+|---|---|
+| tt | 2.28 |
+| ss | 2.38 |
+| ff | 2.59 |
+| ss_rclow | 1.39 |
+| ff_rchigh | 4.47 |
+
+## TLP and the loop's stability
+
+The tlp bench drives ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A into a short, through the 0.5 Ohm bus into the unpowered rail, 4 us apart in one transient, with a 10 ns rise and again with 1 ns. It reads the pad voltage and current over 70 to 90% of each pulse. The loop from the rail through the detector, the driver and ML back to the rail must settle within each pulse, and the ripple over that window is held to 20 mV by a row of the project's own at every corner and both rises.
+
+| Corner | Pad at 1.3 A (V) | Largest ripple, 10 ns / 1 ns rise (mV) | Overshoot at the 1.3 A level, 10 ns / 1 ns (V) | Largest overshoot, 1 ns (V) |
+|---|---|---|---|---|
+| tt | 4.157 | 0.59 / 0.52 | 0.08 / 0.88 | 1.43 |
+| ss | 4.185 | 0.52 / 0.44 | 0.15 / 0.99 | 1.35 |
+| ff | 4.183 | 0.83 / 0.75 | 0.02 / 0.61 | 1.47 |
+| ss_rclow | 4.188 | 0.42 / 0.38 | 0.20 / 1.18 | 1.46 |
+| ff_rchigh | 4.191 | 0.37 / 0.34 | 0.01 / 0.45 | 1.35 |
+
+- The ripple is under 1 mV, the solver's own floor, so no corner rings. The rail and DRV are back under 2 mV before every pulse.
+- The pad voltage at 1.3 A is held at 4.75 V or less by a row of the project's own, so that the overshoot of a 1 ns edge (1.18 V at 1.3 A, ss_rclow) stays under the specification's 6 V. The half-ML fault fails that row.
+- The driver's inner-node resistors leave charge on V13, VMID and V23 in every pulse, which only the diode string drains, so the taps stand a little high at the top levels. On the earlier ladder VMID stood 0.10 V high before the last pulse, and the top levels read about 0.1 V low against a single pulse. The 2 kV figures are not affected, because the 1.3 A level comes sixth.
+
+## Model
+
+`gomrail/model.py` solves the HBM tester (100 pF, 7.5 uH, 1.5 kOhm, 0.5 Ohm bus) with scipy into three states of the clamp: the rail charge on C_rail, the clamp current I(V, G) and ML's gate G.
+
+- I(V, G) is the clamp cell's DC table with MU's gate at V/2, scaled onto the quasi-static TLP points.
+- dG/dt = k dV/dt + I_drv(V, G) / C_g, with I_drv from the driver cell's DC table. k, C_g and C_rail are fitted to one 1 ns, 1.3 A pulse on the macro, so the trigger's delay and the turn-on spike come from the same solve as the crest.
+- The standby current is I = A (T/300 K)^n exp(-Ea/kT), fitted to the macro's operating point at 0, 27, 55 and 85 C at the corner's own supply.
+- A supply ramp gives VRC a lag of RC dV/dt (RC from the detector cell), the driver's DC transfer at that lag gives DRV, plus the rail's coupling into DRV, and the clamp's DC table gives the current. The device voltage is not modelled. It comes from a line in ramp slope through the 10 us and 5 us transistor ramps of the macro at the same corner.
+
+The model bench (`model` in signoff/gomrail.toml, a command that lists the four cells) runs every block simulation at the corner being judged, through signoff's header and netlists, writes the parameters to `build/model/CORNER.json`, and runs a transistor HBM at 2 and 4 kV. `python3 -m gomrail.model sweep`, `ramp` and `leak` then run the long sweeps from those files. One model bench took 201 to 263 s on two cores at ss_rclow.
+
+| Corner | Model, 2 kV (V) | Transistors, 2 kV (V) | Error (%) | Model, 4 kV (V) | Transistors, 4 kV (V) | Error (%) |
+|---|---|---|---|---|---|---|
+| tt | 4.162 | 4.274 | 2.60 | 6.927 | 7.051 | 1.76 |
+| ss | 4.194 | 4.282 | 2.05 | 6.199 | 6.281 | 1.31 |
+| ff | 4.182 | 4.285 | 2.39 | 8.691 | 8.876 | 2.08 |
+| ss_rclow | 4.196 | 4.275 | 1.84 | 6.206 | 6.269 | 1.01 |
+| ff_rchigh | 4.190 | 4.302 | 2.59 | 8.744 | 8.974 | 2.56 |
+
+- At every corner and both levels the peak falls at the current crest. The model's turn-on spike runs 0.08 to 0.15 V under the transistors', and its crest 0.06 to 0.23 V under. The locked row holds the 2 kV error within 10% at every corner in CI.
+- At 8 kV the model gives 9.74 V at ss and 13.78 V at tt. At ff and ff_rchigh the rail passes the top of the clamp table (15 V) from 5.5 kV on, because the channels alone carry only about 3.6 A there even at 20 V, and the sweep says so rather than extrapolating.
+- The model leaves out snapback and self-heating, which the kit does not model, the tap charge that the stepped TLP leaves, and every device voltage but MU's and ML's drain-source under a ramp. The review table gives the run that bounds each.
 
 ## Layout and extraction
 
-Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode.
+Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode.
 
-| Cell | Size (um) | signoff area (um2) | Wiring (fF) | Extracted devices |
+| Cell | Size (um) | Area (um2) | Wiring (fF) | Matched devices |
 |---|---|---|---|---|
-| gomrail_clamp | 104.0 x 49.5 | 5186 | 2938 | 1200 nfet fingers, 2 resistors |
-| gomrail_driver | 37.0 x 140.0 | 5224 | 1452 | 680 pfet fingers, 6 resistors, 1 MIM |
-| gomrail_detect | 69.8 x 66.5 | 4676 | 249 | 2 resistors, 2 MIM, 1 diode |
+| gomrail (macro) | 769.05 x 111.825 | 85,999 | 14,021 | 239 |
+| gomrail_bias | 586.08 x 110.5 | 64,936 | 9,263 | 102 (96 MIM, 6 pfet) |
+| gomrail_clamp | 104.0 x 49.5 | 5,186 | 2,938 | 122 |
+| gomrail_driver | 37.0 x 140.0 | 5,224 | 1,452 | 10 |
+| gomrail_detect | 69.8 x 66.5 | 4,676 | 249 | 5 |
+
+The areas and wiring are signoff's figures from the drawn configurations in the same run. The macro is 5.7 times the kit clamp's 15,000 um2, and the ladder is three quarters of it. Each drawn configuration also meets its own row on its extraction: 4.30 V HBM peak on the whole macro, 4.27 V on the clamp and 4.26 V on the driver (ff_rchigh), 1.38 us on-time on the detector and 0.490 mid-rail on the bias (ss_rclow). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 - MU sits in an isolated p-well on VX over a deep n-well, which an n-well ring with n-taps ties to VDDH. ML has its own p-tap ring on VSS, and an outer p+ ring on VSS surrounds the clamp.
 - The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut.
 - The three pfets of the driver sit in separate n-wells tied to their own sources, and every MIM lies over bare field, which `make capm` checks because neither DRC deck that signoff runs codes capm.10.
 - The kit's nfet card has one body resistance network an instance, so one instance of 600 fingers overstated MU at the HBM peak by 0.22 V (failure log). The schematic and the merged extraction keep 10 fingers a device, and the merged clamp agrees with the finger-by-finger one within 3 mV at tt.
+- The bias is three rows of 16 stacked MIM pairs, one row for each kind, beside a column that holds the diode string, each pfet in its own n-well on its source, inside a VSS p-tap ring. The bands between the rows carry met3 and met4 of one tap and met5 of the next, so the rows join inside the array. V13, V23 and VMID leave the cell's top edge on met3.
+- In the macro the bias is mirrored on the left, a 6.9 um channel runs down its right edge with V13, V23, DRV and VMID, and the clamp and the detector sit side by side with the driver turned across both. The VDDH and VSS pins are met5 stripes over the clamp's own bands, 133 um of label and 141 um of stripe, so the chip's buses land along them and no macro bus adds to the clamped voltage. DRV runs about 85 um of met3 from the driver's coupling MIM to the clamp, about 2.5 Ohm by sheet resistance, which the capacitance-only extraction leaves out.
+- MIM may not lie over the clamp's finger arrays (capm.10), so the ladder sits over bare field beside them. Stacking halves its footprint.
 
+![gomrail](gomrail.png)
 ![gomrail_clamp](gomrail_clamp.png)
 ![gomrail_driver](gomrail_driver.png)
 ![gomrail_detect](gomrail_detect.png)
+![gomrail_bias](gomrail_bias.png)
 
 ## Device figures
 

@@ -122,3 +122,27 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** With the detector unmirrored, the VDDH met5 stripe lay over its MIM top plates, and VRC's coupling to VDDH in the extraction rose from 31 to 106 fF.
 - **Cause.** The MIM top plate is VRC, and met5 over it forms a second capacitor from the rail to the detector's node, which speeds VRC's response to a rail edge.
 - **Fix.** The detector is mirrored so that its MIMs sit at the far end, and both stripes stop 1.4 um short of them (36 fF).
+
+## Leakage operating point settles the taps elsewhere
+
+- **Seen.** The model bench's standby run at ss and 27 C failed Newton, and ngspice's transient fallback reported -6.6 nA of rail current.
+- **Cause.** Runs that started from the previous temperature's solution settled V13, VMID and V23 elsewhere, because their pA currents are below the solver's abstol.
+- **Fix.** One run a temperature, the taps given nodesets at their fractions of the supply, `itl1=1000`, and a run that falls back to a transient now fails.
+
+## Stepped TLP leaves charge on the taps
+
+- **Seen.** Fitted to the ten 100 ns pulses of the tlp record, the model's gate dynamics missed DRV by 0.15 V rms, and on the earlier ladder VMID stood 0.10 V high before the last pulse.
+- **Cause.** The driver's inner-node resistors put charge on V13, VMID and V23 in every pulse, which only the diode string drains, far slower than the 4 us gaps.
+- **Fix.** The gate dynamics are fitted to one fresh 1 ns, 1.3 A pulse and the driver's DC table, which fits DRV within 15 to 23 mV rms. The stepped record still sets the quasi-static I-V, and the deck notes the tap charge.
+
+## Fits that bent on a fired ramp or a plain law
+
+- **Seen.** The device-voltage line of the ramp model bent at ff_rchigh, and a plain Arrhenius law missed the standby current by 17% at ss_rclow.
+- **Cause.** A 2 us transistor ramp fires the clamp at ff_rchigh (517 mA, 2.56 V), so it is not a point of the unfired line, and the standby current mixes junction and subthreshold paths with different temperature laws.
+- **Fix.** The line uses the 10 us and 5 us ramps, and the bench refuses if either fires. The standby law carries a (T/300 K)^n factor, fitted with A and Ea, which misses by 0.7 to 4.5%.
+
+## TLP rows refused for a missing supply
+
+- **Seen.** The first sign-off run with the TLP rows stopped with an error on all three: the tlp deck never uses {vdd}, which their corners set.
+- **Cause.** The pulses strike the unpowered rail, and a row at corners with a supply must say why its bench takes none.
+- **Fix.** Each TLP row gives that reason, as the HBM and step rows do.
