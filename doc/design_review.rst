@@ -86,12 +86,12 @@ The plan was reviewed before design work by reading it against the specification
      - The driver's inner nodes had no DC path, so leakage ratios set them: at ss, 3.0 V, 85 C N1 sat at 0.78 V and P1's gate-drain voltage was 2.22 V, and at sf, 3.6 V, 85 C P1 held 2.34 V drain-source.
      - blocking
      - 101 kOhm from N1 to V23 and from N2 to V13.
-     - The locked configuration gomrail_crossings: crossing_stress 1.875 V at sf_hot, every row met. Wake and leak at fs, 3.6 V, 0 C and at tt, 3.0 and 3.6 V, 0 and 85 C, once outside CI on revision 9cd2836 (design notes), worst 1.845 V.
+     - The locked configuration gomrail_crossings: crossing_stress 1.875 V at sf_hot, every row met. Wake and leak at fs, 3.6 V, 0 C and at tt, 3.0 and 3.6 V, 0 and 85 C, outside CI on the netlists of this revision (design notes), worst 1.852 V.
    * - R2
      - At ff_rchigh a 5 us ramp fired the clamp (351 mA, 2.52 V on a device), so the 10 us rows held with only 1.3 times margin in ramp time.
      - serious
      - Detector RC halved to 0.29 us and the bleeder to 101 kOhm.
-     - The project's rows ramp5_stress (1.946 V) and ramp5_clamp_current (15 uA) at every corner, and step_on_time (1.39 us at ss_rclow). A ramp sweep outside CI on revision 9cd2836 and the model's ramp sweep give the shortest ramp each corner tolerates (design notes).
+     - The project's rows ramp5_stress (1.946 V) and ramp5_clamp_current (15 uA) at every corner, and step_on_time (1.39 us at ss_rclow). A ramp sweep outside CI and the model's ramp sweep give the shortest ramp each corner tolerates, 1 us or less to 4 us (design notes).
    * - R3
      - The HBM peak was a spike at 0.75 ns before ML conducted, 5.84 V at ss_rclow, 0 C, which left 0.16 V for the drawn nets.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reading it against the specification
      - The model's ramp immunity takes the device voltage from a line through two transistor ramps (10 and 5 us) instead of modelling it, and leaves out every voltage pair but MU's and ML's drain-source, the P stack, the power-down and mismatch.
      - minor
      - The transistor rows stay the judge of ramp stress (stress, ramp5_stress, wake_down_stress), and the model's shortest ramp is quoted beside the transistor sweep.
-     - The model's shortest ramps (1.0 to 3.98 us) against the transistor sweep on revision 9cd2836 (1 us or less to 3 us), in the design notes. The model is stricter at ff_rchigh (3.98 against 3 us).
+     - The model's shortest ramps (1.0 to 3.98 us) against a transistor sweep of 1, 2, 3 and 4 us on the same netlists (1 us or less to 4 us), in the design notes. They agree at every corner within the sweep's 1 us steps.
    * - M4
      - The standby model fits four temperatures at the corner's own supply, so it does not follow the supply, and a fit law with free exponent and activation energy can hide a wrong point.
      - minor

@@ -55,7 +55,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 
 The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
 
-The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+The shortest supply ramp that every corner tolerates is 4 us (ff_rchigh, 1.970 V), from a transistor sweep of 1 to 4 us outside CI on the same netlists, against the specification's 10 us, and the model's ramp sweep gives 3.98 us there (design notes). The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 

@@ -39,16 +39,16 @@ The detector's RC is 101 kOhm times 2.9 pF, 0.29 us nominal. The project's own r
 
 | Corner | Stress, 10 us ramp (V) | Stress, 5 us ramp (V) | Peak clamp current, 10 us / 5 us (uA) | Shortest ramp, transistors | Shortest ramp, model (us) |
 |---|---|---|---|---|---|
-| tt | 1.683 | 1.691 | 5.4 / 10.9 | 2 us (1 us draws 367 mA) | 1.41 |
-| ss | 1.528 | 1.534 | 5.4 / 10.9 | 2 us (1 us draws 224 mA) | 1.33 |
-| ff | 1.863 | 1.899 | 5.6 / 11.4 | 3 us (2 us gives 1.998 V) | 2.37 |
-| ss_rclow | 1.837 | 1.842 | 5.4 / 10.8 | 1 us or less (1.889 V, 57 uA) | 1.0 |
-| ff_rchigh | 1.881 | 1.946 | 7.0 / 14.8 | 3 us (1.979 V) | 3.98 |
+| tt | 1.683 | 1.691 | 5.4 / 10.9 | 2 us (1 us draws 369 mA) | 1.41 |
+| ss | 1.528 | 1.534 | 5.4 / 10.9 | 2 us (1 us draws 225 mA) | 1.33 |
+| ff | 1.863 | 1.899 | 5.6 / 11.4 | 3 us (2 us gives 2.005 V) | 2.37 |
+| ss_rclow | 1.837 | 1.842 | 5.4 / 10.8 | 1 us or less (1.894 V, 58 uA) | 1.0 |
+| ff_rchigh | 1.881 | 1.946 | 7.0 / 14.8 | 4 us (1.970 V; 3 us gives 1.984 V) | 3.98 |
 
 - Every 5 us figure is the worse of pwell = 0 and 0.8 pF.
 - MU's drain-source voltage at the end of the ramp sets every figure, and VX tracks VMID through its 101 kOhm in about 0.3 us.
-- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p` on revision 9cd2836, with the bias as its schematic, and was not repeated on this one. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less.
-- The model's column is the shortest ramp that holds both, from the model bench's parameters (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps, so it judges a short ramp at ff_rchigh by that line rather than by a run (model section).
+- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p`, run outside CI on the netlists of this revision. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less, with and without the junction. On revision 9cd2836, with the bias as its schematic, ff_rchigh held 3 us at 1.979 V, and the drawn ladder's extra 5 mV moved it to 4 us.
+- The model's column is the shortest ramp that holds both, from the model bench's parameters (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps (model section). It agrees with the transistor sweep at every corner, within its steps of 1 us.
 
 ## Standby current
 
@@ -85,15 +85,15 @@ The locked configuration gomrail_crossings runs HBM and wake where the five corn
 | ss, 3.0 V, 85 C, res and cap high | 1.535 | 5.4 | 4.52 |
 | sf, 3.6 V, 85 C, res and cap high | 1.875 | 6.8 | 4.37 |
 
-The other crossings were run once outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak`, whose first lines give the corners), on revision 9cd2836 with the bias as its schematic. They were not repeated on this revision.
+The other crossings were run outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak --samples 0`, whose first lines give the corners), on the netlists of this revision.
 
 | Crossing | Stress (V) | Peak clamp current (uA) | Mid-rail ratio | Standby (nA) |
 |---|---|---|---|---|
-| fs, 3.6 V, 0 C | 1.827 | 5.9 | 0.494 | 0.35 |
-| tt, 3.0 V, 0 C | 1.523 | 4.9 | 0.494 | 0.48 |
-| tt, 3.6 V, 0 C | 1.828 | 5.9 | 0.494 | 1.6 |
-| tt, 3.0 V, 85 C | 1.534 | 5.0 | 0.494 | 61 |
-| tt, 3.6 V, 85 C | 1.845 | 6.0 | 0.494 | 81 |
+| fs, 3.6 V, 0 C | 1.835 | 5.9 | 0.492 | 0.35 |
+| tt, 3.0 V, 0 C | 1.529 | 4.9 | 0.492 | 0.48 |
+| tt, 3.6 V, 0 C | 1.836 | 5.9 | 0.492 | 1.6 |
+| tt, 3.0 V, 85 C | 1.540 | 5.0 | 0.492 | 61 |
+| tt, 3.6 V, 85 C | 1.852 | 6.0 | 0.492 | 81 |
 
 None fails, so none is kept as a row.
 
