@@ -30,7 +30,7 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 
 ## Results
 
-Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
+Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone, and the run on b1a1163 (the same circuits and benches) gave the same rows. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
 
 | Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ bash .ci/install && make hbm
 bash .ci/install && make test
 ```
 
-`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 0341421, in a fresh clone with an empty HOME, took 13.1 minutes of wall time and 58 CPU minutes (3409 s user, 95 s system) on 8 cores. A 2-core machine was not tried, and by CPU time it should need about 30 minutes.
+`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision b1a1163, in a fresh clone with an empty HOME, took 12.2 minutes of wall time and 54 CPU minutes (3149 s user, 93 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet again with only its revision line changed. A 2-core machine was not tried, and by CPU time it should need about 27 minutes.
 
 Then `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
 

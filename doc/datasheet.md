@@ -1,6 +1,6 @@
 # Gomrail datasheet
 
-This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision 0341421; change the generator, not this file.
+This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision b1a1163; change the generator, not this file.
 
 Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
