@@ -30,7 +30,7 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 
 ## Results
 
-Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone, and the run on b1a1163 (the same circuits and benches) gave the same rows. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
+Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone, and the run on b1a1163 (the same circuits and benches) gave the same worst figure in every row, since the datasheet it wrote differs only in its revision line. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
 
 | Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
