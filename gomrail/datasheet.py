@@ -10,6 +10,8 @@ import tomllib
 
 import numpy as np
 
+from gomrail import blocks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CLAMP_UM2 = 15000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
@@ -89,13 +91,14 @@ def report(name):
     return data
 
 
-def wrdata(path):
-    """Columns of an ngspice wrdata file: time, then one value column a vector."""
+def wrdata(path, vectors=3):
+    """Time and one column a vector of the hbm bench's wrdata file (pad, discharge, DRV)."""
     path = existing(path, "no waveform")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] % 2 or len(data) < 10:
-        raise Missing(f"{path}: not a wrdata table")
-    return data[:, 0], data[:, 1::2]
+    try:
+        times, values = blocks.read_wrdata(path, vectors)
+    except blocks.SimulationError as error:
+        raise Missing(str(error)) from None
+    return times, np.column_stack(values)
 
 
 # ROWS
