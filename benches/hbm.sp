@@ -22,6 +22,7 @@ xdut vddh 0 gomrail
 .control
 set num_threads=1
 run
+write hbm_tran.raw
 meas tran peak_rail_v max v(pad)
 meas tran peak_current_a max i(vsense)
 meas tran drv_1v when v(xdut.drv)=1 rise=1 > /dev/null

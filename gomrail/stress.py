@@ -12,12 +12,12 @@ from gomrail import MeasureError
 from gomrail.netlist import flatten
 from gomrail.raw import read_raw
 
-PAIRS = (
+GATE_PAIRS = (
     ("gate-source", "gate", "source"),
     ("gate-drain", "gate", "drain"),
     ("gate-bulk", "gate", "bulk"),
-    ("drain-source", "drain", "source"),
 )
+PAIRS = GATE_PAIRS + (("drain-source", "drain", "source"),)
 
 DEFAULT_FILES = {
     "deck": "run.sp",
@@ -34,8 +34,9 @@ class Worst:
     pair: str
     time: float | None  # None at the operating point
 
-    def describe(self):
-        when = "at the operating point" if self.time is None else f"at {self.time * 1e6:.6g} us"
+    def describe(self, unit="us"):
+        scale = {"us": 1e6, "ns": 1e9}[unit]
+        when = "at the operating point" if self.time is None else f"at {self.time * scale:.6g} {unit}"
         return f"{self.device} {self.pair} {self.volts:.4f} V {when}"
 
 
@@ -84,11 +85,11 @@ def terminal_voltages(devices, vectors, source):
     return terminals
 
 
-def worst(devices, terminals, times, select):
+def worst(devices, terminals, times, select, pairs=PAIRS):
     """Largest terminal-pair voltage over the selected points, the first found on a tie."""
     found = None
     for device, voltages in zip(devices, terminals):
-        for pair, first, second in PAIRS:
+        for pair, first, second in pairs:
             stress = np.abs(voltages[first][select] - voltages[second][select])
             index = int(np.argmax(stress))
             if found is None or stress[index] > found.volts:
