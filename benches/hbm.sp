@@ -1,23 +1,37 @@
-* hbm: human-body-model discharge into the unpowered rail
+* hbm: human-body-model discharge into the rail, unpowered or held at {vdd}
 .include ../cells/gomrail.spice
 
-.param kv=2
+.param kv=2 powered=0
+* TESTER
 * 7.5 uH cuts the peak to about 1.22 A at 2 kV, so the charge is raised 7 percent
 * to keep the 1.3 A peak that the limit is set at. drive_ratio checks it.
-.param vcharge={kv*1070}
-.csparam kv={kv}
+.param c_hbm=100p l_hbm=7.5u r_hbm=1.5k volts_per_kv=1070 amps_per_kv=0.65
+.param r_bus=0.5
+* SUPPLY NETWORK
+* Only with powered=1. A board regulator seen through 10 nH of package, bond wire
+* and trace, and about 10 Ohm of output impedance at the discharge's tens of MHz,
+* where a regulator's loop no longer sinks current.
+.param r_supply=10 l_supply=10n
+.param vcharge={kv*volts_per_kv}
+.csparam kv={kv} amps_per_kv={amps_per_kv}
 
-* TESTER
-chbm src 0 100p ic={vcharge}
-lhbm src nl 7.5u
+* A charged capacitor is an uncharged one behind a step to its voltage, so the
+* operating point is found with the tester idle, at the supply or at 0 V.
+vcharge charge 0 pwl(0 0 10p {vcharge})
+chbm charge src {c_hbm}
+lhbm src nl {l_hbm}
 vsense nl ns 0
-rhbm ns pad 1.5k
-rbus pad vddh 0.5
+rhbm ns pad {r_hbm}
+rbus pad vddh {r_bus}
+
+vsupply supply 0 {powered*vdd}
+lsupply supply nsupply {l_supply}
+rsupply nsupply pad {powered ? r_supply : 1e12}
 
 xdut vddh 0 gomrail
 
 * 10 ps steps through the turn-on and the current's peak
-.tran 10p 200n 0 10p uic
+.tran 10p 200n 0 10p
 
 .control
 set num_threads=1
@@ -25,6 +39,7 @@ run
 write hbm_tran.raw
 meas tran peak_rail_v max v(pad)
 meas tran peak_current_a max i(vsense)
+meas tran start_v find v(pad) at=0
 meas tran drv_1v when v(xdut.drv)=1 rise=1 > /dev/null
 meas tran ml_vgs_max_v max v(xdut.drv)
 let p1_vsg = v(vddh)-v(xdut.vrc)
@@ -39,7 +54,7 @@ let ran_to_end = end_v*0+1
 wrdata hbm_wave.dat v(pad) i(vsense) v(xdut.drv)
 
 let drv_1v_ns = drv_1v*1e9
-let drive_ratio = peak_current_a/(0.65*kv)
+let drive_ratio = peak_current_a/(amps_per_kv*kv)
 print drv_1v_ns drive_ratio
 .endc
 .end
