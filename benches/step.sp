@@ -12,8 +12,8 @@ xdut vddh 0 gomrail
 .control
 set num_threads=1
 tran 1n $&t_end 0 20n
-* The rail current stands for the clamp current. The other blocks take a few
-* mA of displacement current during the 10 ns edge and under 50 uA after it.
+* The rail current stands for the clamp current, since the other blocks draw
+* under 50 uA after the edge.
 let rail_ma = -i(vstep)*1e3
 wrdata step_current.dat rail_ma
 meas tran peak_rail_v max v(pad)

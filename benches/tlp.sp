@@ -5,13 +5,7 @@
 .param t_end={10*period}
 
 * LINE
-* Each source adds one pulse, charged to 50 Ohm times its level so that the
-* line would drive exactly that current into a short. Levels 0.1 to 2.6 A.
-* The rail and DRV are back under a few mV within the 4 us gaps. The ladder taps
-* are not: the driver's inner-node resistors leave charge on them in every pulse
-* that only the diode string drains, over far longer than any gap of one run. The
-* raised VMID gives MU more gate drive, so the top levels read a little lower than
-* a single pulse of the same level would.
+* Each source adds one pulse at 50 Ohm times its level, the current into a short.
 vl1 src l1 pulse(0 {50*0.1} {0*period+100n} {rise} {rise} {width})
 vl2 l1 l2 pulse(0 {50*0.2} {1*period+100n} {rise} {rise} {width})
 vl3 l2 l3 pulse(0 {50*0.4} {2*period+100n} {rise} {rise} {width})
@@ -28,13 +22,12 @@ rbus pad vddh 0.5
 
 xdut vddh 0 gomrail
 
-* Steps of 1 ns at most, so that a ringing loop cannot hide between time points
+* at most 1 ns a step, so ringing shows
 .tran 0.1n {t_end} 0 1n uic
 
 .control
 set num_threads=1
 run
-* Every pulse is cut out of this record, so a cut run shows as a missing pulse.
 wrdata tlp.dat v(src) v(pad) i(vsense) v(xdut.drv)
 .endc
 .end

@@ -11,13 +11,12 @@ vsup sup 0 pwl(0 0 {ramp} {vdd} {t_mid} {vdd} {t_down} 0)
 rsup sup vddh 1
 xdut vddh 0 gomrail
 
-* MU's p-well to deep n-well junction has no device in the kit's extraction, so
-* PWELL puts its capacitance back from the bench (0.8p at 1.65 V of reverse bias).
+* MU's p-well junction, which extraction leaves out (0.8p at 1.65 V)
 cpwell xdut.xclamp.vx vddh {pwell+1e-18}
 
 .control
 set num_threads=1
-* A one-point DC sweep is the operating point at the supply, because the
+* A one-point DC sweep gives the operating point at the supply, because the
 * transient must start from 0 V.
 dc vsup $&vdd_dc $&vdd_dc 1
 write wake_op.raw
