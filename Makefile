@@ -7,40 +7,68 @@ TEMP ?=
 VDD ?=
 KV ?=
 RAMP ?=
+JOBS ?=
 
 DRAWN := gomrail_clamp gomrail_detect gomrail_driver gomrail_bias
 MACRO := gomrail
+CELLS := $(DRAWN) $(MACRO)
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ARGUMENTS := --samples "$(SAMPLES)" --temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)" --jobs "$(JOBS)"
 
-.PHONY: $(BENCHES) test unit signoff ladder clean layout lvs pex capm pictures datasheet
+.PHONY: $(BENCHES) model arguments test unit signoff ladder clean layout lvs pex capm pictures datasheet
+.DELETE_ON_ERROR:
 
 # BENCHES
 # The benches simulate the drawn cells as their merged extractions.
 $(BENCHES): pex
-	@python3 -m gomrail.simargs $@ --corner "$(CORNER)" --samples "$(SAMPLES)" \
-		--temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)"
+	@python3 -m gomrail.simargs $@ --corner "$(CORNER)" $(ARGUMENTS)
+
+# Every corner, unless CORNER is given
+MODEL_CORNER := $(if $(filter file,$(origin CORNER)),,$(CORNER))
+model: pex
+	@python3 -m gomrail.simargs model --corner "$(MODEL_CORNER)" --jobs "$(JOBS)"
+
+# A bench goal checks its arguments before any layout or extraction step starts,
+# because every layout waits for this check.
+GOALS := $(filter $(BENCHES) model,$(MAKECMDGOALS))
+ifneq ($(GOALS),)
+CHECK := arguments
+endif
+
+arguments:
+	@for bench in $(GOALS); do \
+		corner="$(CORNER)"; test $$bench != model || corner="$(MODEL_CORNER)"; \
+		python3 -m gomrail.simargs $$bench --check --corner "$$corner" $(ARGUMENTS) || exit 1; \
+	done
 
 # LAYOUT
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
+layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/$(MACRO).gds: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl | $(CHECK)
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
+# EXTRACTION
 # The match runs inside signoff extract, which writes build/extracted/CELL.spice.
-lvs: layout
-	@for cell in $(DRAWN); do signoff extract -D pex= signoff/$$cell.toml $$cell || exit 1; done
-	@signoff extract -D pex= signoff/$(MACRO)_macro.toml $(MACRO)
+lvs: $(CELLS:%=build/extracted/%.spice)
 
-pex: lvs
-	@for cell in $(DRAWN) $(MACRO); do \
-		python3 -m gomrail.extracted build/extracted/$$cell.spice -o build/pex/$$cell.spice || exit 1; \
-	done
+build/extracted/%.spice: build/layout/%.gds cells/%.spice
+	signoff extract -D pex= signoff/$*.toml $*
+
+# The macro's schematic includes its four cells.
+build/extracted/$(MACRO).spice: build/layout/$(MACRO).gds cells/$(MACRO).spice $(DRAWN:%=cells/%.spice)
+	signoff extract -D pex= signoff/$(MACRO)_macro.toml $(MACRO)
+
+pex: $(CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/extracted/%.spice gomrail/extracted.py
+	@mkdir -p build/pex
+	python3 -m gomrail.extracted $< -o $@
 
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout

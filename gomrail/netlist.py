@@ -2,11 +2,17 @@ import os
 import pathlib
 import re
 from dataclasses import dataclass, field
+from decimal import Decimal
 
 from gomrail import MeasureError
 
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 GROUND = ("0", "gnd")
+
+# A plain number with an optional SPICE scale suffix (10u, 2.5n, 1e-5, 2meg)
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 
 
 class NetlistError(MeasureError):
@@ -48,6 +54,42 @@ def flatten(path, kit_root=None):
     devices = []
     _walk(deck, deck.top, "", {}, (), devices)
     return devices
+
+
+def spice_number(text):
+    """The value of a plain SPICE number, or None for anything else."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    mantissa, suffix = match.groups()
+    return float(Decimal(mantissa).scaleb(SCALE[suffix.lower()] if suffix else 0))
+
+
+def deck_parameters(path, names):
+    """The named .param values of a deck, each set exactly once to a plain number."""
+    try:
+        text = pathlib.Path(path).read_text(encoding="utf-8", errors="replace")
+    except OSError as error:
+        raise NetlistError(f"cannot read deck {path}: {error.strerror}") from None
+    found = {}
+    for where, line in _join((f"{path}:{number}", line.strip())
+                             for number, line in enumerate(text.splitlines()[1:], 2)
+                             if line.strip() and not line.lstrip().startswith("*")):
+        if line.split()[0].lower() != ".param":
+            continue
+        for name, value in PARAM.findall(line):
+            name = name.lower()
+            if name not in names:
+                continue
+            if name in found:
+                raise NetlistError(f"{where}: .param {name} is set a second time")
+            found[name] = spice_number(value)
+            if found[name] is None:
+                raise NetlistError(f"{where}: .param {name}={value} is not a plain number")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise NetlistError(f"{path} sets no .param {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 # READING

@@ -1,19 +1,30 @@
 """Checks the make variables of one bench run and starts it through `signoff sim`."""
 
 import argparse
-import os
+import math
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
+
+from gomrail.netlist import spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gomrail.toml"
 LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
-BENCHES = ("hbm", "leak", "wake", "step", "devices")
+RESULTS = ROOT / "build" / "signoff"
+BENCHES = ("hbm", "leak", "wake", "step", "devices", "model")
 
-# A plain number with an optional SPICE scale suffix (10u, 2.5n, 1e-5)
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[fpnumk])?", re.IGNORECASE)
+# ACCEPTED RANGES
+# name: lowest, highest, whether the lowest itself is accepted, unit
+RANGES = {
+    "temp": (0.0, 85.0, True, "C"),  # the specification's temperature range
+    "vdd": (3.0, 3.6, True, "V"),  # the specification's supply range
+    "kv": (0.0, 4.0, False, "kV"),  # 5 kV stops with 'timestep too small' at ff_rchigh
+    "ramp": (0.0, math.inf, False, "s"),
+}
 
 
 class ArgumentError(Exception):
@@ -25,49 +36,125 @@ def corners():
         return [corner["name"] for corner in tomllib.load(file)["corner"]]
 
 
-def command(bench, corner="tt", samples="0", **values):
+def accepted(name):
+    low, high, low_included, unit = RANGES[name]
+    if math.isinf(high):
+        return f"above {low:g} {unit}"
+    if low_included:
+        return f"{low:g} to {high:g} {unit}"
+    return f"above {low:g} and at most {high:g} {unit}"
+
+
+def check_value(name, value):
+    low, high, low_included, _ = RANGES[name]
+    for part in value.split(","):
+        number = spice_number(part)
+        if number is None:
+            raise ArgumentError(f"{name.upper()}={value!r} is not a number")
+        if not (low <= number if low_included else low < number) or number > high:
+            raise ArgumentError(f"{name.upper()}={part} is outside the accepted range, {accepted(name)}")
+
+
+def command(bench, corner="", samples="0", jobs="", **values):
     """The signoff command for one bench, or ArgumentError naming the bad value."""
     if bench not in BENCHES:
         raise ArgumentError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
     known = corners()
+    # The model bench fits every corner unless one is named.
+    if not corner:
+        corner = ",".join(known) if bench == "model" else "tt"
     for name in corner.split(","):
         if name not in known:
             raise ArgumentError(f"unknown corner {name!r}, expected one of {', '.join(known)}")
     if not re.fullmatch(r"\d+", samples):
         raise ArgumentError(f"SAMPLES={samples!r} is not a whole number")
+    if jobs and not re.fullmatch(r"[1-9]\d*", jobs):
+        raise ArgumentError(f"JOBS={jobs!r} is not a whole number above 0")
 
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", samples]
+    words = ["signoff", "sim", CONFIG, bench, "--out", str(results(bench).relative_to(ROOT)),
+             "--corner", corner, "--samples", samples]
+    if jobs:
+        words += ["-j", jobs]
     for name, value in values.items():
         if value in (None, ""):
             continue
-        for part in value.split(","):
-            if not NUMBER.fullmatch(part):
-                raise ArgumentError(f"{name.upper()}={value!r} is not a number")
+        check_value(name, value)
         words += ["--at", f"{name}={value}"]
     return words
+
+
+# LAST GOOD RESULTS
+
+def results(bench):
+    return RESULTS / f"gomrail.sim.{bench}"
+
+
+def measured(folder):
+    """True when the run left a table in which every row has a value, met or not."""
+    table = pathlib.Path(folder) / "spec" / "table.md"
+    if not table.is_file():
+        return False
+    statuses = [line.rstrip().rstrip("|").rsplit("|", 1)[-1].strip()
+                for line in table.read_text(errors="replace").splitlines()[2:] if line.startswith("|")]
+    return bool(statuses) and not any(status.startswith("not measured") for status in statuses)
+
+
+def run_keeping(words, folder):
+    """Runs signoff sim and puts the last good results back when the run fails.
+
+    signoff empties its folder on every call, so the last good one is moved aside first.
+    A run whose every row has a value is good, whether or not it meets the limits.
+    """
+    folder = pathlib.Path(folder)
+    kept = folder.with_name(folder.name + ".last")
+    failed = folder.with_name(folder.name + ".failed")
+    shutil.rmtree(kept, ignore_errors=True)
+    if folder.exists():
+        folder.rename(kept)
+
+    try:
+        code = subprocess.run(words, cwd=ROOT).returncode
+    except KeyboardInterrupt:
+        code = 130
+    if code == 0 or measured(folder):
+        shutil.rmtree(kept, ignore_errors=True)
+        return code
+
+    shutil.rmtree(failed, ignore_errors=True)
+    if folder.exists():
+        folder.rename(failed)
+    message = f"the run failed; its files are in {failed}"
+    if kept.exists():
+        kept.rename(folder)
+        message += f", and {folder} holds the last good run again"
+    print(message, file=sys.stderr)
+    return code
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="")
     parser.add_argument("--samples", default="0")
-    for name in ("temp", "vdd", "kv", "ramp"):
+    parser.add_argument("--jobs", default="")
+    for name in RANGES:
         parser.add_argument(f"--{name}", default="")
+    parser.add_argument("--check", action="store_true", help="check the values and run nothing")
     parser.add_argument("--dry-run", action="store_true", help="print the command only")
     args = parser.parse_args(argv)
 
     try:
-        words = command(args.bench, args.corner or "tt", args.samples or "0",
-                        temp=args.temp, vdd=args.vdd, kv=args.kv, ramp=args.ramp)
+        words = command(args.bench, args.corner, args.samples or "0", args.jobs,
+                        **{name: getattr(args, name) for name in RANGES})
     except ArgumentError as error:
         print(f"make {args.bench}: {error}; nothing was run", file=sys.stderr)
         return 2
+    if args.check:
+        return 0
     print(" ".join(words), flush=True)
     if args.dry_run:
         return 0
-    os.chdir(ROOT)
-    os.execvp(words[0], words)
+    return run_keeping(words, results(args.bench))
 
 
 if __name__ == "__main__":
