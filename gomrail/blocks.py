@@ -1,12 +1,15 @@
+import functools
 import math
 import os
 import pathlib
 import re
 import subprocess
+from dataclasses import dataclass, fields
 
 import numpy as np
 
 from gomrail import MeasureError
+from gomrail.netlist import deck_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MACRO = ROOT / "cells" / "gomrail.spice"
@@ -20,12 +23,30 @@ DRIVER_LAG = (0.0, 2.0, 0.025)
 RAMPS = (10e-6, 5e-6, 2e-6)  # s, transistor ramps of the macro
 STRESS_RAMPS = 2  # the first ones, which must not fire the clamp at any corner
 RAMP_HOLD = 2e-6
-TRIGGER_LEVEL = 1.3  # A
+HBM_PEAK_CURRENT = 1.3  # A, the peak of a 2 kV discharge, at which the rail limits are set
 TRIGGER_END = 60e-9
 
 
 class SimulationError(MeasureError):
     pass
+
+
+# HBM TESTER
+
+@dataclass(frozen=True)
+class Tester:
+    c_hbm: float  # F
+    l_hbm: float  # H
+    r_hbm: float  # Ohm
+    volts_per_kv: float  # charge per kV of the named level
+    amps_per_kv: float  # peak current per kV that the bench must deliver
+    r_bus: float  # Ohm, pad to VDDH
+
+
+@functools.cache
+def tester(deck=HBM_DECK):
+    """The HBM tester and bus, as the hbm bench sets them."""
+    return Tester(**deck_parameters(deck, tuple(field.name for field in fields(Tester))))
 
 
 # DECK TEXT
@@ -216,10 +237,10 @@ wrdata ramp_{ramp * 1e6:g}us.dat rail_a mu_vds v(xdut.xclamp.vx) v(xdut.drv)
 def trigger_deck(header, netlist):
     return preamble(header, netlist) + f"""
 * one TLP pulse with a 1 ns rise, for the driver's turn-on
-vline src 0 pulse(0 {50 * TRIGGER_LEVEL:g} 1n 1n 1n 100n)
+vline src 0 pulse(0 {50 * HBM_PEAK_CURRENT:g} 1n 1n 1n 100n)
 rline src nl 50
 vsense nl pad 0
-rbus pad vddh 0.5
+rbus pad vddh {tester().r_bus:g}
 xdut vddh 0 gomrail
 
 .tran 5p {TRIGGER_END:g} 0 10p uic

@@ -1,3 +1,4 @@
+import json
 import pathlib
 
 import numpy as np
@@ -39,3 +40,14 @@ def cases():
 @pytest.fixture
 def make_raw():
     return raw_bytes
+
+
+@pytest.fixture
+def corner(cases):
+    """Parameters of one corner from the model's test case, with some values changed."""
+    def make(name, **changes):
+        data = json.loads((cases / "model_corner.json").read_text())
+        data["corner"] = name
+        data.update(changes)
+        return data
+    return make
