@@ -68,7 +68,7 @@ bash .ci/install && make test
 
 `.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision b1a1163, in a fresh clone with an empty HOME, took 12.2 minutes of wall time and 54 CPU minutes (3149 s user, 93 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet again with only its revision line changed. A 2-core machine was not tried, and by CPU time it should need about 27 minutes.
 
-Then `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
+Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
 
 ## Sign-off
 
@@ -85,7 +85,13 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | `make pictures` | `doc/CELL.png` for each drawn cell and the macro, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make datasheet` | the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
 
-The bench targets build the merged extractions first.
+The bench targets build the merged extractions first. Every step rebuilds only what is older than its sources, as the table below gives them, so a second `make hbm` extracts nothing. The macro's GDS also depends on the four leaf GDS, and its extraction on the four leaf schematics, which its own schematic includes. A planted fault patches a schematic and a layout script in a copy of the project, so its `make pex` rebuilds that cell and the macro, and a copy without `build/` rebuilds everything.
+
+| File | Made from |
+|---|---|
+| `build/layout/CELL.gds` | `layout/CELL.tcl` |
+| `build/extracted/CELL.spice` | `build/layout/CELL.gds` and `cells/CELL.spice` |
+| `build/pex/CELL.spice` | `build/extracted/CELL.spice` and `gomrail/extracted.py` |
 
 ## Benches
 
@@ -97,11 +103,23 @@ The bench targets build the merged extractions first.
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
 | `signoff sim signoff/gomrail.toml tlp` | ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A, through the 0.5 Ohm bus into the unpowered rail, 10 ns rise (`--at rise=1n` for 1 ns) | tlp.v_1p3a_v, ring_max_mv, overshoot_max_v, and each level's voltage, current, overshoot and ripple |
-| `signoff sim signoff/gomrail.toml model` | the model bench: block runs at the corner, the fit, and transistor HBM at 2 and 4 kV | model.hbm_error_pct, model and transistor peaks, fit figures |
+| `make model` | the model bench at every corner, or at CORNER when it is given: block runs at the corner, the fit, transistor HBM at 2 and 4 kV, and the parameters in `build/model/CORNER.json` | model.hbm_error_pct, model and transistor peaks, transistor_gate_stress_v and transistor_gate_stress_4kv_v, fit figures |
 
-Each target runs `signoff sim` on one bench. The variables CORNER (tt, ss, ff, ff_rchigh or ss_rclow, default tt), TEMP, VDD, KV, RAMP and SAMPLES pass through, for example `make hbm KV=2 CORNER=ss TEMP=85` or `make wake RAMP=10u`. An unknown corner or a value that is not a number stops the target before anything runs. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`.
+Each target runs `signoff sim` on one bench. The variables below pass through, for example `make hbm KV=2 CORNER=ss TEMP=85` or `make wake RAMP=10u`, and TEMP, VDD, KV and RAMP take a SPICE number or a list with commas (`VDD=3.0,3.6`).
 
-The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress measurement takes every MOS device from the simulated netlist and fails when it cannot measure one of them.
+| Variable | Accepted | Default |
+|---|---|---|
+| CORNER | tt, ss, ff, ff_rchigh or ss_rclow, or a list of them | tt, and every corner for `make model` |
+| TEMP | 0 to 85 C, the specification's range | the corner's |
+| VDD | 3.0 to 3.6 V, the specification's range | the corner's |
+| KV | above 0 and at most 4 kV | each row's own, else the deck's 2 kV |
+| RAMP | above 0 s | each row's own, else the deck's 10 us |
+| SAMPLES | a whole number | 0 |
+| JOBS | signoff's `-j`, a whole number above 0 | signoff's own |
+
+A bad value stops the target with the accepted range before any layout or extraction step runs. KV stops at 4 kV because the extracted HBM run at ff_rchigh ends in 'Timestep too small' on a body node of ML at 5 kV, while 4 kV finishes at 0 and 85 C. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`. signoff empties that folder on every call, so the target moves the last run aside first. A run that leaves a row without a value, or that fails with no table, is moved to `build/signoff/gomrail.sim.BENCH.failed/` and the last good run is put back, while a run whose rows all have values stays, whether or not they meet the limits.
+
+The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The tester and the bus are set once, as `.param` lines of `benches/hbm.sp` (c_hbm, l_hbm, r_hbm, volts_per_kv, amps_per_kv, r_bus), and the model reads them from there. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress measurement takes every MOS device from the simulated netlist and fails when it cannot measure one of them.
 
 ## Layout of the repository
 
@@ -109,7 +127,7 @@ The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharg
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, the macro, and `ladder.py`, which types out the MIM ladder in gomrail_bias |
 | benches/ | ngspice decks |
-| gomrail/ | the model and its block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the finger merge of extracted netlists, the MIM check and the datasheet writer |
+| gomrail/ | the model's equations and sweeps (`model.py`), its bench, fits, parameter files and block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the finger merge of extracted netlists, the MIM check and the datasheet writer |
 | layout/ | one Magic script a drawn cell |
 | signoff/ | the locked limits, one configuration each for the macro's rows, the crossings and each block, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |

@@ -146,3 +146,9 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** The first sign-off run with the TLP rows stopped with an error on all three: the tlp deck never uses {vdd}, which their corners set.
 - **Cause.** The pulses strike the unpowered rail, and a row at corners with a supply must say why its bench takes none.
 - **Fix.** Each TLP row gives that reason, as the HBM and step rows do.
+
+## HBM bench past 4 kV at ff_rchigh
+
+- **Seen.** `make hbm KV=5 CORNER=ff_rchigh` stopped with 'Timestep too small' at 11.6 ns (0 C) and 22.4 ns (85 C), on the body node of one merged ML finger group of the extracted clamp. At 4 kV all three runs of the corner finished, with an 11.7 V peak at 0 C.
+- **Cause.** The kit's channels alone carry the discharge, with no snapback, so past 4 kV the rail climbs past 10 V and the body junctions of ML's extracted devices take steps the solver cannot follow.
+- **Fix.** The make targets accept KV above 0 and up to 4 kV, and higher levels belong to the model's sweep.
