@@ -22,6 +22,9 @@ def gate_stress(folder, name):
     except FileNotFoundError:
         raise ModelError(f"{name}: ngspice wrote no {HBM_RAW}") from None
     found, _, _ = oxide.measure(folder / f"{name}.sp", raw)
+
+    # Each raw file holds every node, about 100 MB a run, so it is kept only when the measure fails.
+    raw.unlink()
     return found.volts
 
 

@@ -18,7 +18,7 @@ def test_gate_stress_of_one_run(run_folder, make_raw):
     (run_folder / HBM_RAW).write_bytes(make_raw({"time": TIMES, "v(d)": [0.0, 0.5, 0.0], "v(g)": [0.0, 3.1, 1.0],
                                                  "v(s)": [0.0, 0.0, -0.4]}))
     assert gate_stress(run_folder, "hbm_2kv") == pytest.approx(3.1, abs=1e-6)
-    assert (run_folder / "hbm_2kv.raw").exists() and not (run_folder / HBM_RAW).exists()
+    assert not (run_folder / HBM_RAW).exists() and not (run_folder / "hbm_2kv.raw").exists()
 
 
 def test_gate_stress_without_raw(run_folder):
@@ -30,6 +30,7 @@ def test_gate_stress_with_a_missing_net(run_folder, make_raw):
     (run_folder / HBM_RAW).write_bytes(make_raw({"time": TIMES, "v(d)": [0.0] * 3, "v(g)": [1.0] * 3}))
     with pytest.raises(MeasureError, match="net s"):
         gate_stress(run_folder, "hbm_2kv")
+    assert (run_folder / "hbm_2kv.raw").exists()
 
 
 def test_gate_stress_with_a_garbled_raw(run_folder):
