@@ -10,10 +10,12 @@
 * SUPPLY NETWORK
 * Only with powered=1. A board regulator seen through 10 nH of package, bond wire
 * and trace, and about 10 Ohm of output impedance at the discharge's tens of MHz,
-* where a regulator's loop no longer sinks current.
+* where a regulator's loop no longer sinks current. This is the bench's estimate
+* of the chip around the macro, not part of it. On-chip decoupling is left out,
+* because every path beside the clamp takes part of the discharge from it.
 .param r_supply=10 l_supply=10n
 .param vcharge={kv*volts_per_kv}
-.csparam kv={kv} amps_per_kv={amps_per_kv}
+.csparam kv={kv} amps_per_kv={amps_per_kv} powered={powered}
 
 * A charged capacitor is an uncharged one behind a step to its voltage, so the
 * operating point is found with the tester idle, at the supply or at 0 V.
@@ -50,8 +52,19 @@ meas tran p1_vsg_max_v max p1_vsg
 meas tran end_v find v(pad) at=199.9n
 let ran_to_end = end_v*0+1
 
+* SUPPLY AT THE CREST
+* i(vsupply) is the current that the supply network sinks from the pad. Every
+* point at the discharge's largest value is averaged, so a flat crest is taken whole.
+if powered > 0
+  let crest = i(vsense) ge vecmax(i(vsense))
+  let supply_crest_a = mean(i(vsupply)*crest)/mean(crest)
+  let pad_crest_v = mean(v(pad)*crest)/mean(crest)
+  let supply_crest_pct = 100*supply_crest_a/peak_current_a
+  print supply_crest_a supply_crest_pct pad_crest_v
+end
+
 * waveform for the datasheet
-wrdata hbm_wave.dat v(pad) i(vsense) v(xdut.drv)
+wrdata hbm_wave.dat v(pad) i(vsense) v(xdut.drv) i(vsupply)
 
 let drv_1v_ns = drv_1v*1e9
 let drive_ratio = peak_current_a/(amps_per_kv*kv)
