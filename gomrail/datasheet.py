@@ -15,6 +15,8 @@ from gomrail import blocks
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CLAMP_UM2 = 15000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+DECK_PARAM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^}]*\}|\S+)")
+GATE_WORST = re.compile(r"^worst gate stress: (\S+) (gate-\w+) ([-+0-9.eE]+) V at (.+?) \((.*)\)\s*$")
 
 
 class Missing(Exception):
@@ -91,8 +93,8 @@ def report(name):
     return data
 
 
-def wrdata(path, vectors=3):
-    """Time and one column a vector of the hbm bench's wrdata file (pad, discharge, DRV)."""
+def wrdata(path, vectors=4):
+    """Time and one column a vector of the hbm bench's wrdata file (pad, discharge, DRV, supply)."""
     path = existing(path, "no waveform")
     try:
         times, values = blocks.read_wrdata(path, vectors)
@@ -101,13 +103,183 @@ def wrdata(path, vectors=3):
     return times, np.column_stack(values)
 
 
+def deck_params(path):
+    """Every name = value of a deck's .param lines, values as written."""
+    path = existing(path, "no such deck")
+    params = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in DECK_PARAM.findall(line):
+                params[name] = value
+    if not params:
+        raise Missing(f"{path}: no .param line")
+    return params
+
+
+def include_lines(path):
+    """The files that a netlist's .include lines name, in order."""
+    path = existing(path, "no such netlist")
+    found = [line.split()[1] for line in path.read_text().splitlines()
+             if line.lower().startswith(".include") and len(line.split()) > 1]
+    if not found:
+        raise Missing(f"{path}: no .include line")
+    return found
+
+
+# RUNS
+def place(where):
+    """Corner and settings of a run as values.csv names it, "tt powered=1 temp=0"."""
+    corner, *settings = where.split() or [""]
+    if not corner or "=" in corner:
+        raise Missing(f"no corner in the run '{where}'")
+    params = {}
+    for setting in settings:
+        name, equals, value = setting.partition("=")
+        if not equals or not name or not value:
+            raise Missing(f"run '{where}': '{setting}' is not name=value")
+        params[name] = value
+    return corner, params
+
+
+def run_folder(bench_folder, where):
+    """A run's own folder, named by signoff after its corner and settings joined by underscores."""
+    corner, params = place(where)
+    name = "_".join([corner] + [f"{key}_{value}" for key, value in params.items()])
+    folder = pathlib.Path(bench_folder) / name
+    if not folder.is_dir():
+        raise Missing(f"{folder}: no folder for the run '{where}'")
+    return folder
+
+
+def row_values(values_csv, row):
+    """Every (where, value) of one row in values.csv."""
+    path = existing(values_csv, "no values; run `make signoff` first")
+    found = []
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record.get("row") != row:
+                continue
+            try:
+                found.append((record["where"], float(record["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise Missing(f"{path}: {row} at {record.get('where')} has no number") from None
+    if not found:
+        raise Missing(f"{path}: no value of the row {row}")
+    return found
+
+
+def worst_by_corner(records):
+    """The largest value at each corner, with the run it came from."""
+    worst = {}
+    for where, value in records:
+        corner, _ = place(where)
+        if corner not in worst or value > worst[corner][1]:
+            worst[corner] = (where, value)
+    return worst
+
+
+def gate_worst(post_log):
+    """Device, pair, time and nets of the oxide measurement's worst, or None when the log names none."""
+    path = existing(post_log, "no post log")
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("worst gate stress:"):
+            continue
+        match = GATE_WORST.match(line)
+        if not match:
+            raise Missing(f"{path}: cannot read '{line}'")
+        return dict(zip(("device", "pair", "volts", "time", "nets"), match.groups()))
+    return None
+
+
+# LAYOUT
+# Magic's commands are replaced by recorders, so the macro's own script computes
+# every box and the pins come out exactly as it draws them.
+PIN_READER = r"""
+set labels {}
+set current {0 0 0 0}
+proc micron {value} {
+    if {[regexp {^(-?[0-9.]+)um$} $value -> number]} { return $number }
+    if {[string is double -strict $value] && $value == 0} { return 0 }
+    error "box value $value is not in um"
+}
+proc box {what args} {
+    global current
+    if {$what ne "values"} { error "box $what is not read" }
+    set current [lmap value $args {micron $value}]
+}
+proc label {name position layer} {
+    global labels current
+    lappend labels [list $name $layer {*}$current 0]
+}
+proc port {what} {
+    global labels
+    lset labels end end 1
+}
+foreach command {gds load paint getcell identify select quit} {
+    proc $command {args} {}
+}
+"""
+LAYERS = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
+
+
+def layout_labels(script):
+    """Name, layer, box (um) and port flag of every label that a Magic layout script places."""
+    script = existing(script, "no layout script")
+    # tclsh reports an error in a script on stdin and carries on, so the whole run is caught here.
+    body = PIN_READER + f"source {{{script}}}\nforeach entry $labels {{ puts $entry }}\n"
+    text = f"if {{[catch {{{body}}} message]}} {{\n    puts stderr $message\n    exit 1\n}}\n"
+    try:
+        done = subprocess.run(["tclsh"], input=text, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise Missing(f"{script}: tclsh did not run: {error}") from None
+    if done.returncode != 0:
+        raise Missing(f"{script}: {done.stderr.strip().splitlines()[0] if done.stderr.strip() else 'tclsh failed'}")
+    labels = []
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) != 7:
+            raise Missing(f"{script}: cannot read the label '{line}'")
+        name, layer, *box, port = fields
+        labels.append({"name": name, "layer": LAYERS.get(layer, layer),
+                       "box": tuple(float(value) for value in box), "port": port == "1"})
+    return labels
+
+
+def layout_pins(script):
+    pins = [label for label in layout_labels(script) if label["port"]]
+    if not pins:
+        raise Missing(f"{script}: no label is made a port")
+    return pins
+
+
+def outline(gds, cell, area_um2):
+    """Bounding box (um) of a cell in its GDS, which must agree with the area that signoff measured."""
+    gds = existing(gds, "no GDS; run `make layout`")
+    try:
+        import klayout.db
+    except ImportError as error:
+        raise Missing(f"{gds}: no KLayout module to read it with: {error}") from None
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise Missing(f"{gds}: {error}") from None
+    if not layout.has_cell(cell):
+        raise Missing(f"{gds}: no cell {cell}")
+    box = layout.cell(cell).dbbox()
+    if box.empty():
+        raise Missing(f"{gds}: {cell} is empty")
+    if abs(box.width() * box.height() - area_um2) > 1e-4 * area_um2:
+        raise Missing(f"{gds}: {cell} is {box.width():g} x {box.height():g} um, not the {area_um2:g} um2 "
+                      f"of the sign-off run, so one of them is out of date")
+    return box.left, box.bottom, box.right, box.top
+
+
 # ROWS
-def source(row, figure, used, drawn):
-    """Where a row's figures come from. signoff calls the netlists that a configuration gives
-    "configured", which are the extractions when every cell of it is drawn, and a drawn block's
-    own extraction "layout"."""
-    if figure.startswith("model."):
-        return "model"
+def netlist_source(row, used, drawn):
+    """Which netlists a row's values were simulated on. signoff calls the netlists that a
+    configuration gives "configured", which are the extractions when every cell of it is drawn,
+    and a drawn block's own extraction "layout"."""
     kinds = {"extracted" if kind == "layout" or (kind == "configured" and drawn) else kind
              for kind in used.get(row, set())}
     if not kinds:
@@ -117,6 +289,12 @@ def source(row, figure, used, drawn):
     if kinds == {"schematic"}:
         return "schematic"
     return "schematic and extracted layout"
+
+
+def source(row, figure, used, drawn):
+    if figure.startswith("model."):
+        return "model"
+    return netlist_source(row, used, drawn)
 
 
 def all_drawn(config):
@@ -199,23 +377,66 @@ def model_parameters(folder):
 # PLOTS
 PLOT_CORNERS = ("tt", "ss_rclow", "ff_rchigh")
 PLOT_SIZE = (6.4, 4.0)  # inches at 100 dpi
+WAVE_SIZE = (9.6, 4.0)
+TURN_ON_NS = 3.0  # the left panel of a waveform, long enough for the turn-on spike
+LIMIT_STYLE = {"color": "r", "linewidth": 1.0}
+
+# One colour, line style and marker per corner in every plot, so corners stay apart
+# where their curves lie on top of each other.
+CORNER_STYLES = {
+    "tt": ("C0", "-", "o"),
+    "ss": ("C1", "--", "s"),
+    "ff": ("C2", "-.", "^"),
+    "ff_rchigh": ("C3", ":", "D"),
+    "ss_rclow": ("C4", (0, (6, 2, 1, 2, 1, 2)), "v"),
+}
+SPARE_STYLES = [("C5", (0, (1, 1)), "P"), ("C6", (0, (8, 2)), "X"), ("C7", (0, (3, 1, 1, 1)), "*")]
 
 
-def figure():
+def corner_style(corner):
+    if corner in CORNER_STYLES:
+        return CORNER_STYLES[corner]
+    index = sum(map(ord, corner)) % len(SPARE_STYLES)
+    return SPARE_STYLES[index]
+
+
+def line_style(corner):
+    color, dashes, marker = corner_style(corner)
+    return {"color": color, "linestyle": dashes, "marker": marker, "markevery": 0.1, "markersize": 4}
+
+
+def point_style(corner):
+    color, _, marker = corner_style(corner)
+    return {"color": color, "linestyle": "none", "marker": marker, "markersize": 7,
+            "markerfacecolor": "none", "markeredgewidth": 1.5}
+
+
+def figure(size=PLOT_SIZE, panels=1):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    plot, axes = pyplot.subplots(figsize=PLOT_SIZE, dpi=100)
-    axes.grid(True, alpha=0.3)
-    return pyplot, plot, axes
+    plot, axes = pyplot.subplots(1, panels, figsize=size, dpi=100, squeeze=False)
+    for each in axes[0]:
+        each.grid(True, alpha=0.3)
+    return pyplot, plot, axes[0] if panels > 1 else axes[0][0]
 
 
 def save(pyplot, plot, path):
     plot.tight_layout()
     plot.savefig(path)
     pyplot.close(plot)
+
+
+def limit_of(specs, row, bound="max"):
+    """A row's limit from the configuration, so that a plot's limit line follows the row."""
+    for spec in specs:
+        if spec.get("name") == row:
+            if bound not in spec:
+                raise Missing(f"row {row} has no {bound}")
+            return float(spec[bound])
+    raise Missing(f"no row {row} in the configuration")
 
 
 def tlp_curve(folder, pulses=10):
@@ -228,61 +449,92 @@ def tlp_curve(folder, pulses=10):
     return np.array(current), np.array(voltage)
 
 
-def plot_tlp(runs, out):
+def plot_tlp(runs, limits, out):
     pyplot, plot, axes = figure()
     for corner in PLOT_CORNERS:
         current, voltage = tlp_curve(runs / "tlp" / corner)
-        axes.plot(voltage, current, "o-", label=corner)
+        style = line_style(corner) | {"markevery": 1}
+        axes.plot(voltage, current, label=corner, **style)
+    axes.axhline(limits["hbm_current_a"], linestyle="--", color="0.4", linewidth=1.0,
+                 label=f"{limits['hbm_current_a']:g} A, peak of the 2 kV HBM")
+    axes.axvline(limits["tlp_clamp_v"], linestyle=":", label=f"{limits['tlp_clamp_v']:g} V, limit at {limits['hbm_current_a']:g} A",
+                 **LIMIT_STYLE)
     axes.set_xlabel("pad voltage, 70 to 90% of the pulse (V)")
     axes.set_ylabel("clamp current (A)")
     axes.set_title("TLP, 100 ns pulses, 10 ns rise")
-    axes.legend()
+    axes.legend(fontsize=8)
     save(pyplot, plot, out)
 
 
-def plot_hbm_wave(runs, out):
-    times, columns = wrdata(runs / "hbm" / "tt" / "hbm_wave.dat")
-    pyplot, plot, axes = figure()
-    axes.plot(times * 1e9, columns[:, 0], label="pad (V)")
-    axes.plot(times * 1e9, columns[:, 2], label="DRV (V)")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
-    current = axes.twinx()
-    current.plot(times * 1e9, columns[:, 1], "k--", label="discharge (A)")
-    current.set_ylabel("A")
-    axes.set_title("2 kV HBM at tt, 27 C")
-    lines = axes.get_lines() + current.get_lines()
-    axes.legend(lines, [line.get_label() for line in lines], loc="upper right")
-    save(pyplot, plot, out)
+def plot_hbm_wave(wave, limits, title, out, powered=False):
+    """Pad, DRV and currents, the turn-on on the left and the whole discharge on the right."""
+    times, columns = wrdata(wave)
+    nanoseconds = times * 1e9
+    pyplot, plot, panels = figure(WAVE_SIZE, 2)
+    for axes, span in zip(panels, ((0.0, TURN_ON_NS), (0.0, nanoseconds[-1]))):
+        axes.plot(nanoseconds, columns[:, 0], color="C0", label="pad")
+        axes.plot(nanoseconds, columns[:, 2], color="C2", linestyle="-.", label="DRV, gate of ML")
+        axes.axhline(limits["peak_v"], linestyle=":", label=f"{limits['peak_v']:g} V, rail limit", **LIMIT_STYLE)
+        if not powered:
+            axes.axhline(limits["pad_budget_v"], linestyle="--", label=f"{limits['pad_budget_v']:g} V, pad budget",
+                         **LIMIT_STYLE)
+        axes.axhline(limits["gate_v"], color="m", linestyle=":", linewidth=1.0,
+                     label=f"{limits['gate_v']:g} V, gate target")
+        axes.set_xlim(*span)
+        axes.set_xlabel("time (ns)")
+        axes.set_ylabel("pad and DRV voltage (V)")
+        current = axes.twinx()
+        current.plot(nanoseconds, columns[:, 1], "k--", label="discharge current")
+        if powered:
+            current.plot(nanoseconds, columns[:, 3], color="C1", linestyle=(0, (1, 1)), label="supply network current")
+        current.axhline(limits["hbm_current_a"], color="0.4", linestyle=(0, (4, 4)), linewidth=1.0,
+                        label=f"{limits['hbm_current_a']:g} A, 2 kV peak")
+        current.set_ylabel("current (A)")
+        current.set_ylim(min(0.0, float(np.min(columns[:, 3:] if powered else columns[:, 1]))) - 0.05,
+                         1.6 * limits["hbm_current_a"])
+    panels[0].set_title(f"turn-on, first {TURN_ON_NS:g} ns")
+    panels[1].set_title("whole discharge")
+    lines = panels[1].get_lines() + current.get_lines()
+    plot.legend(lines, [line.get_label() for line in lines], loc="lower center", ncol=4, fontsize=7)
+    plot.suptitle(title, fontsize=10)
+    plot.tight_layout(rect=(0, 0.1, 1, 1))
+    plot.savefig(out)
+    pyplot.close(plot)
 
 
-def plot_hbm_levels(records, parameters, out):
+def plot_hbm_levels(records, parameters, limits, out):
     pyplot, plot, axes = figure()
     for corner, rows in sorted(by_corner(records).items()):
         held = [row for row in rows if row["model_peak_v"] is not None]
-        line, = axes.plot([row["kv"] for row in held], [row["model_peak_v"] for row in held], label=f"{corner} model")
+        axes.plot([row["kv"] for row in held], [row["model_peak_v"] for row in held], label=f"{corner} model",
+                  **line_style(corner))
         points = {float(kv): value for kv, value in parameters[corner].get("transistor_peak_v", {}).items()}
         if points:
-            axes.plot(list(points), list(points.values()), "o", color=line.get_color())
-    axes.axhline(6.0, color="r", linestyle=":", label="limit at 2 kV")
+            axes.plot(list(points), list(points.values()), label=f"{corner} transistors", **point_style(corner))
+    axes.axhline(limits["peak_v"], linestyle=":", label=f"{limits['peak_v']:g} V, limit at 2 kV", **LIMIT_STYLE)
     axes.set_xlabel("HBM level (kV)")
     axes.set_ylabel("peak pad voltage (V)")
-    axes.set_title("HBM peak against level (lines model, dots transistors)")
-    axes.legend(fontsize=7)
+    axes.set_title("HBM peak against level (lines model, open marks transistors)")
+    axes.legend(fontsize=7, ncol=2)
     save(pyplot, plot, out)
 
 
-def plot_leakage(records, parameters, out):
+def plot_leakage(records, parameters, limits, out):
     pyplot, plot, axes = figure()
     for corner, rows in sorted(by_corner(records).items()):
-        line, = axes.semilogy([row["temp_c"] for row in rows], [row["leak_ua"] for row in rows], label=f"{corner} model")
+        axes.semilogy([row["temp_c"] for row in rows], [row["leak_ua"] for row in rows], label=f"{corner} model",
+                      **line_style(corner))
         leak = parameters[corner].get("leak", {})
         if leak.get("temps_c"):
-            axes.semilogy(leak["temps_c"], np.array(leak["current_a"]) * 1e6, "o", color=line.get_color())
+            axes.semilogy(leak["temps_c"], np.array(leak["current_a"]) * 1e6, label=f"{corner} transistors",
+                          **point_style(corner))
+    # Each standby limit holds at one temperature, so it is drawn only around it.
+    for temp, value, where in ((27, limits["standby_typ_ua"], "tt, 27 C"), (85, limits["standby_hot_ua"], "ff, 85 C")):
+        axes.hlines(value, temp - 8, temp + 8, linestyles=":", label=f"{value:g} uA, limit at {where}", **LIMIT_STYLE)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("standby current (uA)")
-    axes.set_title("Standby current (lines model, dots transistors)")
-    axes.legend(fontsize=7)
+    axes.set_title("Standby current (lines model, open marks transistors)")
+    axes.legend(fontsize=7, ncol=2)
     save(pyplot, plot, out)
 
 
@@ -306,18 +558,19 @@ def ramp_points(values_csv):
     return points
 
 
-def plot_ramp(records, points, out):
+def plot_ramp(records, points, limits, out):
     pyplot, plot, axes = figure()
     for corner, rows in sorted(by_corner(records).items()):
-        line, = axes.loglog([row["ramp_us"] for row in rows], [max(row["rail_ma"], 1e-6) for row in rows], label=f"{corner} model")
+        axes.loglog([row["ramp_us"] for row in rows], [max(row["rail_ma"], 1e-6) for row in rows],
+                    label=f"{corner} model", **line_style(corner))
         if points.get(corner):
             ramps, currents = zip(*sorted(points[corner]))
-            axes.loglog(ramps, currents, "o", color=line.get_color())
-    axes.axhline(1.0, color="r", linestyle=":", label="1 mA")
+            axes.loglog(ramps, currents, label=f"{corner} transistors", **point_style(corner))
+    axes.axhline(limits["ramp_ma"], linestyle=":", label=f"{limits['ramp_ma']:g} mA, limit", **LIMIT_STYLE)
     axes.set_xlabel("supply ramp, 0 V to the supply (us)")
     axes.set_ylabel("peak rail current (mA)")
-    axes.set_title("Supply ramp against clamp current (lines model, dots transistors)")
-    axes.legend(fontsize=7)
+    axes.set_title("Supply ramp against clamp current (lines model, open marks transistors)")
+    axes.legend(fontsize=7, ncol=2)
     save(pyplot, plot, out)
 
 
@@ -331,8 +584,8 @@ and a MIM ladder hold the stack's taps at thirds of the rail."""
 PINS = [
     "| Pin | Kind | Description |",
     "|---|---|---|",
-    "| VDDH | supply | protected rail, 3.0 to 3.6 V; met5 stripe over the clamp's own VDDH band |",
-    "| VSS | ground | return of the discharge; met5 stripe over the clamp's own VSS band |",
+    "| VDDH | supply | protected rail, 3.0 to 3.6 V |",
+    "| VSS | ground | return of the discharge |",
 ]
 
 DRAWN = [("gomrail_macro", "gomrail"), ("gomrail_bias", "gomrail_bias"), ("gomrail_clamp", "gomrail_clamp"),
@@ -340,10 +593,25 @@ DRAWN = [("gomrail_macro", "gomrail"), ("gomrail_bias", "gomrail_bias"), ("gomra
 PLOTS = {
     "tlp": "datasheet_tlp.png",
     "hbm_wave": "datasheet_hbm.png",
+    "powered_wave": "datasheet_hbm_powered.png",
     "hbm_levels": "datasheet_hbm_levels.png",
     "leakage": "datasheet_leakage.png",
     "ramp": "datasheet_ramp.png",
 }
+GATE_ROWS = (("hbm_gate_stress", "unpowered"), ("powered_gate_stress", "powered"))
+UNPOWERED_ROWS = ("hbm_peak", "hbm_peak_pad_budget", "hbm_gate_stress")
+POWERED_ROWS = ("powered_hbm_peak", "powered_gate_stress")
+POWERED_FIGURES = ("start_v", "pad_crest_v", "supply_crest_a", "supply_crest_pct", "ml_vgs_max_v")
+SI_PREFIX = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]?)$")
+
+
+def quantity(value, unit):
+    """A SPICE value with its unit, "10n" and "H" giving "10 nH"."""
+    match = SI_PREFIX.match(value)
+    if not match:
+        raise Missing(f"'{value}' is not a plain SPICE number")
+    number, prefix = match.groups()
+    return f"{number} {prefix}{unit}"
 
 
 def agreement_table(levels):
@@ -364,6 +632,99 @@ def shortest_ramps(ramps):
     return lines
 
 
+def gate_stress_table(spec_folder, used, drawn):
+    """Worst gate voltage of each corner, unpowered and powered, with the device that the oxide
+    measurement named in the run's post.log."""
+    spec_folder = pathlib.Path(spec_folder)
+    found = []
+    for row, rail in GATE_ROWS:
+        kind = netlist_source(row, used, drawn)
+        for corner, (where, volts) in worst_by_corner(row_values(spec_folder / "values.csv", row)).items():
+            folder = run_folder(spec_folder / "hbm", where)
+            worst = gate_worst(folder / "post.log")
+            if worst is None:
+                named = ["not named in post.log"] * 2 + [""] * 2
+            else:
+                named = [worst["device"], worst["pair"], worst["nets"], worst["time"]]
+            found.append((corner, rail, volts, *named, f"`hbm/{folder.name}`", kind))
+    lines = ["| Corner | Rail | Gate voltage (V) | Device | Pair | Nets | Time | Run | Source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, rail, volts, *rest in sorted(found, key=lambda entry: (entry[0], entry[1] == "powered")):
+        lines.append(f"| {corner} | {rail} | {volts:.3f} | " + " | ".join(rest) + " |")
+    return lines
+
+
+def powered_runs(spec_folder):
+    """The worst powered run of each corner, with what its deck printed."""
+    spec_folder = pathlib.Path(spec_folder)
+    runs = {}
+    for corner, (where, volts) in worst_by_corner(row_values(spec_folder / "values.csv", "powered_hbm_peak")).items():
+        _, params = place(where)
+        try:
+            powered = float(params.get("powered", "0")) > 0
+        except ValueError:
+            powered = False
+        if not powered:
+            raise Missing(f"powered_hbm_peak ran at '{where}', which is not powered")
+        folder = run_folder(spec_folder / "hbm", where)
+        figures = run_figures(folder / "run.log")
+        missing = [name for name in POWERED_FIGURES if name not in figures]
+        if missing:
+            raise Missing(f"{folder / 'run.log'}: no {', '.join(missing)}")
+        runs[corner] = {"where": where, "folder": folder, "peak_v": volts, **{name: figures[name] for name in POWERED_FIGURES}}
+    return runs
+
+
+def powered_table(runs, kind):
+    lines = ["| Corner | Peak rail (V) | Start (V) | Pad at the crest (V) | Supply network at the crest (A) | "
+             "Share of the crest (%) | Largest DRV (V) | Run | Source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, run in sorted(runs.items()):
+        lines.append(f"| {corner} | {run['peak_v']:.3f} | {run['start_v']:.2f} | {run['pad_crest_v']:.3f} | "
+                     f"{run['supply_crest_a']:.3f} | {run['supply_crest_pct']:.1f} | {run['ml_vgs_max_v']:.3f} | "
+                     f"`hbm/{run['folder'].name}` | {kind} |")
+    return lines
+
+
+def run_title(where):
+    """A run as a plot title names it, "tt, 0 C"."""
+    corner, params = place(where)
+    return f"{corner}, {params['temp']} C" if "temp" in params else corner
+
+
+def views_table(netlist):
+    *first, last = include_lines(netlist)
+    leaves = f"{', '.join(first)} and {last}" if first else last
+    return ["| View | File | Contents |", "|---|---|---|",
+            f"| SPICE | {netlist.relative_to(ROOT)} | subcircuit gomrail (VDDH VSS), which includes {leaves} from its own folder |",
+            "| Extracted SPICE | build/pex/gomrail.spice, from `make pex` | the whole macro as Magic extracts it, "
+            "parallel fingers merged, capacitance kept |",
+            "| GDS | build/layout/gomrail.gds, from `make layout` | top cell gomrail, with the four leaf cells placed in it |"]
+
+
+def pin_table(pins):
+    lines = ["| Pin | Layer | Lower left (um) | Upper right (um) | Size (um) |", "|---|---|---|---|---|"]
+    for pin in pins:
+        x1, y1, x2, y2 = pin["box"]
+        lines.append(f"| {pin['name']} | {pin['layer']} | {x1:.3f}, {y1:.3f} | {x2:.3f}, {y2:.3f} | "
+                     f"{x2 - x1:.3f} x {y2 - y1:.3f} |")
+    return lines
+
+
+def coverage_table(specs, params):
+    names = {spec.get("name") for spec in specs}
+    missing = [row for row in UNPOWERED_ROWS + POWERED_ROWS if row not in names]
+    if missing:
+        raise Missing(f"no row {', '.join(missing)} in the configuration")
+    network = f"{quantity(params['r_supply'], 'Ohm')} and {quantity(params['l_supply'], 'H')}"
+    return ["| Discharge | Rail | Covered by |", "|---|---|---|",
+            f"| 2 kV HBM, VDDH positive to VSS | unpowered | rows {', '.join(UNPOWERED_ROWS)} |",
+            f"| 2 kV HBM, VDDH positive to VSS | held at the supply through {network} | rows {', '.join(POWERED_ROWS)} |",
+            "| 4 kV HBM, VDDH positive to VSS | unpowered | printed by the model bench and plotted below, not rated |",
+            "| HBM, VSS positive to VDDH | either | not simulated; the discharge takes the clamp's body diodes |",
+            "| CDM | either | not simulated |"]
+
+
 def revision():
     try:
         return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -372,19 +733,55 @@ def revision():
         raise Missing(f"no git revision to name the runs by: {error}") from None
 
 
+def plot_limits(specs, params):
+    return {
+        "hbm_current_a": float(params["amps_per_kv"]) * float(params["kv"]),
+        "tlp_clamp_v": limit_of(specs, "tlp_clamp_v"),
+        "peak_v": limit_of(specs, "hbm_peak"),
+        "powered_peak_v": limit_of(specs, "powered_hbm_peak"),
+        "pad_budget_v": limit_of(specs, "hbm_peak_pad_budget"),
+        "gate_v": limit_of(specs, "hbm_gate_stress"),
+        "ramp_ma": limit_of(specs, "wake_clamp_current"),
+        "standby_typ_ua": limit_of(specs, "standby_typ"),
+        "standby_hot_ua": limit_of(specs, "standby_hot"),
+    }
+
+
 def write(doc, model):
-    runs = ROOT / "build/signoff/gomrail/spec"
+    spec_folder = ROOT / "build/signoff/gomrail/spec"
+    runs = spec_folder
+    specs = config_specs(ROOT / "signoff/gomrail.toml")
+    used = netlists(spec_folder / "values.csv")
+    drawn = all_drawn(ROOT / "signoff/gomrail.toml")
+    params = deck_params(ROOT / "benches/hbm.sp")
+    limits = plot_limits(specs, params)
     parameters = model_parameters(model)
     levels = read_csv(model / "hbm_levels.csv", ["kv"], ["model_peak_v"])
     ramps = read_csv(model / "ramp.csv", ["ramp_us", "rail_ma", "shortest_us"])
     leaks = read_csv(model / "leak.csv", ["temp_c", "leak_ua"])
+    powered = powered_runs(spec_folder)
+    if "tt" not in powered:
+        raise Missing("powered_hbm_peak has no run at tt")
+    wave_run = powered["tt"]["folder"]
+    pins = layout_pins(ROOT / "layout/gomrail.tcl")
+    macro_area = float(report("gomrail_macro")["figures"].get("gomrail.area_um2", 0.0))
+    x1, y1, x2, y2 = outline(ROOT / "build/layout/gomrail.gds", "gomrail", macro_area)
+    hbm_source = netlist_source("hbm_peak_typ", used, drawn)
+    powered_source = netlist_source("powered_hbm_peak", used, drawn)
+    model_points = netlist_source("model_agreement", used, drawn)
+    ramp_source = netlist_source("wake_clamp_current", used, drawn)
+    run_name = "`signoff run signoff/gomrail.toml`"
 
-    plot_tlp(runs, doc / PLOTS["tlp"])
-    plot_hbm_wave(runs, doc / PLOTS["hbm_wave"])
-    plot_hbm_levels(levels, parameters, doc / PLOTS["hbm_levels"])
-    plot_leakage(leaks, parameters, doc / PLOTS["leakage"])
-    plot_ramp(ramps, ramp_points(ROOT / "build/signoff/gomrail/spec/values.csv"), doc / PLOTS["ramp"])
+    plot_tlp(runs, limits, doc / PLOTS["tlp"])
+    plot_hbm_wave(runs / "hbm" / "tt" / "hbm_wave.dat", limits, "2 kV HBM into the unpowered rail, tt, 27 C",
+                  doc / PLOTS["hbm_wave"])
+    plot_hbm_wave(wave_run / "hbm_wave.dat", limits | {"peak_v": limits["powered_peak_v"]},
+                  f"2 kV HBM into the powered rail, {run_title(powered['tt']['where'])}", doc / PLOTS["powered_wave"], powered=True)
+    plot_hbm_levels(levels, parameters, limits, doc / PLOTS["hbm_levels"])
+    plot_leakage(leaks, parameters, limits, doc / PLOTS["leakage"])
+    plot_ramp(ramps, ramp_points(spec_folder / "values.csv"), limits, doc / PLOTS["ramp"])
 
+    network = f"{quantity(params['r_supply'], 'Ohm')} and {quantity(params['l_supply'], 'H')}"
     text = ["# Gomrail datasheet", "",
             "This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's "
             f"sweeps, here on revision {revision()}; change the generator, not this file.", "", INTRO, "", "## Pins", "", *PINS, "",
@@ -393,12 +790,12 @@ def write(doc, model):
             "| Supply VDDH | 3.0 to 3.6 V |",
             "| Temperature | 0 to 85 C |",
             "| Supply ramp from 0 V | 5 us or longer (rows ramp5_stress and ramp5_clamp_current below, transistors); 10 us is the specification's |",
-            "| HBM | 2 kV into the unpowered rail (1.3 A peak) |", "",
+            f"| HBM | 2 kV ({limits['hbm_current_a']:g} A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply |", "",
             "The model's shortest tolerated ramp at each corner, from `python3 -m gomrail.model ramp`:", "",
             *shortest_ramps(ramps), "",
             "## Specification", "",
-            "Every row of the specification and of the project, worst over its corners, from `signoff run "
-            "signoff/gomrail.toml`. Source says whether the figure comes from the model, the schematic or the "
+            f"Every row of the specification and of the project, worst over its corners, from {run_name}. "
+            "Source says whether the figure comes from the model, the schematic or the "
             "extracted layout (every leaf cell drawn and extracted).", "",
             *spec_table("gomrail"), "",
             "The drawn blocks, each from its own `signoff run signoff/NAME.toml` on its extraction:", ""]
@@ -406,25 +803,62 @@ def write(doc, model):
         text += [f"**{name}**", "", *spec_table(name), ""]
     text += ["The supply and temperature crossings, from `signoff run signoff/gomrail_crossings.toml`:", "",
              *spec_table("gomrail_crossings"), "",
+             "## Gate-oxide stress during HBM", "",
+             "The oxide measurement reads every MOS device of the simulated netlist and takes its largest gate-source, "
+             f"gate-drain or gate-bulk voltage over the 2 kV discharge, against a target of {limits['gate_v']:g} V "
+             "(rows hbm_gate_stress and powered_gate_stress). Each line is the worst run of its corner over 0 and 85 C, "
+             f"from the hbm bench of {run_name}, with the device, pair and nets that the run's post.log names.", "",
+             *gate_stress_table(spec_folder, used, drawn), "",
+             "## HBM into a powered rail", "",
+             "In operation the rail is at the supply when a discharge arrives, so the detector's capacitor is charged "
+             "and the taps sit at their DC points. The hbm bench with powered=1 holds the pad at the corner's supply "
+             f"through {network}, a board regulator behind package, bond wire and trace. The network is the bench's "
+             "estimate of the chip around the macro, not part of the macro, and on-chip decoupling is left out, because "
+             "it would take part of the discharge from the clamp.", "",
+             f"Each line is the worst run of its corner over 0 and 85 C (row powered_hbm_peak, at most "
+             f"{limits['powered_peak_v']:g} V), from the hbm bench of {run_name}. The supply network's current is read "
+             "where the discharge current peaks, and the clamp carries the rest of the crest.", "",
+             *powered_table(powered, powered_source), "",
+             f"The powered waveform at tt, from the run `hbm/{wave_run.name}` ({powered_source}), with the current "
+             "that the supply network sinks:", "",
+             f"![Powered HBM]({PLOTS['powered_wave']})", "",
              "## Model agreement", "",
              "2 kV HBM peak of the model against a transistor run on the extracted cells at the same corner, from "
              "`python3 -m gomrail.model sweep` on the parameters that the model bench wrote in the last sign-off:", "",
              *agreement_table(levels), "",
              "## Area", "", *area_table(DRAWN), "",
+             "## Integration", "",
+             "The macro is one top cell between VDDH and VSS. Its views are:", "",
+             *views_table(ROOT / "cells/gomrail.spice"), "",
+             "A testbench includes cells/gomrail.spice and the kit's device models at its corner, and instantiates "
+             "gomrail with its two pins.", "",
+             "Both pins are met5 stripes, as layout/gomrail.tcl places them, in the macro's own frame:", "",
+             *pin_table(pins), "",
+             f"The outline is {x2 - x1:.3f} x {y2 - y1:.3f} um ({macro_area:,.0f} um2), from {x1:.3f}, {y1:.3f} to "
+             f"{x2:.3f}, {y2:.3f} um in the same frame, as build/layout/gomrail.gds bounds the cell and "
+             "`signoff run signoff/gomrail_macro.toml` measures its area.", "",
+             "The chip's VDDH and VSS buses must land on the stripes along their length, not at an end, because the "
+             "whole discharge leaves the clamp through them. Every rating assumes at most "
+             f"{quantity(params['r_bus'], 'Ohm')} of bus in series between the pad and VDDH, as every bench has.", "",
+             "The ratings cover these discharges:", "",
+             *coverage_table(specs, params), "",
              "## Curves", "",
-             "TLP I-V at three corners, from the tlp bench in `signoff run signoff/gomrail.toml`:", "",
+             f"TLP I-V at three corners ({netlist_source('tlp_clamp_v', used, drawn)}), from the runs `tlp/tt`, "
+             f"`tlp/ss_rclow` and `tlp/ff_rchigh` of {run_name}:", "",
              f"![TLP]({PLOTS['tlp']})", "",
-             "2 kV HBM waveform at tt, from the hbm bench in the same run:", "",
+             f"2 kV HBM into the unpowered rail at tt, 27 C ({hbm_source}), from the run `hbm/tt` of the same sign-off:", "",
              f"![HBM]({PLOTS['hbm_wave']})", "",
-             "HBM peak against level to 8 kV, from `python3 -m gomrail.model sweep --kv 1:8:0.5`, with the transistor "
-             "points that the model bench ran. A line ends where the rail passes the top of the model's clamp table "
-             "(15 V), because the channels alone, with no snapback in the kit's models, no longer hold it:", "",
+             "HBM peak against level to 8 kV, from the model (`python3 -m gomrail.model sweep --kv 1:8:0.5`), with "
+             f"the transistor points ({model_points}) that the model bench ran in {run_name}. A line ends where the "
+             "rail passes the top of the model's clamp table (15 V), because the channels alone, with no snapback in "
+             "the kit's models, no longer hold it:", "",
              f"![HBM levels]({PLOTS['hbm_levels']})", "",
-             "Standby current against temperature, from `python3 -m gomrail.model leak`, with the transistor points "
-             "that the model bench ran:", "",
+             "Standby current against temperature, from the model (`python3 -m gomrail.model leak`), with the "
+             f"transistor points ({model_points}) that the model bench ran:", "",
              f"![Leakage]({PLOTS['leakage']})", "",
-             "Peak rail current against supply ramp time, from `python3 -m gomrail.model ramp`, with the transistor "
-             "points of the 10 us and 5 us ramp rows (without the p-well junction) in the sign-off run:", "",
+             "Peak rail current against supply ramp time, from the model (`python3 -m gomrail.model ramp`), with the "
+             f"transistor points ({ramp_source}) of the 10 us and 5 us ramp rows (without the p-well junction) in "
+             f"{run_name}:", "",
              f"![Ramp]({PLOTS['ramp']})", ""]
     (doc / "datasheet.md").write_text("\n".join(text))
 

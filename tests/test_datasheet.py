@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 import pytest
 
@@ -58,15 +60,19 @@ def test_all_drawn_needs_layout_and_extraction_on_every_cell(tmp_path):
 
 def test_wrdata_splits_value_columns(cases):
     times, columns = datasheet.wrdata(cases / "datasheet_wave.dat")
-    assert columns.shape == (50, 3)
+    assert columns.shape == (50, 4)
     assert columns[-1, 0] == pytest.approx(2.0, rel=1e-3)
     assert columns[-1, 2] == pytest.approx(-1.0, rel=1e-3)
+    assert columns[-1, 3] == pytest.approx(0.25, rel=1e-3)
     assert times[-1] == pytest.approx(1e-8)
 
 
-def test_wrdata_fails_on_odd_columns(tmp_path):
+def test_wrdata_fails_on_odd_columns_or_a_three_vector_file(tmp_path):
     bad = tmp_path / "wave.dat"
     np.savetxt(bad, np.ones((20, 3)))
+    with pytest.raises(datasheet.Missing):
+        datasheet.wrdata(bad)
+    np.savetxt(bad, np.ones((20, 6)))
     with pytest.raises(datasheet.Missing):
         datasheet.wrdata(bad)
 
@@ -95,3 +101,197 @@ def test_ramp_points_take_both_ramps_without_the_junction(cases):
 def test_ramp_points_fail_without_a_ramp_row(cases):
     with pytest.raises(datasheet.Missing):
         datasheet.ramp_points(cases / "datasheet_values.csv")
+
+
+# RUNS
+
+def test_place_splits_corner_and_settings():
+    assert datasheet.place("tt powered=1 temp=0") == ("tt", {"powered": "1", "temp": "0"})
+    assert datasheet.place("ss_rclow") == ("ss_rclow", {})
+
+
+@pytest.mark.parametrize("where", ["", "temp=0", "tt temp", "tt temp="])
+def test_place_fails_on_a_garbled_run(where):
+    with pytest.raises(datasheet.Missing):
+        datasheet.place(where)
+
+
+def test_run_folder_joins_corner_and_settings(cases):
+    runs = cases / "datasheet_runs" / "hbm"
+    assert datasheet.run_folder(runs, "tt powered=1 temp=0") == runs / "tt_powered_1_temp_0"
+    with pytest.raises(datasheet.Missing):
+        datasheet.run_folder(runs, "tt powered=1 temp=27")
+
+
+@pytest.mark.parametrize("records", [
+    [("tt temp=0", 3.2), ("tt temp=85", 3.79), ("ss temp=0", 3.5)],
+    [("tt temp=85", 3.79), ("ss temp=0", 3.5), ("tt temp=0", 3.2)],
+])
+def test_worst_by_corner_keeps_the_larger_in_either_order(records):
+    assert datasheet.worst_by_corner(records) == {"tt": ("tt temp=85", 3.79), "ss": ("ss temp=0", 3.5)}
+
+
+def test_row_values_fail_on_an_absent_row_or_text(cases, tmp_path):
+    with pytest.raises(datasheet.Missing):
+        datasheet.row_values(cases / "datasheet_runs" / "values.csv", "no_such_row")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nhbm_gate_stress,tt temp=0,abc,V,configured\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.row_values(values, "hbm_gate_stress")
+
+
+def test_gate_worst_reads_device_pair_and_nets(cases):
+    found = datasheet.gate_worst(cases / "datasheet_runs" / "hbm" / "tt_temp_85" / "post.log")
+    assert found == {"device": "xdut.xclamp.x3", "pair": "gate-drain", "volts": "3.7900", "time": "18.0369 ns",
+                     "nets": "gate on xdut.drv, drain on 0"}
+    assert datasheet.gate_worst(cases / "datasheet_runs" / "hbm" / "ss_temp_0" / "post.log") is None
+
+
+def test_gate_worst_fails_on_a_garbled_line_or_no_log(cases, tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("worst gate stress: xdut.x1 3.2 V\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.gate_worst(log)
+    with pytest.raises(datasheet.Missing):
+        datasheet.gate_worst(tmp_path / "no_such.log")
+
+
+def test_gate_stress_table_gives_each_corner_worst_of_both_rails(cases):
+    used = {"hbm_gate_stress": {"configured"}, "powered_gate_stress": {"configured"}}
+    lines = datasheet.gate_stress_table(cases / "datasheet_runs", used, True)
+    assert lines[2:] == [
+        "| ss | unpowered | 3.500 | not named in post.log | not named in post.log |  |  | `hbm/ss_temp_0` | extracted layout |",
+        "| ss | powered | 2.900 | xdut.xdriver.x2 | gate-bulk | gate on xdut.v23, bulk on xdut.xdriver.n1 | 0.8 ns | "
+        "`hbm/ss_powered_1_temp_85` | extracted layout |",
+        "| tt | unpowered | 3.790 | xdut.xclamp.x3 | gate-drain | gate on xdut.drv, drain on 0 | 18.0369 ns | "
+        "`hbm/tt_temp_85` | extracted layout |",
+        "| tt | powered | 3.060 | xdut.xclamp.x0 | gate-source | gate on xdut.vmid, source on vddh | 0.6466 ns | "
+        "`hbm/tt_powered_1_temp_0` | extracted layout |",
+    ]
+
+
+def test_powered_runs_take_the_worst_run_and_its_supply_current(cases):
+    runs = datasheet.powered_runs(cases / "datasheet_runs")
+    assert runs["tt"]["where"] == "tt powered=1 temp=0"
+    assert runs["tt"]["supply_crest_a"] == pytest.approx(0.16288)
+    assert runs["tt"]["supply_crest_pct"] == pytest.approx(12.481)
+    assert runs["ss"]["pad_crest_v"] == pytest.approx(5.6)
+    line = datasheet.powered_table(runs, "extracted layout")[3]
+    assert line == "| tt | 6.230 | 3.30 | 4.920 | 0.163 | 12.5 | 1.624 | `hbm/tt_powered_1_temp_0` | extracted layout |"
+
+
+def test_powered_runs_fail_without_the_supply_figures(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_runs", tmp_path / "runs")
+    log = tmp_path / "runs" / "hbm" / "ss_powered_1_temp_85" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "supply_crest_a" not in line))
+    with pytest.raises(datasheet.Missing, match="supply_crest_a"):
+        datasheet.powered_runs(tmp_path / "runs")
+
+
+def test_powered_runs_fail_on_an_unpowered_run(tmp_path):
+    (tmp_path / "hbm" / "tt_temp_0").mkdir(parents=True)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npowered_hbm_peak,tt temp=0,4.2,V,configured\n")
+    with pytest.raises(datasheet.Missing, match="not powered"):
+        datasheet.powered_runs(tmp_path)
+
+
+# LAYOUT AND DECKS
+
+def test_layout_labels_run_the_script_with_its_own_arithmetic(cases):
+    labels = datasheet.layout_labels(cases / "datasheet_pins.tcl")
+    assert labels == [
+        {"name": "VSS", "layer": "met5", "box": (10.0, 0.0, 30.5, 5.0), "port": True},
+        {"name": "NODE", "layer": "met2", "box": (1.0, 2.0, 3.0, 4.0), "port": False},
+        {"name": "VDDH", "layer": "met4", "box": (10.0, 30.0, 30.5, 40.0), "port": True},
+    ]
+    assert [pin["name"] for pin in datasheet.layout_pins(cases / "datasheet_pins.tcl")] == ["VSS", "VDDH"]
+
+
+@pytest.mark.parametrize("line", ["box values 0 0 4 4", "drc check", "label VSS"])
+def test_layout_labels_fail_on_what_the_reader_cannot_follow(cases, tmp_path, line):
+    script = tmp_path / "bad.tcl"
+    script.write_text((cases / "datasheet_pins.tcl").read_text().replace("quit -noprompt", line))
+    with pytest.raises(datasheet.Missing):
+        datasheet.layout_labels(script)
+
+
+def test_layout_pins_fail_without_a_port(tmp_path):
+    script = tmp_path / "none.tcl"
+    script.write_text("box values 1um 1um 2um 2um\nlabel A center m1\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.layout_pins(script)
+
+
+def test_macro_script_places_both_rail_pins_on_met5():
+    pins = datasheet.layout_pins(datasheet.ROOT / "layout" / "gomrail.tcl")
+    assert sorted(pin["name"] for pin in pins) == ["VDDH", "VSS"]
+    assert {pin["layer"] for pin in pins} == {"met5"}
+
+
+def test_outline_reads_the_cell_box_and_checks_the_area(tmp_path):
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("demo")
+    cell.shapes(layout.layer(72, 20)).insert(db.DBox(-0.5, -0.25, 19.5, 9.75))
+    gds = tmp_path / "demo.gds"
+    layout.write(str(gds))
+    assert datasheet.outline(gds, "demo", 200.0) == pytest.approx((-0.5, -0.25, 19.5, 9.75))
+    with pytest.raises(datasheet.Missing, match="out of date"):
+        datasheet.outline(gds, "demo", 400.0)
+    with pytest.raises(datasheet.Missing):
+        datasheet.outline(gds, "other", 200.0)
+
+
+def test_deck_params_keep_values_as_written(cases, tmp_path):
+    params = datasheet.deck_params(cases / "datasheet_deck.sp")
+    assert params == {"kv": "2", "powered": "0", "r_bus": "0.5", "l_supply": "10n", "vcharge": "{kv * 1070}"}
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* no parameters\nr1 a 0 1k\n.end\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.deck_params(deck)
+
+
+def test_quantity_joins_prefix_and_unit():
+    assert datasheet.quantity("10n", "H") == "10 nH"
+    assert datasheet.quantity("0.5", "Ohm") == "0.5 Ohm"
+    with pytest.raises(datasheet.Missing):
+        datasheet.quantity("{r_bus}", "Ohm")
+
+
+def test_include_lines_name_the_leaf_netlists():
+    assert datasheet.include_lines(datasheet.ROOT / "cells" / "gomrail.spice") == [
+        "gomrail_bias.spice", "gomrail_detect.spice", "gomrail_driver.spice", "gomrail_clamp.spice"]
+
+
+def test_limit_of_follows_the_row_and_fails_without_it():
+    specs = [{"name": "hbm_gate_stress", "max": 3.0}, {"name": "mid_rail", "min": 0.45, "max": 0.55}]
+    assert datasheet.limit_of(specs, "hbm_gate_stress") == 3.0
+    assert datasheet.limit_of(specs, "mid_rail", "min") == 0.45
+    with pytest.raises(datasheet.Missing):
+        datasheet.limit_of(specs, "powered_hbm_peak")
+    with pytest.raises(datasheet.Missing):
+        datasheet.limit_of(specs, "hbm_gate_stress", "min")
+
+
+def test_coverage_table_fails_when_a_rated_row_is_gone(cases):
+    params = {"r_supply": "10", "l_supply": "10n"}
+    specs = [{"name": name} for name in datasheet.UNPOWERED_ROWS + datasheet.POWERED_ROWS]
+    lines = datasheet.coverage_table(specs, params)
+    assert "held at the supply through 10 Ohm and 10 nH" in lines[3]
+    with pytest.raises(datasheet.Missing, match="powered_gate_stress"):
+        datasheet.coverage_table(specs[:-1], params)
+
+
+def test_corner_styles_differ_in_line_and_marker():
+    styles = [datasheet.corner_style(corner) for corner in ("tt", "ss", "ff", "ff_rchigh", "ss_rclow")]
+    assert len({str(style[1]) for style in styles}) == len(styles)
+    assert len({style[2] for style in styles}) == len(styles)
+
+
+def test_powered_wave_plot_is_written(cases, tmp_path):
+    pytest.importorskip("matplotlib")
+    limits = {"peak_v": 6.0, "pad_budget_v": 4.6, "gate_v": 3.0, "hbm_current_a": 1.3}
+    out = tmp_path / "wave.png"
+    datasheet.plot_hbm_wave(cases / "datasheet_wave.dat", limits, "demo", out, powered=True)
+    assert out.stat().st_size > 1000
