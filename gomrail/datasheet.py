@@ -233,7 +233,8 @@ def layout_labels(script):
     except (OSError, subprocess.TimeoutExpired) as error:
         raise Missing(f"{script}: tclsh did not run: {error}") from None
     if done.returncode != 0:
-        raise Missing(f"{script}: {done.stderr.strip().splitlines()[0] if done.stderr.strip() else 'tclsh failed'}")
+        reason = done.stderr.strip().splitlines()
+        raise Missing(f"{script}: {reason[0] if reason else 'tclsh failed'}")
     labels = []
     for line in done.stdout.splitlines():
         fields = line.split()
@@ -749,7 +750,6 @@ def plot_limits(specs, params):
 
 def write(doc, model):
     spec_folder = ROOT / "build/signoff/gomrail/spec"
-    runs = spec_folder
     specs = config_specs(ROOT / "signoff/gomrail.toml")
     used = netlists(spec_folder / "values.csv")
     drawn = all_drawn(ROOT / "signoff/gomrail.toml")
@@ -764,7 +764,10 @@ def write(doc, model):
         raise Missing("powered_hbm_peak has no run at tt")
     wave_run = powered["tt"]["folder"]
     pins = layout_pins(ROOT / "layout/gomrail.tcl")
-    macro_area = float(report("gomrail_macro")["figures"].get("gomrail.area_um2", 0.0))
+    macro_figures = report("gomrail_macro")["figures"]
+    if "gomrail.area_um2" not in macro_figures:
+        raise Missing("build/signoff/gomrail_macro/report.json: no gomrail.area_um2")
+    macro_area = float(macro_figures["gomrail.area_um2"])
     x1, y1, x2, y2 = outline(ROOT / "build/layout/gomrail.gds", "gomrail", macro_area)
     hbm_source = netlist_source("hbm_peak_typ", used, drawn)
     powered_source = netlist_source("powered_hbm_peak", used, drawn)
@@ -772,8 +775,8 @@ def write(doc, model):
     ramp_source = netlist_source("wake_clamp_current", used, drawn)
     run_name = "`signoff run signoff/gomrail.toml`"
 
-    plot_tlp(runs, limits, doc / PLOTS["tlp"])
-    plot_hbm_wave(runs / "hbm" / "tt" / "hbm_wave.dat", limits, "2 kV HBM into the unpowered rail, tt, 27 C",
+    plot_tlp(spec_folder, limits, doc / PLOTS["tlp"])
+    plot_hbm_wave(spec_folder / "hbm" / "tt" / "hbm_wave.dat", limits, "2 kV HBM into the unpowered rail, tt, 27 C",
                   doc / PLOTS["hbm_wave"])
     plot_hbm_wave(wave_run / "hbm_wave.dat", limits | {"peak_v": limits["powered_peak_v"]},
                   f"2 kV HBM into the powered rail, {run_title(powered['tt']['where'])}", doc / PLOTS["powered_wave"], powered=True)
@@ -832,7 +835,7 @@ def write(doc, model):
              *views_table(ROOT / "cells/gomrail.spice"), "",
              "A testbench includes cells/gomrail.spice and the kit's device models at its corner, and instantiates "
              "gomrail with its two pins.", "",
-             "Both pins are met5 stripes, as layout/gomrail.tcl places them, in the macro's own frame:", "",
+             "The pins are placed by layout/gomrail.tcl, here in the macro's own frame:", "",
              *pin_table(pins), "",
              f"The outline is {x2 - x1:.3f} x {y2 - y1:.3f} um ({macro_area:,.0f} um2), from {x1:.3f}, {y1:.3f} to "
              f"{x2:.3f}, {y2:.3f} um in the same frame, as build/layout/gomrail.gds bounds the cell and "

@@ -87,12 +87,25 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 The bench targets build the merged extractions first.
 
+## Integration
+
+The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet.
+
+- Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
+- The outline is 769.05 x 111.825 um (85,999 um2).
+- Every rating assumes at most 0.5 Ohm of bus in series between the pad and VDDH, as the benches have.
+- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 Ohm and 10 nH.
+- A discharge from VSS positive to VDDH, which takes the clamp's body diodes, is not simulated, and neither is CDM. The model bench prints 4 kV figures, which are not rated.
+
+The datasheet's Integration section gives the pin and outline coordinates, read from the layout script and the GDS when it is written.
+
 ## Benches
 
 | Target | Bench | Figures |
 |---|---|---|
 | `make leak` | supply at VDD through 1 Ohm, 200 us from the operating point | leak.rail_ua |
-| `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v |
+| `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v, gate_stress_v |
+| `signoff sim signoff/gomrail.toml hbm --at powered=1` | as `make hbm`, with the pad held at the corner's supply through 10 Ohm and 10 nH | as `make hbm`, and supply_crest_a, supply_crest_pct and pad_crest_v at the crest of the discharge current |
 | `make step` | 0 to 7 V in 10 ns through 50 Ohm into the unpowered rail, 30 us | step.on_time_us, peak_ma |
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
@@ -100,6 +113,8 @@ The bench targets build the merged extractions first.
 | `signoff sim signoff/gomrail.toml model` | the model bench: block runs at the corner, the fit, and transistor HBM at 2 and 4 kV | model.hbm_error_pct, model and transistor peaks, fit figures |
 
 Each target runs `signoff sim` on one bench. The variables CORNER (tt, ss, ff, ff_rchigh or ss_rclow, default tt), TEMP, VDD, KV, RAMP and SAMPLES pass through, for example `make hbm KV=2 CORNER=ss TEMP=85` or `make wake RAMP=10u`. An unknown corner or a value that is not a number stops the target before anything runs. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`.
+
+The powered HBM's supply network stands for a board regulator behind package, bond wire and trace, and is the bench's estimate, not part of the macro. It leaves out on-chip decoupling, which would take part of the discharge from the clamp. gate_stress_v is the largest gate-source, gate-drain or gate-bulk voltage of any MOS over the discharge, and the run's post.log names the device, the pair and the nets.
 
 The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress measurement takes every MOS device from the simulated netlist and fails when it cannot measure one of them.
 
