@@ -402,8 +402,10 @@ def corner_style(corner):
 
 
 def line_style(corner):
+    """Markers are staggered along the line by corner, so curves that coincide still show each mark."""
     color, dashes, marker = corner_style(corner)
-    return {"color": color, "linestyle": dashes, "marker": marker, "markevery": 0.1, "markersize": 4}
+    order = list(CORNER_STYLES).index(corner) if corner in CORNER_STYLES else len(CORNER_STYLES)
+    return {"color": color, "linestyle": dashes, "marker": marker, "markevery": (0.02 * order, 0.1), "markersize": 4}
 
 
 def point_style(corner):
@@ -521,7 +523,7 @@ def plot_hbm_levels(records, parameters, limits, out):
 
 
 def plot_leakage(records, parameters, limits, out):
-    pyplot, plot, axes = figure()
+    pyplot, plot, axes = figure(WAVE_SIZE)
     for corner, rows in sorted(by_corner(records).items()):
         axes.semilogy([row["temp_c"] for row in rows], [row["leak_ua"] for row in rows], label=f"{corner} model",
                       **line_style(corner))
@@ -532,10 +534,12 @@ def plot_leakage(records, parameters, limits, out):
     # Each standby limit holds at one temperature, so it is drawn only around it.
     for temp, value, where in ((27, limits["standby_typ_ua"], "tt, 27 C"), (85, limits["standby_hot_ua"], "ff, 85 C")):
         axes.hlines(value, temp - 8, temp + 8, linestyles=":", label=f"{value:g} uA, limit at {where}", **LIMIT_STYLE)
+    low, _ = axes.get_ylim()
+    axes.set_ylim(low, 4 * max(limits["standby_typ_ua"], limits["standby_hot_ua"]))
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("standby current (uA)")
     axes.set_title("Standby current (lines model, open marks transistors)")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(pyplot, plot, out)
 
 
@@ -570,7 +574,7 @@ def plot_ramp(records, points, limits, out):
     axes.axhline(limits["ramp_ma"], linestyle=":", label=f"{limits['ramp_ma']:g} mA, limit", **LIMIT_STYLE)
     axes.set_xlabel("supply ramp, 0 V to the supply (us)")
     axes.set_ylabel("peak rail current (mA)")
-    axes.set_title("Supply ramp against clamp current (lines model, open marks transistors)")
+    axes.set_title("Clamp current on a supply ramp (lines model, open marks transistors)", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     save(pyplot, plot, out)
 
@@ -826,8 +830,9 @@ def write(doc, model):
              "that the supply network sinks:", "",
              f"![Powered HBM]({PLOTS['powered_wave']})", "",
              "## Model agreement", "",
-             "2 kV HBM peak of the model against a transistor run on the extracted cells at the same corner, from "
-             "`python3 -m gomrail.model sweep` on the parameters that the model bench wrote in the last sign-off:", "",
+             f"2 kV HBM peak of the model against a transistor run ({model_points}) at the same corner, from "
+             "`python3 -m gomrail.model sweep` on the parameters that the model bench wrote in "
+             f"{run_name}:", "",
              *agreement_table(levels), "",
              "## Area", "", *area_table(DRAWN), "",
              "## Integration", "",
