@@ -149,6 +149,6 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 
 ## Powered HBM overshoots the rail and the gates
 
-- **Seen.** With the rail held at the supply through 10 Ohm and 10 nH, the 2 kV HBM peaked at 6.23 V at tt (0 C) and 6.74 V at ss_rclow (0 C), against 4.27 V unpowered. Every peak lies at 0.65 ns, in the turn-on, while the discharge current is still under 0.3 A. The oxide measurement gave 3.06 to 3.31 V across MU's gate and VDDH at the same instant, and 3.63 to 3.86 V on ML's gate (DRV to VSS) at the current's crest on the unpowered rail, against the 3.0 V target.
-- **Cause.** The clamp takes as long to turn on as it does unpowered (DRV reaches 1 V at 0.69 to 0.72 ns), so the rail climbs the same 3 V in the first nanosecond, but from the supply instead of 0 V. With the detector's capacitor charged, VRC starts at VDDH, and DRV reaches only 1.4 to 1.8 V at the crest. The supply network carries 0.15 to 0.17 A of the 1.3 A crest (12 to 13%), so the clamp holds the rail.
+- **Seen.** With the rail held at the supply through 10 Ohm and 10 nH, the 2 kV HBM peaked at 6.23 V at tt (0 C) and 6.74 V at ss_rclow (0 C), against 4.27 V unpowered. Every peak lies between 0.60 and 0.69 ns, in the turn-on, while the discharge current is still under 0.3 A. The oxide measurement gave 3.06 to 3.31 V across MU's gate and VDDH at the same instant, and 3.63 to 3.86 V on ML's gate (DRV to VSS) at the current's crest on the unpowered rail, against the 3.0 V target.
+- **Cause.** The clamp takes as long to turn on as it does unpowered (DRV reaches 1 V at 0.69 to 0.72 ns), so the rail climbs about 3 V in the first nanosecond as before, but from the supply instead of 0 V. With the detector's capacitor charged, VRC starts at VDDH, and DRV never passes 1.4 to 1.8 V afterwards. On the unpowered rail the driver's stack stays on through the crest and pulls DRV up with the rail, so ML's gate carries most of the rail. The supply network carries 0.15 to 0.17 A of the 1.3 A crest (12 to 13%), so the clamp holds the rail.
 - **Fix.** Open. The rows powered_hbm_peak, powered_gate_stress and hbm_gate_stress fail on this circuit, which needs the gate-voltage limiter and a faster turn-on on the powered rail (Gomrail architecture, "Gate-voltage limiter" and "HBM into a powered rail").
