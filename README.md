@@ -53,7 +53,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 | TLP pad voltage at 1.3 A | at most 4.75 V | 4.19 V | ff_rchigh | extracted |
 | Model HBM peak against the transistors, 2 kV | within 10% | 2.6% | tt | model |
 
-The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. So are four rows that this circuit does not meet yet, from `signoff run signoff/gomrail.toml` on revision 9fcfb03 (same circuits): the gate-oxide stress over the 2 kV HBM is 3.86 V unpowered (ss, 85 C) and 3.31 V powered (ss_rclow, 0 C) against 3.0 V, the powered HBM peak is 6.74 V (ss_rclow, 0 C) against 6 V, and the unpowered peak meets the pad's 4.6 V budget at 4.52 V. The failure log gives the cause. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
+The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. So are four HBM rows on gate stress, the pad's budget and the powered rail, three of which this circuit does not meet yet, from `signoff run signoff/gomrail.toml` on revision 9fcfb03 (same circuits): the gate-oxide stress over the 2 kV HBM is 3.86 V unpowered (ss, 85 C) and 3.31 V powered (ss_rclow, 0 C) against 3.0 V, the powered HBM peak is 6.74 V (ss_rclow, 0 C) against 6 V, and the unpowered peak meets the pad's 4.6 V budget at 4.52 V. The failure log gives the cause. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
 
 The shortest supply ramp that every corner tolerates is 4 us (ff_rchigh, 1.970 V), from a transistor sweep of 1 to 4 us outside CI on the same netlists, against the specification's 10 us, and the model's ramp sweep gives 3.98 us there (design notes). The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
