@@ -295,3 +295,19 @@ def test_powered_wave_plot_is_written(cases, tmp_path):
     out = tmp_path / "wave.png"
     datasheet.plot_hbm_wave(cases / "datasheet_wave.dat", limits, "demo", out, powered=True)
     assert out.stat().st_size > 1000
+
+
+def test_plot_limits_take_the_rows_and_the_deck_current():
+    rows = {"tlp_clamp_v": 4.75, "hbm_peak": 6, "powered_hbm_peak": 6.5, "hbm_peak_pad_budget": 4.6,
+            "hbm_gate_stress": 3.0, "wake_clamp_current": 1, "standby_typ": 0.5, "standby_hot": 5}
+    specs = [{"name": name, "max": value} for name, value in rows.items()]
+    limits = datasheet.plot_limits(specs, {"kv": "2", "amps_per_kv": "0.65"})
+    assert limits["hbm_current_a"] == pytest.approx(1.3)
+    assert limits["powered_peak_v"] == 6.5 and limits["peak_v"] == 6
+    with pytest.raises(datasheet.Missing):
+        datasheet.plot_limits(specs[1:], {"kv": "2", "amps_per_kv": "0.65"})
+
+
+def test_run_title_names_corner_and_temperature():
+    assert datasheet.run_title("tt powered=1 temp=0") == "tt, 0 C"
+    assert datasheet.run_title("ss_rclow") == "ss_rclow"
