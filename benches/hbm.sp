@@ -10,8 +10,8 @@
 * SUPPLY NETWORK
 * Only with powered=1. A board regulator seen through 10 nH of package, bond wire
 * and trace, and about 10 Ohm of output impedance at the discharge's tens of MHz,
-* where a regulator's loop no longer sinks current. This is the bench's estimate
-* of the chip around the macro, not part of it. On-chip decoupling is left out,
+* where a regulator's loop no longer sinks current. It is the bench's estimate
+* of what surrounds the macro, not part of it. On-chip decoupling is left out,
 * because every path beside the clamp takes part of the discharge from it.
 .param r_supply=10 l_supply=10n
 .param vcharge={kv*volts_per_kv}

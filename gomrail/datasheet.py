@@ -820,7 +820,7 @@ def write(doc, model):
              "In operation the rail is at the supply when a discharge arrives, so the detector's capacitor is charged "
              "and the taps sit at their DC points. The hbm bench with powered=1 holds the pad at the corner's supply "
              f"through {network}, a board regulator behind package, bond wire and trace. The network is the bench's "
-             "estimate of the chip around the macro, not part of the macro, and on-chip decoupling is left out, because "
+             "estimate of what surrounds the macro, not part of the macro, and on-chip decoupling is left out, because "
              "it would take part of the discharge from the clamp.", "",
              f"Each line is the worst run of its corner over 0 and 85 C (row powered_hbm_peak, at most "
              f"{limits['powered_peak_v']:g} V), from the hbm bench of {run_name}. The supply network's current is read "
