@@ -53,7 +53,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 | TLP pad voltage at 1.3 A | at most 4.75 V | 4.19 V | ff_rchigh | extracted |
 | Model HBM peak against the transistors, 2 kV | within 10% | 2.6% | tt | model |
 
-The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
+The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. So are four HBM rows on gate stress, the pad's budget and the powered rail, three of which this circuit does not meet yet, from `signoff run signoff/gomrail.toml` on revision 9fcfb03 (same circuits): the gate-oxide stress over the 2 kV HBM is 3.86 V unpowered (ss, 85 C) and 3.31 V powered (ss_rclow, 0 C) against 3.0 V, the powered HBM peak is 6.74 V (ss_rclow, 0 C) against 6 V, and the unpowered peak meets the pad's 4.6 V budget at 4.52 V. The failure log gives the cause. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
 
 The shortest supply ramp that every corner tolerates is 4 us (ff_rchigh, 1.970 V), from a transistor sweep of 1 to 4 us outside CI on the same netlists, against the specification's 10 us, and the model's ramp sweep gives 3.98 us there (design notes). The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
@@ -93,12 +93,25 @@ The bench targets build the merged extractions first. Every step rebuilds only w
 | `build/extracted/CELL.spice` | `build/layout/CELL.gds` and `cells/CELL.spice` |
 | `build/pex/CELL.spice` | `build/extracted/CELL.spice` and `gomrail/extracted.py` |
 
+## Integration
+
+The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet.
+
+- Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
+- The outline is 769.05 x 111.825 um (85,999 um2).
+- Every rating assumes at most 0.5 Ohm of bus in series between the pad and VDDH, as the benches have.
+- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 Ohm and 10 nH.
+- A discharge from VSS positive to VDDH, which takes the clamp's body diodes, is not simulated, and neither is CDM. The model bench prints 4 kV figures, which are not rated.
+
+The datasheet's Integration section gives the pin and outline coordinates, read from the layout script and the GDS when it is written.
+
 ## Benches
 
 | Target | Bench | Figures |
 |---|---|---|
 | `make leak` | supply at VDD through 1 Ohm, 200 us from the operating point | leak.rail_ua |
-| `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v |
+| `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v, gate_stress_v |
+| `signoff sim signoff/gomrail.toml hbm --at powered=1` | as `make hbm`, with the pad held at the corner's supply through 10 Ohm and 10 nH | as `make hbm`, and supply_crest_a, supply_crest_pct and pad_crest_v at the crest of the discharge current |
 | `make step` | 0 to 7 V in 10 ns through 50 Ohm into the unpowered rail, 30 us | step.on_time_us, peak_ma |
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
@@ -120,6 +133,8 @@ Each target runs `signoff sim` on one bench. The variables below pass through, f
 A bad value stops the target with the accepted range before any layout or extraction step runs. KV stops at 4 kV because the extracted HBM run at ff_rchigh ends in 'Timestep too small' on a body node of ML at 5 kV, while 4 kV finishes at 0 and 85 C. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`. signoff empties that folder on every call, so the target moves the last run aside first. A run that leaves a row without a value, or that fails with no table, is moved to `build/signoff/gomrail.sim.BENCH.failed/` and the last good run is put back, while a run whose rows all have values stays, whether or not they meet the limits.
 
 The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The tester and the bus are set once, as `.param` lines of `benches/hbm.sp` (c_hbm, l_hbm, r_hbm, volts_per_kv, amps_per_kv, r_bus), and the model reads them from there. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress measurement takes every MOS device from the simulated netlist and fails when it cannot measure one of them.
+
+The powered HBM's supply network stands for a board regulator behind package, bond wire and trace, and is the bench's estimate, not part of the macro. It leaves out on-chip decoupling, which would take part of the discharge from the clamp. gate_stress_v is the largest gate-source, gate-drain or gate-bulk voltage of any MOS over the discharge, and the run's post.log names the device, the pair and the nets.
 
 ## Layout of the repository
 
