@@ -15,7 +15,11 @@
 * because every path beside the clamp takes part of the discharge from it.
 .param r_supply=10 l_supply=10n
 .param vcharge={kv*volts_per_kv}
-.csparam kv={kv} amps_per_kv={amps_per_kv} powered={powered}
+* On a powered rail the clamp slews off while the tester still delivers a few
+* hundred mA, and the supply network takes it over only as the rail climbs, so
+* that run lasts four tester time constants (2 percent of the peak current left).
+.param t_end={powered ? 600n : 200n}
+.csparam kv={kv} amps_per_kv={amps_per_kv} powered={powered} t_last={t_end-0.1n}
 
 * A charged capacitor is an uncharged one behind a step to its voltage, so the
 * operating point is found with the tester idle, at the supply or at 0 V.
@@ -33,7 +37,7 @@ rsupply nsupply pad {powered ? r_supply : 1e12}
 xdut vddh 0 gomrail
 
 * 10 ps steps through the turn-on and the current's peak
-.tran 10p 200n 0 10p
+.tran 10p {t_end} 0 10p
 
 .control
 set num_threads=1
@@ -49,7 +53,7 @@ meas tran p1_vsg_max_v max p1_vsg
 
 * The run must reach its end, or the peak may belong to a cut record. A cut run
 * leaves end_v unmeasured, and ran_to_end, which reads it, then voids the run.
-meas tran end_v find v(pad) at=199.9n
+meas tran end_v find v(pad) at=$&t_last
 let ran_to_end = end_v*0+1
 
 * SUPPLY AT THE CREST
