@@ -1,10 +1,13 @@
 * Cascoded clamp: MU on the mid-rail over ML on DRV
 .subckt gomrail_clamp VDDH VMID DRV VSS
 
-* 3000 um each. MU, with its gate near VDDH/2, sets the voltage at the 1.3 A
-* peak, where the pad reads about 4.3 V at tt.
-* 600 fingers of 5 um, 0.29 um of diffusion on each side of a finger, written out
-* as 60 devices of 10 fingers and never multiplied with m. The kit's card has one
+* MU 4000 um, ML 3000 um. MU, with its gate near VDDH/2, sets the voltage at the
+* 1.3 A peak. The driver's limiter holds ML's gate near 2.6 V, which raised VX and
+* the ss peak to 4.64 V with MU at 3000 um, so MU has a fourth row of 200 fingers
+* (4.37 V). A fourth ML row instead gave 4.45 V, and its extra leakage pulled VX
+* and VMID down until MU held 1.97 V through a 5 us ramp.
+* Fingers of 5 um, 0.29 um of diffusion on each side of a finger, written out
+* as devices of 10 fingers and never multiplied with m. The kit's card has one
 * body resistance an instance, so one instance of 600 fingers read a threshold
 * of 0.39 V instead of 0.71 V at the HBM peak, from all its impact-ionisation
 * current in that one resistance, and the peak came out 0.22 V low. Separate
@@ -71,6 +74,26 @@ xmu57 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 
 xmu58 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 xmu59 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 xmu60 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu61 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu62 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu63 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu64 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu65 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu66 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu67 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu68 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu69 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu70 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu71 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu72 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu73 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu74 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu75 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu76 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu77 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu78 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu79 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xmu80 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 
 * ML
 xml1 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
