@@ -65,7 +65,7 @@ place gomrail_driver xdriver $driverx $drivertop 90
 place gomrail_clamp xclamp $clampx 0
 place gomrail_detect xdetect $width 0 h
 
-# A box in the driver's own coordinates, x across its 37 um and y along its 140 um
+# A box in the driver's own coordinates, x across its 37 um and y along its 172 um
 proc driverbox {x1 y1 x2 y2} {
     global driverx drivertop
     return [list [expr {$driverx + $y1}] [expr {$drivertop - $x2}] \
@@ -140,11 +140,12 @@ proc gatetap {y1 y2 bottom} {
 
 # V13 AND V23
 # Down the channel on met3 and along the gap over the clamp on met2
-set v13y 54.0
-set v23y 52.0
+set v13y 59.0
+set v23y 57.0
 rect m3 $v13x $v13y [expr {$v13x + 1.0}] 110.5
 stack $v13x $v13y [expr {$v13x + 1.0}] [expr {$v13y + 1.0}] m2 m3
-lassign [gatetap 39.6 40.4 $v13y] x1 x2
+# The V13 tap sits past the gate limiter, whose met2 bars reach the driver's edge.
+lassign [gatetap 56.0 56.8 $v13y] x1 x2
 rect m2 $v13x $v13y $x2 [expr {$v13y + 1.0}]
 
 rect m3 $v23x $v23y [expr {$v23x + 1.0}] $turny2
@@ -154,8 +155,8 @@ rect m2 $v23x $v23y $x2 [expr {$v23y + 1.0}]
 
 # VMID
 # Down the channel on met4, over V13, V23 and DRV, to the clamp's met2 port
-set vmidy1 47.6
-set vmidy2 48.15
+set vmidy1 53.8
+set vmidy2 54.35
 rect m4 $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] $turny2
 stack $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] [expr {$vmidy2 + 0.25}] m2 m4
 rect m2 $vmidx $vmidy1 [expr {$clampx + 0.5}] $vmidy2

@@ -46,22 +46,22 @@ proc tapring {tap contact x1 y1 x2 y2 {stackside ""}} {
 
 # FLOORPLAN
 set width 104.0
-set height 49.5
-set nf 200                            ;# fingers per row, three rows per device
+set height 55.7
+set nf 200                            ;# fingers per row
 set pitch 0.48                        ;# finger pitch of the nfet generator
 set rowx 3.855                        ;# left edge of every row's diffusion
 set rowend [expr {$rowx + $nf * $pitch + 0.29}]
 set mlrows {2.1 8.3 14.5}
-set murows {24.7 30.9 37.1}
+set murows {24.7 30.9 37.1 43.3}
 set spinex1 2.805
 set spinex2 3.305
 
 # FINGER ROWS
 # MU over ML, VX between them
 box values [format %.3fum $rowx] [format %.3fum [lindex $murows 0]] [format %.3fum $rowx] [format %.3fum [lindex $murows 0]]
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mu_0 w 5 l 0.15 nf $nf guard 0   ;# 600 fingers in all
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mu_0 w 5 l 0.15 nf $nf guard 0   ;# 800 fingers of MU, 600 of ML
 set fet [instance list celldef mu_0]
-foreach {name y} [list mu_1 [lindex $murows 1] mu_2 [lindex $murows 2] \
+foreach {name y} [list mu_1 [lindex $murows 1] mu_2 [lindex $murows 2] mu_3 [lindex $murows 3] \
         ml_0 [lindex $mlrows 0] ml_1 [lindex $mlrows 1] ml_2 [lindex $mlrows 2]] {
     box values [format %.3fum $rowx] [format %.3fum $y] [format %.3fum $rowx] [format %.3fum $y]
     getcell $fet
@@ -103,16 +103,16 @@ foreach rows [list $mlrows $murows] {
 # VX ring through it.
 tapring psd psc 0 0 $width $height bottom                                        ;# outer guard, VSS
 tapring psd psc [expr {$rowx - 1.1}] 1.0 [expr {$rowend + 1.1}] 21.48 bottom     ;# ML, VSS
-tapring psd psc [expr {$rowx - 1.1}] 23.6 [expr {$rowend + 1.1}] 44.08 bottom    ;# MU's p-well, VX
+tapring psd psc [expr {$rowx - 1.1}] 23.6 [expr {$rowend + 1.1}] 50.28 bottom    ;# MU's p-well, VX
 
 # deep n-well on VDDH
-rect dnwell 1.255 22.1 102.745 45.58
+rect dnwell 1.255 22.1 102.745 51.78
 rect nwell 0.855 21.7 103.145 23.4
-rect nwell 0.855 44.28 103.145 45.98
-rect nwell 0.855 21.7 2.555 45.98
-rect nwell 101.445 21.7 103.145 45.98
-tapring nsd nsc 1.405 22.25 102.595 45.43
-tapside nsd nsc 10.0 44.83 100.0 45.43 1        ;# tie to the VDDH band
+rect nwell 0.855 50.48 103.145 52.18
+rect nwell 0.855 21.7 2.555 52.18
+rect nwell 101.445 21.7 103.145 52.18
+tapring nsd nsc 1.405 22.25 102.595 51.63
+tapside nsd nsc 10.0 51.03 100.0 51.63 1        ;# tie to the VDDH band
 
 # STRAPS
 # Discharge straps are sized for 2.6 A at 20 mA/um. Every horizontal cut
@@ -121,7 +121,7 @@ set columns 22
 set vsstop 4.94
 set vxbottom 17.94
 set vxtop 27.14
-set vddhbottom 40.54
+set vddhbottom 46.74
 
 rect m3 0 0 $width $vsstop
 rect m4 0 0 $width $vsstop
@@ -161,16 +161,16 @@ for {set k 0} {$k < $columns} {incr k} {
 }
 
 # BARS TO COLUMNS
-foreach {y1 y2} [list 2.64 4.84 18.04 19.84 25.24 27.04 40.64 42.44] {
+foreach {y1 y2} [list 2.64 4.84 18.04 19.84 25.24 27.04 46.84 48.64] {
     rect via2 0.1 $y1 [expr {$width - 0.1}] $y2
 }
-foreach {y1 y2} [list 5.64 7.44 11.44 13.64 31.44 33.64 37.64 39.84] {
+foreach {y1 y2} [list 5.64 7.44 11.44 13.64 31.44 33.64 37.64 39.84 43.84 46.04] {
     for {set k 0} {$k < $columns} {incr k} {
         set x [expr {4.8 * $k}]
         rect via2 $x $y1 [expr {$x + 3.2}] $y2
     }
 }
-foreach {y1 y2} [list 8.84 11.04 15.04 17.24 27.84 30.04 34.04 36.24] {
+foreach {y1 y2} [list 8.84 11.04 15.04 17.24 27.84 30.04 34.04 36.24 40.24 42.44] {
     for {set k 0} {$k < $columns - 1} {incr k} {
         set x [expr {4.8 * $k + 3.6}]
         rect via2 $x $y1 [expr {$x + 0.8}] $y2
@@ -179,36 +179,36 @@ foreach {y1 y2} [list 8.84 11.04 15.04 17.24 27.84 30.04 34.04 36.24] {
 
 # RESISTORS
 # xrvx1 below xrvx2, NVX at the right heads
-foreach {name y} {xrvx1 46.7 xrvx2 47.7} {
+foreach {name y} {xrvx1 52.9 xrvx2 53.9} {
     box values 4um [format %.3fum $y] 4um [format %.3fum $y]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 53.5 guard 0
     select cell $name
     clockwise 90
     select clear
 }
-rect m1 60.8 46.75 61.3 48.0                      ;# NVX
+rect m1 60.8 52.95 61.3 54.2                      ;# NVX
 
-rect mcon 5.05 43.695 5.45 43.865                 ;# VX from its ring
-rect m1 4.95 43.6 5.55 44.5
-rect via1 5.12 44.1 5.38 44.4
-rect m2 4.95 44.0 5.55 47.1
-rect via1 5.0 46.745 5.5 47.005
+rect mcon 5.05 49.895 5.45 50.065                 ;# VX from its ring
+rect m1 4.95 49.8 5.55 50.7
+rect via1 5.12 50.3 5.38 50.6
+rect m2 4.95 50.2 5.55 53.3
+rect via1 5.0 52.945 5.5 53.205
 
-rect via1 2.925 42.8 3.185 43.06                  ;# VMID from its spine
-rect m2 $spinex1 42.7 $spinex2 48.15
-rect m2 0 47.6 4.75 48.15
-rect via1 4.2 47.745 4.6 48.005
+rect via1 2.925 49.0 3.185 49.26                  ;# VMID from its spine
+rect m2 $spinex1 48.9 $spinex2 54.35
+rect m2 0 53.8 4.75 54.35
+rect via1 4.2 53.945 4.6 54.205
 
 rect via1 2.925 8.0 3.185 8.26                    ;# DRV from its spine
 rect m2 0 7.7 $spinex2 8.58
 
 # PORTS
-pin VDDH m5 50.0 47.0 54.0 49.0
-pin VMID m2 0.1 47.65 1.0 48.1
+pin VDDH m5 50.0 53.2 54.0 55.2
+pin VMID m2 0.1 53.85 1.0 54.3
 pin DRV m2 0.1 7.75 1.0 8.53
 pin VSS m5 50.0 0.5 54.0 2.5
 pin VX m5 50.0 21.0 54.0 23.5 0
-pin NVX m1 60.85 47.1 61.25 47.6 0
+pin NVX m1 60.85 53.3 61.25 53.8 0
 
 # OUTPUT
 select top cell

@@ -25,6 +25,7 @@ proc pin {name layer x0 y0 x1 y1} {
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 53.5]
 set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 24]
 set diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pd2nw_05v5 w 20 l 20 guard 0]
+set limiter [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1]
 
 load gomrail_detect_parts
 place $resistor xr1 6.0 32.0 ;# VDDH on top
@@ -32,6 +33,8 @@ place $resistor xr2 3.0 32.0 ;# VRC on top
 place $capacitor xc1 25.5 16.0
 place $capacitor xc2 25.5 42.4
 place $diode xdr 56.0 42.0
+place $limiter xlp1 52.0 15.0
+place $limiter xlp2 60.0 15.0
 
 # Paint over the flat copy so that the added taps merge with the generator's own.
 flatten gomrail_detect
@@ -82,6 +85,47 @@ rect m3 9.57 0.1 41.43 3.8
 rect m2 9.57 0.1 41.43 2.8
 rect via2 9.8 1.4 41.2 2.6
 rect via1 9.8 0.25 41.2 0.75
+
+# P1 LIMITER
+# Strips alternate source and drain. Sources join on a met2 bar above the
+# middle with the n-tap ring, drains on one below, and the gates reach the
+# drain bar from the right.
+proc limiter {cx cy} {
+    rect m2 [expr {$cx - 1.8}] [expr {$cy + 0.3}] [expr {$cx + 1.2}] [expr {$cy + 2.3}]
+    rect m2 [expr {$cx - 1.2}] [expr {$cy - 2.3}] [expr {$cx + 2.5}] [expr {$cy - 0.3}]
+    for {set strip 0} {$strip <= 4} {incr strip} {
+        set xs [expr {$cx - 0.96 + 0.48 * $strip}]
+        if {$strip % 2} {
+            rect via1 [expr {$xs - 0.13}] [expr {$cy - 2.2}] [expr {$xs + 0.13}] [expr {$cy - 0.4}]
+        } else {
+            rect via1 [expr {$xs - 0.13}] [expr {$cy + 0.4}] [expr {$xs + 0.13}] [expr {$cy + 2.2}]
+        }
+    }
+    rect m1 [expr {$cx - 1.71}] [expr {$cy + 0.5}] [expr {$cx - 1.35}] [expr {$cy + 2.1}]
+    rect mcon [expr {$cx - 1.615}] [expr {$cy + 0.6}] [expr {$cx - 1.445}] [expr {$cy + 2.0}]
+    rect via1 [expr {$cx - 1.66}] [expr {$cy + 0.6}] [expr {$cx - 1.4}] [expr {$cy + 2.0}]
+    rect m1 [expr {$cx - 0.385}] [expr {$cy + 2.705}] [expr {$cx + 2.4}] [expr {$cy + 2.935}]
+    rect m1 [expr {$cx - 0.865}] [expr {$cy - 2.935}] [expr {$cx + 2.4}] [expr {$cy - 2.705}]
+    rect m1 [expr {$cx + 2.1}] [expr {$cy - 2.935}] [expr {$cx + 2.4}] [expr {$cy + 2.935}]
+    rect via1 [expr {$cx + 2.12}] [expr {$cy - 2.2}] [expr {$cx + 2.38}] [expr {$cy - 0.4}]
+}
+limiter 52.0 15.0
+limiter 60.0 15.0
+
+# xlp1 source up to the diode's cathode ring (VDDH)
+rect m2 47.5 15.3 50.2 17.3
+rect m2 47.5 15.3 48.1 31.6
+rect via1 47.55 30.7 48.05 31.5
+
+# NL
+rect m2 53.2 12.7 56.0 14.7
+rect m2 55.5 12.7 56.0 17.3
+rect m2 55.5 15.3 58.2 17.3
+
+# xlp2 drain up to VRC
+rect m2 62.5 12.7 63.2 14.7
+rect m2 62.7 12.7 63.2 38.5
+rect m2 58.5 38.0 63.2 38.5
 
 # PINS
 pin VDDH m1 30.0 63.0 31.0 64.0

@@ -14,9 +14,10 @@ proc pin {name layer x1 y1 x2 y2 {port 0}} {
 
 # FLOORPLAN
 set width 37.0
-set height 140.0
+set height 172.0
 set stackx 3.0                        ;# left edge of the pfet column
 set pitch 0.54                        ;# finger pitch of the pfet generator
+set rowpitch 6.18                     ;# row pitch of the pfet generator at w = 5 um
 set gatex1 26.6
 set gatex2 27.4
 set resx 29.0
@@ -26,10 +27,10 @@ set resy 65.5
 # Gate contacts alternate top and bottom at L = 0.25 um, so every gap between
 # rows carries a met1 gate bar out to the gate column on the right.
 proc pstack {name oy rows sourceside} {
-    global stackx pitch gatex1 gatex2
+    global stackx pitch rowpitch gatex1 gatex2
     set ox $stackx
     set wide [expr {1.14 + 40 * $pitch}]
-    set tall [expr {0.48 + 6.18 * $rows}]
+    set tall [expr {0.48 + $rowpitch * $rows}]
     box values ${ox}um ${oy}um ${ox}um ${oy}um
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w 5 l 0.25 nf 40 m $rows guard 1
 
@@ -47,7 +48,7 @@ proc pstack {name oy rows sourceside} {
     }
 
     for {set row 0} {$row < $rows} {incr row} {
-        set yb [expr {$oy + 0.83 + 6.18 * $row}]
+        set yb [expr {$oy + 0.83 + $rowpitch * $row}]
 
         # source and drain bars
         rect m2 $sx1 [expr {$yb + 0.3}] $sx2 [expr {$yb + 2.2}]
@@ -73,7 +74,7 @@ proc pstack {name oy rows sourceside} {
     set x1 [expr {$ox + 0.6}]
     rect m1 $x1 [expr {$oy + 0.395}] $gatex2 [expr {$oy + 0.625}]
     for {set row 0} {$row < $rows - 1} {incr row} {
-        set yt [expr {$oy + 0.83 + 6.18 * $row + 5.0}]
+        set yt [expr {$oy + 0.83 + $rowpitch * $row + 5.0}]
         rect m1 $x1 [expr {$yt + 0.205}] $gatex2 [expr {$yt + 0.975}]
     }
     rect m1 $x1 [expr {$oy + $tall - 0.625}] $gatex2 [expr {$oy + $tall - 0.395}]
@@ -95,8 +96,62 @@ rect m3 [expr {$stackx + 0.6}] $p3y2 [expr {$stackx + 10.0}] $p2y1
 box values [expr {$stackx + 1.94}]um 2.5um [expr {$stackx + 1.94}]um 2.5um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cb w 17 l 17
 rect m3 [expr {$stackx + 12.7}] 19.0 [expr {$stackx + 22.1}] $p3y1
-rect m4 [expr {$stackx + 2.5}] 10.0 [expr {$stackx + 6.0}] [expr {$p1y1 + 5.0}]
+rect m4 [expr {$stackx + 2.5}] 10.0 [expr {$stackx + 6.0}] [expr {$p1y2 + 3.5}]
 rect via3 [expr {$stackx + 2.8}] [expr {$p1y1 + 1.3}] [expr {$stackx + 5.7}] [expr {$p1y1 + 4.7}]
+
+# Stacked pair past P1: DRV on met3 and met5, VDDH on met4 between them.
+# The lower unit's top-plate contact is cut to 90% and pushed west, so that the
+# upper plate covers it whole (cap2m.8).
+set pairx 19.9
+set pairy [expr {$p1y2 + 17.5}]
+# The generators place a cell by its lower left corner, a guarded fet 0.265 um
+# further out.
+box values [expr {$pairx - 15.93}]um [expr {$pairy - 15.2}]um [expr {$pairx - 15.93}]um [expr {$pairy - 15.2}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc1 w 30 l 30 ccov +90
+box values [expr {$pairx - 18.745}]um [expr {$pairy - 15.405}]um [expr {$pairx - 18.745}]um [expr {$pairy - 15.405}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 cc2 w 30 l 30
+
+# DRV spine on met5 from P3's drain bus to the pair. The stack onto the lower
+# plate's met3 sits beside P1's buses and 2 um below the upper plate, clear of
+# cap2m.11 (1.34 um from unrelated met4) and the wide-metal spacings.
+set spinex1 18.3
+set spinex2 22.7
+rect m5 $spinex1 [expr {$p3y1 + 2.5}] $spinex2 $pairy
+rect via3 [expr {$spinex1 + 0.6}] [expr {$p3y1 + 3.0}] [expr {$spinex2 - 0.6}] [expr {$p3y1 + 6.0}]
+rect via4 [expr {$spinex1 + 0.6}] [expr {$p3y1 + 3.0}] [expr {$spinex2 - 0.6}] [expr {$p3y1 + 6.0}]
+rect m3 27.0 [expr {$p1y2 - 1.3}] 31.0 [expr {$pairy - 14.0}]
+rect via3 27.3 [expr {$p1y2 - 1.1}] 30.7 [expr {$p1y2 + 0.2}]
+rect via4 27.3 [expr {$p1y2 - 1.1}] 30.7 [expr {$p1y2 + 0.2}]
+rect m5 $spinex1 [expr {$p1y2 - 1.3}] 31.0 [expr {$p1y2 + 0.4}]
+
+# GATE LIMITER
+# Four fingers of 20 um beside P3, sources and n-well on DRV, drains on VSS,
+# gates on P3's gate column (V13). Strips alternate source and drain.
+set limx 31.6
+set limy 40.0
+box values [expr {$limx - 1.53}]um [expr {$limy - 10.83}]um [expr {$limx - 1.53}]um [expr {$limy - 10.83}]um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 lim w 20 l 0.15 nf 4 guard 1
+set half 10.0
+set row3 [expr {$p3y1 + 0.83 + 3 * $rowpitch}]
+rect m2 [expr {$limx - 1.8}] [expr {$limy + 0.3}] [expr {$limx + 1.2}] [expr {$limy + $half - 0.2}]
+rect m2 [expr {$stackx + 22.0}] [expr {$row3 + 2.8}] [expr {$limx - 1.7}] [expr {$row3 + 4.7}]
+rect m2 [expr {$limx - 1.2}] [expr {$limy - $half + 0.2}] [expr {$width - 0.6}] [expr {$limy - 0.3}]
+for {set strip 0} {$strip <= 4} {incr strip} {
+    set xs [expr {$limx - 0.96 + 0.48 * $strip}]
+    if {$strip % 2} {
+        rect via1 [expr {$xs - 0.13}] [expr {$limy - $half + 0.3}] [expr {$xs + 0.13}] [expr {$limy - 0.4}]
+    } else {
+        rect via1 [expr {$xs - 0.13}] [expr {$limy + 0.4}] [expr {$xs + 0.13}] [expr {$limy + $half - 0.3}]
+    }
+}
+set tiex [expr {$limx - 1.53}]
+rect m1 [expr {$tiex - 0.18}] [expr {$limy + 2.0}] [expr {$tiex + 0.18}] [expr {$limy + 4.0}]
+rect mcon [expr {$tiex - 0.085}] [expr {$limy + 2.1}] [expr {$tiex + 0.085}] [expr {$limy + 3.9}]
+rect via1 [expr {$tiex - 0.13}] [expr {$limy + 2.1}] [expr {$tiex + 0.13}] [expr {$limy + 3.9}]
+rect m1 [expr {$width - 1.4}] [expr {$limy - 6.0}] [expr {$width - 0.5}] [expr {$limy - 4.0}]
+rect via1 [expr {$width - 1.3}] [expr {$limy - 5.9}] [expr {$width - 0.7}] [expr {$limy - 4.1}]
+rect m1 $gatex1 [expr {$limy + $half + 0.205}] [expr {$limx + 0.865}] [expr {$limy + $half + 0.435}]
+rect m1 $gatex1 [expr {$limy - $half - 0.435}] [expr {$limx + 0.385}] [expr {$limy - $half - 0.205}]
 
 # BLEEDER AND BIAS RESISTORS
 # From the left they are xrn1a, xrn1b, xrb1, xrb2, xrn2a and xrn2b, with the
@@ -109,18 +164,29 @@ proc padx {index} {
 }
 
 # junctions
-foreach {index net} {0 NN1A 2 NB1 4 NN2A} {
+foreach {index net} {0 NN1A 2 DRV 4 NN2A} {
     set x1 [expr {[padx $index] - 0.125}]
     set x2 [expr {[padx [expr {$index + 1}]] + 0.125}]
     set y1 [expr {$resy + 56.09}]
     rect m1 $x1 $y1 $x2 [expr {$y1 + 0.6}]
-    pin $net m1 $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    if {$net ne "DRV"} {pin $net m1 $x1 $y1 $x2 [expr {$y1 + 0.6}]}
 }
 
-# xrb2 and array ring to VSS
-set xv [padx 3]
-rect m1 [expr {$xv - 0.125}] [expr {$resy - 0.15}] [expr {$xv + 0.125}] [expr {$resy + 1.0}]
-rect mcon [expr {$xv - 0.085}] [expr {$resy - 0.085}] [expr {$xv + 0.085}] [expr {$resy + 0.085}]
+# The bleeder's upper ends meet DRV from the spine, down a stack at their junction.
+set bx [expr {([padx 2] + [padx 3]) / 2.0}]
+set by [expr {$resy + 56.39}]
+rect via1 [expr {$bx - 0.3}] [expr {$by - 0.2}] [expr {$bx + 0.3}] [expr {$by + 0.2}]
+rect via2 [expr {$bx - 0.3}] [expr {$by - 0.2}] [expr {$bx + 0.3}] [expr {$by + 0.2}]
+rect via3 [expr {$bx - 0.3}] [expr {$by - 0.2}] [expr {$bx + 0.3}] [expr {$by + 0.2}]
+rect m4 [expr {$spinex1 + 0.2}] [expr {$by - 0.8}] [expr {$bx + 0.3}] [expr {$by + 0.8}]
+rect via4 [expr {$spinex1 + 0.4}] [expr {$by - 0.7}] [expr {$spinex2 - 0.4}] [expr {$by + 0.7}]
+
+# both lower ends and the array ring to VSS
+foreach index {2 3} {
+    set xv [padx $index]
+    rect m1 [expr {$xv - 0.125}] [expr {$resy - 0.15}] [expr {$xv + 0.125}] [expr {$resy + 1.0}]
+    rect mcon [expr {$xv - 0.085}] [expr {$resy - 0.085}] [expr {$xv + 0.085}] [expr {$resy + 0.085}]
+}
 set xr [expr {$resx + 5.63}]
 rect m1 [expr {$xr - 0.145}] [expr {$resy + 29.0}] [expr {$width - 0.1}] [expr {$resy + 30.0}]
 rect mcon [expr {$xr - 0.085}] [expr {$resy + 29.2}] [expr {$xr + 0.085}] [expr {$resy + 29.8}]
@@ -138,15 +204,12 @@ proc track {index y x1} {
 }
 track 0 64.5 [expr {$stackx + 13.0}] ;# N1
 track 1 63.5 $gatex1                  ;# V23
-track 2 62.5 [expr {$stackx + 13.0}] ;# DRV
 track 4 61.5 [expr {$stackx + 1.0}]  ;# N2
 track 5 60.5 $gatex1                  ;# V13
 
 # track taps
 rect m3 [expr {$stackx + 12.7}] 64.0 [expr {$stackx + 22.1}] $p2y1
 rect via2 [expr {$stackx + 13.2}] 64.36 [expr {$stackx + 16.2}] 64.64
-rect m3 [expr {$stackx + 12.7}] $p3y2 [expr {$stackx + 22.1}] 63.0
-rect via2 [expr {$stackx + 13.2}] 62.36 [expr {$stackx + 16.2}] 62.64
 rect via2 [expr {$stackx + 1.2}] 61.36 [expr {$stackx + 4.2}] 61.64
 rect m1 $gatex1 63.2 $gatex2 [expr {$p2y1 + 0.5}]
 rect via1 [expr {$gatex1 + 0.1}] 63.37 [expr {$gatex2 - 0.1}] 63.63
