@@ -146,3 +146,33 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** The first sign-off run with the TLP rows stopped with an error on all three: the tlp deck never uses {vdd}, which their corners set.
 - **Cause.** The pulses strike the unpowered rail, and a row at corners with a supply must say why its bench takes none.
 - **Fix.** Each TLP row gives that reason, as the HBM and step rows do.
+
+## Diode stacks as gate limiters
+
+- **Seen.** Three diode-connected pfet_01v8 of 200 um from DRV to VSS let ML's gate reach 3.53 V at ss and 85 C, and three of 20 or 60 um from VDDH to VRC let P1's source-gate voltage reach 3.22 to 3.26 V at ss_rclow and 0 C.
+- **Cause.** The driver puts tens of mA into DRV at the crest, more than a 200 um stack takes at a low drop, and three pfet thresholds at ss and 0 C already sum to about 2.3 V. P1's worst moment is the rail's first nanosecond, before the stack has caught up.
+- **Fix.** DRV is held by one 80 um pfet from DRV to VSS with its gate on V13, so the limit follows the rail through the ladder at one threshold above VDDH/3. P1 is held by two diode-connected pfets, which the faster DRV coupling (below) keeps within reach.
+
+## An nfet limiter on VRC overstresses its own oxide
+
+- **Seen.** An nfet from VDDH to VRC with its gate on V23 held P1 to 2.77 V, but its own gate-bulk voltage reached 4.44 V in the powered discharge and sits at 2.4 V at DC with the supply at 3.6 V.
+- **Cause.** Its body is the substrate, so its gate-bulk voltage is V23 itself. With the gate on VMID it would hold 1.8 V at DC but still 3.3 V in the powered spike.
+- **Fix.** pfets in wells of their own, whose gate-bulk voltage is their own drop.
+
+## The limited gate costs the pad budget
+
+- **Seen.** With ML's gate held near 2.75 V the 2 kV peak rose from 4.52 to 4.64 V at ss and 85 C, over the 4.6 V pad budget.
+- **Cause.** ML's on-resistance grows as its gate drive falls, VX rises, and MU's gate-source voltage (VMID - VX) falls by as much.
+- **Fix.** A fourth row of 200 fingers on MU (4000 um). A fourth row on ML instead gave 4.45 V, but its extra leakage pulled VX and, through the 101 kOhm tie, VMID down, until MU held 1.97 V in a 5 us ramp at ff_rchigh and the mid-rail ratio fell to 0.47.
+
+## Coupling MIM fires the clamp on a 5 us ramp
+
+- **Seen.** With 4.4 pF from VDDH to DRV and the 101 kOhm bleeder, a 5 us ramp at ff_rchigh drew 2.2 mA, put 2.52 V across MU and left the mid-rail ratio at 0.43 (schematic).
+- **Cause.** The MIM drives 3.2 uA into DRV on that ramp, which lifts DRV by about 0.3 V across 101 kOhm, enough for ML to conduct and pull VX down.
+- **Fix.** The bleeder's two 101 kOhm segments are put in parallel (25 kOhm). The same ramp draws 17 uA and the largest device voltage is 1.94 V (schematic).
+
+## Generator cells placed off by a guard ring
+
+- **Seen.** The first drawn limiter shorted V13, DRV and VSS, and its four fingers came out as four devices with their gates floating.
+- **Cause.** `magic::gencell` places a cell by its lower left corner, not its centre, and a fet with a guard ring a further 0.265 um out, so every strip lay a quarter pitch off the vias that were placed for it.
+- **Fix.** Each generated device is placed from its centre minus its half size, with the guard ring's offset for fets.
