@@ -75,6 +75,10 @@ vg drv 0 0
 emid vmid 0 vddh 0 0.5
 xclamp vddh vmid drv 0 gomrail_clamp
 
+* 1 TOhm from every node to ground, because the 800-finger MU's first operating
+* point at 0 V failed gmin and source stepping at tt. It takes under 15 pA at 15 V.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 dc vdd {start} {stop} {step} vg {start} {stop} {step}

@@ -1,10 +1,12 @@
 # Gomrail design notes
 
-Gomrail clamps VDDH to VSS with two 3000 um nfet_01v8 in series. MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 0.6 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts. The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
+Gomrail clamps VDDH to VSS with two nfet_01v8 in series, MU (4000 um) over ML (3000 um). MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 4.4 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts, and two limiters keep ML's gate and P1's source-gate voltage under 3.0 V during the discharge (see Gate-voltage limiter). The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
 
 Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision 0341421, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The device figures that the budgets rest on come last.
 
 ## HBM discharge
+
+The table and notes of this section are from revision 0341421, before the gate-voltage limiter, and show what the limiter had to remove. The current figures are in the next section.
 
 With ML's gate coupled to the rail, the clamp conducts through the first nanosecond, and the peak rail voltage falls at the 1.3 A current peak (about 18 ns), where MU sets it. The turn-on spike of the first cut (5.84 V at ss_rclow, 0 C) is gone.
 
@@ -32,6 +34,56 @@ With ML's gate coupled to the rail, the clamp conducts through the first nanosec
 ### What a faster trigger costs
 
 The DRV coupling MIM and the shorter detector RC make the trigger faster, and both push DRV up during a slow supply edge too. The MIM drives about 0.4 uA into DRV on a 5 us ramp to 3.6 V, which the 101 kOhm bleeder holds to 44 mV, and the shorter RC lags VRC less behind the rail, so P1 sees less gate drive on a ramp. Over a 0.1 us power-down the largest device voltage stays at 1.84 V or less after either ramp. The ramp stress is set by MU's drain-source voltage at the end of the ramp and is given below.
+
+## Gate-voltage limiter
+
+The stacked technique holds every oxide to 1.98 V at DC and through the ramp, but not during the discharge itself. Before this revision ML's gate reached 3.87 V and P1's source-gate 3.21 V at 2 kV, and a discharge into the powered rail peaked at 6.74 V. Our target is at most 3.0 V on every gate oxide of every MOS during the 2 kV HBM, unpowered and powered, with the rail's unpowered peak at most 4.6 V (the pad budget) and the powered peak at most 6 V, every corner at 0 and 85 C.
+
+The circuit has four parts:
+
+- **DRV limiter.** One pfet_01v8 of 80 um (four 20 um fingers, L = 0.15 um) from DRV to VSS, with its gate on V13 and its n-well on DRV. It conducts once DRV passes V13 by a threshold, so the limit follows the rail through the ladder, about 2.2 to 2.6 V at the 2 kV crest. At DC and through the ramp DRV sits below V13 and the device is off. A stack of diode-connected pfets did not hold (failure log): a stack that starts conducting late at ss and 0 C is too soft at the crest current.
+- **P1 limiter.** Two diode-connected pfet_01v8 of 20 um in series from VDDH to VRC, in the detector, each in its own n-well on its source. They charge the detector capacitor only while P1's source-gate voltage is above about 2 V, and the ramp's 0.3 V lag leaves them far below threshold.
+- **Faster trigger.** The VDDH to DRV coupling grows from 0.6 to 4.4 pF (the 17 x 17 um MIM and a stacked pair of 30 x 30 um cap_mim_m3_1 and cap_mim_m3_2). On the powered rail VRC starts at the supply, so P1 sees only the excursion above it, and the coupling alone starts ML in the turn-on spike. The bleeder's two 101 kOhm segments are put in parallel (25 kOhm), so the coupling current on a 5 us ramp lifts DRV by about 80 mV instead of 0.3 V.
+- **Strength won back.** MU grows from 3000 to 4000 um (a fourth row of 200 fingers). ML's lower gate voltage raises VX, which costs MU gate drive, and MU sets the voltage at the crest. ML keeps 3000 um, because a wider ML leaks more than MU and pulls VX and VMID down during the ramp.
+
+### Choosing the level
+
+The first four lines were simulated on the extracted cells of revision 8fa8e43 with the devices added to the run decks of `signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow --at temp=0,85` by hand, at the worst corners of each figure. The last line is this revision's sign-off run (`signoff run signoff/gomrail.toml`).
+
+| DRV limiter | P1 limiter | DRV coupling | MU (um) | Peak, ss, 85 C (V) | Gate stress (V) | Powered peak, ss_rclow, 0 C (V) | On-time, ss_rclow (us) | TLP at 1.3 A, worst (V) |
+|---|---|---|---|---|---|---|---|---|
+| none | none | 0.6 pF | 3000 | 4.52 | 3.86 | 6.74 | 1.39 | 4.19 |
+| three pfet diodes, 200 um | three pfet diodes, 20 um | 0.6 pF | 3000 | 4.53 | 3.53 | | | |
+| V13 pfet, 80 um | two pfet diodes, 20 um | 4.3 pF | 3000 | 4.62 | 2.75 | 5.43 | | |
+| V13 pfet, 30 um | two pfet diodes, 20 um | 4.4 pF | 3000 | 4.56 | 3.35 | 5.43 | | |
+| V13 pfet, 80 um | two pfet diodes, 20 um | 4.4 pF | 4000 | 4.37 | 2.57 | 5.48 | 1.30 | 4.61 (ff) |
+
+A weaker DRV limiter gives back peak voltage only by letting the oxide past the target, so the strength comes from MU.
+
+### Figures
+
+From `signoff run signoff/gomrail.toml` on the extracted cells of this revision.
+
+| Corner | Temp (C) | Peak rail (V) | Gate stress (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) | Powered peak (V) | Powered gate stress (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.99 | 2.17 | 0.50 | 2.17 | 2.11 | 5.03 | 2.33 |
+| tt | 27 | 4.07 | 2.25 | 0.50 | 2.25 | 2.06 | | |
+| tt | 85 | 4.25 | 2.38 | 0.51 | 2.38 | 1.96 | 4.95 | 2.29 |
+| ss | 0 | 4.15 | 2.37 | 0.49 | 2.37 | 2.28 | 4.76 | 2.19 |
+| ss | 85 | 4.37 | 2.57 | 0.50 | 2.57 | 2.15 | 4.69 | 2.15 |
+| ff | 0 | 3.56 | 1.89 | 0.76 | 1.74 | 1.89 | 5.31 | 2.50 |
+| ff | 85 | 4.14 | 2.15 | 0.59 | 2.15 | 1.80 | 5.19 | 2.41 |
+| ss_rclow | 0 | 4.16 | 2.37 | 0.48 | 2.37 | 2.22 | 5.48 | 2.57 |
+| ss_rclow | 85 | 4.39 | 2.55 | 0.49 | 2.55 | 2.05 | 5.36 | 2.50 |
+| ff_rchigh | 0 | 3.55 | 1.92 | 0.58 | 1.74 | 1.92 | 5.27 | 2.40 |
+| ff_rchigh | 85 | 4.10 | 2.18 | 0.53 | 2.18 | 1.87 | 5.15 | 2.37 |
+
+- Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget.
+- DRV passes 1 V at 0.48 to 0.76 ns, against 0.74 to 1.35 ns before, so the limiter does not slow the first nanosecond.
+- Powered, the largest oxide voltage is MU's gate-drain (VDDH - VMID).
+- At ss_rclow and at ff, 0 C, the powered rail is still rising when the bench ends at 200 ns, and the figures of those runs are taken at the window's end. The larger bleeder current lets DRV fall while the tester still delivers about 0.35 A, so the clamp slews off too early on a powered rail. The bench's window is another bench owner's, and the behaviour past 200 ns is not yet covered by a row.
+- The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row.
+- The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 
 ## Supply ramp window
 
