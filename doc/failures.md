@@ -176,3 +176,9 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** The first drawn limiter shorted V13, DRV and VSS, and its four fingers came out as four devices with their gates floating.
 - **Cause.** `magic::gencell` places a cell by its lower left corner, not its centre, and a fet with a guard ring a further 0.265 um out, so every strip lay a quarter pitch off the vias that were placed for it.
 - **Fix.** Each generated device is placed from its centre minus its half size, with the guard ring's offset for fets.
+
+## The swapped-detector fault no longer fails the HBM row
+
+- **Seen.** With the detector's resistor and capacitor swapped, the 2 kV peak at tt was 4.67 V, inside the 6 V row that the fault was aimed at.
+- **Cause.** The 4.4 pF coupling MIM and the 25 kOhm bleeder turn ML on for about 250 ns without any help from the detector.
+- **Fix.** The fault is aimed at the typical standby row. With the swap only the P1 limiter's diodes hold VRC up (1.87 V at tt), P1 conducts, and the rail draws about 17 uA against 0.5 uA.
