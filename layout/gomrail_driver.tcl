@@ -112,7 +112,7 @@ box values [expr {$pairx - 18.745}]um [expr {$pairy - 15.405}]um [expr {$pairx -
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 cc2 w 30 l 30
 
 # DRV spine on met5 from P3's drain bus to the pair. The stack onto the lower
-# plate's met3 sits beside P1's buses and 2 um below the upper plate, clear of
+# plate's met3 sits beside P1's buses and below the upper plate, clear of
 # cap2m.11 (1.34 um from unrelated met4) and the wide-metal spacings.
 set spinex1 18.3
 set spinex2 22.7
@@ -192,7 +192,7 @@ rect m1 [expr {$xr - 0.145}] [expr {$resy + 29.0}] [expr {$width - 0.1}] [expr {
 rect mcon [expr {$xr - 0.085}] [expr {$resy + 29.2}] [expr {$xr + 0.085}] [expr {$resy + 29.8}]
 
 # ROUTING BAND
-# Five met2 tracks between P3 and P2 reach the lower resistor ends. The left
+# Four met2 tracks between P3 and P2 reach the lower resistor ends. The left
 # pad takes the top track, so no track crosses another pad's drop.
 proc track {index y x1} {
     global resy
