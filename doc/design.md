@@ -81,7 +81,7 @@ From `signoff run signoff/gomrail.toml` on the extracted cells of this revision.
 - Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget.
 - DRV passes 1 V at 0.48 to 0.76 ns, against 0.74 to 1.35 ns before, so the limiter does not slow the first nanosecond.
 - Powered, the largest oxide voltage is MU's gate-drain (VDDH - VMID).
-- At ss_rclow and at ff, 0 C, the powered rail is still rising when the bench ends at 200 ns, and the figures of those runs are taken at the window's end. The larger bleeder current lets DRV fall while the tester still delivers about 0.35 A, so the clamp slews off too early on a powered rail. The bench's window is another bench owner's, and the behaviour past 200 ns is not yet covered by a row.
+- At ss_rclow and at ff, 0 C, the powered rail is still rising when the bench ends at 200 ns, and the figures of those runs are taken at the window's end. DRV falls below 1 V while the tester still delivers about 0.35 A, so the clamp slews off early on a powered rail. The sign-off decks of those two runs, extended to 600 ns by hand, peak at 5.59 V (ss_rclow) and 5.41 V (ff) near 280 ns, with MU's gate-drain voltage at 2.66 and 2.58 V. No row covers the time past 200 ns yet.
 - The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row.
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 
