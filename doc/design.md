@@ -83,6 +83,7 @@ From `signoff run signoff/gomrail.toml` on the extracted cells of this revision.
 - Powered, the largest oxide voltage is MU's gate-drain (VDDH - VMID).
 - At ss_rclow and at ff, 0 C, the powered rail is still rising when the bench ends at 200 ns, and the figures of those runs are taken at the window's end. DRV falls below 1 V while the tester still delivers about 0.35 A, so the clamp slews off early on a powered rail. The sign-off decks of those two runs, extended to 600 ns by hand, peak at 5.59 V (ss_rclow) and 5.41 V (ff) near 280 ns, with MU's gate-drain voltage at 2.66 and 2.58 V. No row covers the time past 200 ns yet.
 - The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row.
+- At 4 kV (`signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow,ff_rchigh,tt --at temp=0,85 --at kv=4`) the largest oxide voltage is ML's gate, 3.06 to 3.55 V unpowered (ff_rchigh, 85 C, worst), against 5.7 V (tt) to 7.7 V (ff_rchigh) before the limiter, and 2.47 to 3.02 V powered. The unpowered rail peaks at 6.06 to 7.32 V. No row covers 4 kV.
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 
 ## Supply ramp window
