@@ -157,4 +157,40 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 
 - **Seen.** With the rail held at the supply through 10 Ohm and 10 nH, the 2 kV HBM peaked at 6.23 V at tt (0 C) and 6.74 V at ss_rclow (0 C), against 4.27 V unpowered. Every peak lies between 0.60 and 0.69 ns, in the turn-on, while the discharge current is still under 0.3 A. The oxide measurement gave 3.06 to 3.31 V across MU's gate and VDDH at the same instant, and 3.63 to 3.86 V on ML's gate (DRV to VSS) at the current's crest on the unpowered rail, against the 3.0 V target.
 - **Cause.** The clamp takes as long to turn on as it does unpowered (DRV reaches 1 V at 0.69 to 0.72 ns), so the rail climbs about 3 V in the first nanosecond as before, but from the supply instead of 0 V. With the detector's capacitor charged, VRC starts at VDDH, and DRV never passes 1.4 to 1.8 V afterwards. On the unpowered rail the driver's stack stays on through the crest and pulls DRV up with the rail, so ML's gate carries most of the rail. The supply network carries 0.15 to 0.17 A of the 1.3 A crest (12 to 13%), so the clamp holds the rail.
-- **Fix.** Open. The rows powered_hbm_peak, powered_gate_stress and hbm_gate_stress fail on this circuit, which needs the gate-voltage limiter and a faster turn-on on the powered rail (Gomrail architecture, "Gate-voltage limiter" and "HBM into a powered rail").
+- **Fix.** The gate-voltage limiters, 4.4 pF of coupling from VDDH to DRV and a wider MU (the next entries and the design notes). The powered peak is now the late rise after the clamp slews off, not the turn-on spike.
+
+## Diode stacks as gate limiters
+
+- **Seen.** Three diode-connected pfet_01v8 of 200 um from DRV to VSS let ML's gate reach 3.53 V at ss and 85 C, and three of 20 or 60 um from VDDH to VRC let P1's source-gate voltage reach 3.22 to 3.26 V at ss_rclow and 0 C.
+- **Cause.** The driver puts tens of mA into DRV at the crest, more than a 200 um stack takes at a low drop, and three pfet thresholds at ss and 0 C already sum to about 2.3 V. P1's worst moment is the rail's first nanosecond, before the stack has caught up.
+- **Fix.** DRV is held by one 80 um pfet from DRV to VSS with its gate on V13, so the limit follows the rail through the ladder at one threshold above VDDH/3. P1 is held by two diode-connected pfets, which the faster DRV coupling (below) keeps within reach.
+
+## An nfet limiter on VRC overstresses its own oxide
+
+- **Seen.** An nfet from VDDH to VRC with its gate on V23 held P1 to 2.77 V, but its own gate-bulk voltage reached 4.44 V in the powered discharge and sits at 2.4 V at DC with the supply at 3.6 V.
+- **Cause.** Its body is the substrate, so its gate-bulk voltage is V23 itself. With the gate on VMID it would hold 1.8 V at DC but still 3.3 V in the powered spike.
+- **Fix.** pfets in wells of their own, whose gate-bulk voltage is their own drop.
+
+## The limited gate costs the pad budget
+
+- **Seen.** With ML's gate held near 2.75 V the 2 kV peak rose from 4.52 to 4.64 V at ss and 85 C, over the 4.6 V pad budget.
+- **Cause.** ML's on-resistance grows as its gate drive falls, VX rises, and MU's gate-source voltage (VMID - VX) falls by as much.
+- **Fix.** A fourth row of 200 fingers on MU (4000 um). A fourth row on ML instead gave 4.45 V, but its extra leakage pulled VX and, through the 101 kOhm tie, VMID down, until MU held 1.97 V in a 5 us ramp at ff_rchigh and the mid-rail ratio fell to 0.47.
+
+## Coupling MIM fires the clamp on a 5 us ramp
+
+- **Seen.** With 4.4 pF from VDDH to DRV and the 101 kOhm bleeder, a 5 us ramp at ff_rchigh drew 2.2 mA, put 2.52 V across MU and left the mid-rail ratio at 0.43 (schematic).
+- **Cause.** The MIM drives 3.2 uA into DRV on that ramp, which lifts DRV by about 0.3 V across 101 kOhm, enough for ML to conduct and pull VX down.
+- **Fix.** The bleeder's two 101 kOhm segments are put in parallel (25 kOhm). The same ramp draws 17 uA and the largest device voltage is 1.94 V (schematic).
+
+## Generator cells placed off by a guard ring
+
+- **Seen.** The first drawn limiter shorted V13, DRV and VSS, and its four fingers came out as four devices with their gates floating.
+- **Cause.** `magic::gencell` places a cell by its lower left corner, not its centre, and a fet with a guard ring a further 0.265 um out, so every strip lay a quarter pitch off the vias that were placed for it.
+- **Fix.** Each generated device is placed from its centre minus its half size, with the guard ring's offset for fets.
+
+## The swapped-detector fault no longer fails the HBM row
+
+- **Seen.** With the detector's resistor and capacitor swapped, the 2 kV peak at tt was 4.67 V, inside the 6 V row that the fault was aimed at.
+- **Cause.** The 4.4 pF coupling MIM and the 25 kOhm bleeder turn ML on for about 250 ns without any help from the detector.
+- **Fix.** The fault is aimed at the typical standby row. With the swap only the P1 limiter's diodes hold VRC up (1.87 V at tt), P1 conducts, and the rail draws about 17 uA against 0.5 uA.
