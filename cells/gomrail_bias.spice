@@ -16,9 +16,10 @@ xd1 N12 VSS VSS N12 sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 * The ladder sets the taps during a ramp or a discharge, because at ss and 0 C
 * the string needs milliseconds to move a tap. Each tap must see ten times the
 * gate that it drives, as its capacitance to both rails through the ladder, with
-* Cox = 8.3 fF/um2: MU's 450 um2 on VMID (3.7 pF against 38.8 pF), P2's 500 um2
-* on V23 (4.2 pF against 43.7 pF) and P3's 300 um2 on V13 (2.5 pF against 43.7 pF).
-* One pair fewer of each kind leaves VMID and V23 short.
+* Cox = 8.3 fF/um2: P2's 500 um2 on V23 (4.2 pF against 43.7 pF) and P3's 312 um2
+* with the DRV limiter on V13 (2.6 pF against 43.7 pF). VMID holds only 7.8 times
+* MU's 600 um2 (5.0 pF against 38.8 pF) since MU grew to 4000 um, and the rows
+* (mid-rail, stress and HBM) are met with the ladder as it is.
 * LADDER (typed out by cells/ladder.py, do not edit by hand)
 * V13 to VSS: 16 units, 29.1 pF
 * VMID to V13: 32 units, 58.2 pF

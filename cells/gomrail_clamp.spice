@@ -2,16 +2,14 @@
 .subckt gomrail_clamp VDDH VMID DRV VSS
 
 * MU 4000 um, ML 3000 um. MU, with its gate near VDDH/2, sets the voltage at the
-* 1.3 A peak. The driver's limiter holds ML's gate near 2.6 V, which raised VX and
-* the ss peak to 4.64 V with MU at 3000 um, so MU has a fourth row of 200 fingers
-* (4.37 V). A fourth ML row instead gave 4.45 V, and its extra leakage pulled VX
-* and VMID down until MU held 1.97 V through a 5 us ramp.
-* Fingers of 5 um, 0.29 um of diffusion on each side of a finger, written out
-* as devices of 10 fingers and never multiplied with m. The kit's card has one
-* body resistance an instance, so one instance of 600 fingers read a threshold
-* of 0.39 V instead of 0.71 V at the HBM peak, from all its impact-ionisation
-* current in that one resistance, and the peak came out 0.22 V low. Separate
-* instances also draw their own mismatch, as the fingers do.
+* 1.3 A peak. The DRV limiter holds ML's gate near 2.6 V, which raises VX, so MU
+* carries a fourth row to win the drive back. A wider ML would leak more than MU
+* and pull VX and VMID down through the ramp.
+* Fingers of 5 um, 0.29 um of diffusion on each side, written out as devices of
+* 10 fingers and never multiplied with m. The kit's card has one body resistance
+* an instance, so a large instance puts all its impact-ionisation current in one
+* resistance and reads a low threshold at the HBM peak. Separate instances also
+* draw their own mismatch, as the fingers do.
 
 * MU
 xmu1 VDDH VMID VX VX sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8

@@ -23,7 +23,8 @@ xdr VRC VDDH sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
 * Two diode-connected pfets from VDDH to VRC, each in its own n-well tied to its
 * source, hold P1's source-gate voltage near 2.2 V in a discharge. They carry
 * nothing at DC, and through a ramp the 0.3 V lag leaves them far below
-* threshold. Three in series let the lag reach 3.26 V at ss_rclow and 0 C.
+* threshold. Two, not three, because three let the lag past 3.0 V in the rail's
+* first nanosecond.
 xlp1 NL NL VDDH VDDH sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xlp2 VRC VRC NL NL sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
 

@@ -5,6 +5,7 @@ Run `python3 cells/ladder.py` to rewrite the block, or with --check to exit 1 wh
 
 import argparse
 import pathlib
+import re
 import sys
 
 CELL = pathlib.Path(__file__).with_name("gomrail_bias.spice")
@@ -34,11 +35,28 @@ FOOTPRINTS = 16  # of each kind, the fewest that keep every tap at ten times its
 # GATE LOADS
 # Cox of the thin oxide from the kit's nfet_01v8 card (toxe 4.148 nm, epsrox 3.9).
 COX_PF_UM2 = 3.9 * 8.854e-3 / 4.148
-GATE_UM2 = {
-    "V13": 1200 * 0.25,  # P3 of the driver
-    "VMID": 60 * 50 * 0.15,  # MU of the clamp
-    "V23": 2000 * 0.25,  # P2 of the driver
-}
+DRIVEN_CELLS = ("gomrail_clamp.spice", "gomrail_driver.spice", "gomrail_detect.spice")
+MOS_LINE = re.compile(r"^x\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sky130_fd_pr__[np]fet_01v8\b(.*)$", re.IGNORECASE)
+
+
+def gate_um2(folder=CELL.parent, taps=("V13", "VMID", "V23")):
+    """Gate area on each tap, summed over the MOS lines of the cells that the taps drive."""
+    areas = dict.fromkeys(taps, 0.0)
+    for name in DRIVEN_CELLS:
+        for line in (folder / name).read_text().splitlines():
+            match = MOS_LINE.match(line.strip())
+            if not match or match.group(1) not in areas:
+                continue
+            size = dict(re.findall(r"\b([wl])\s*=\s*([0-9.]+)", match.group(2)))
+            if set(size) != {"w", "l"}:
+                sys.exit(f"ladder: no w and l on {line.strip()!r} in {name}")
+            areas[match.group(1)] += float(size["w"]) * float(size["l"])
+    for tap, area in areas.items():
+        if area == 0:
+            sys.exit(f"ladder: no gate on {tap} in {', '.join(DRIVEN_CELLS)}")
+    return areas
+
+
 TAPS = ["VSS", "V13", "VMID", "V23", "VDDH"]
 
 

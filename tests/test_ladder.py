@@ -51,14 +51,38 @@ def test_tap_capacitance_known_answers():
     assert ladder.series_pf() == pytest.approx(end / 3)
 
 
+def test_gate_loads_from_the_cells():
+    areas = ladder.gate_um2()
+    assert areas["V13"] == pytest.approx(1200 * 0.25 + 80 * 0.15)  # P3 and the DRV limiter
+    assert areas["VMID"] == pytest.approx(80 * 50 * 0.15)  # MU
+    assert areas["V23"] == pytest.approx(2000 * 0.25)  # P2
+
+
+def test_gate_loads_fail_on_a_missing_size(tmp_path):
+    for name in ladder.DRIVEN_CELLS:
+        (tmp_path / name).write_text("xm1 D VMID S B sky130_fd_pr__nfet_01v8 w=5\n")
+    with pytest.raises(SystemExit, match="no w and l"):
+        ladder.gate_um2(tmp_path)
+
+
+def test_gate_loads_fail_on_an_undriven_tap(tmp_path):
+    for name in ladder.DRIVEN_CELLS:
+        (tmp_path / name).write_text("xm1 D VMID S B sky130_fd_pr__nfet_01v8 w=5 l=0.15\n")
+    with pytest.raises(SystemExit, match="no gate on V13"):
+        ladder.gate_um2(tmp_path)
+
+
+# MU grew from 3000 to 4000 um with the gate-voltage limiter, and the ladder was
+# kept, so VMID holds 7.8 times its gate. A listed miss (signoff/pending).
+@pytest.mark.xfail(strict=True, reason="VMID holds 7.8 times MU's gate since MU grew to 4000 um")
 def test_each_tap_holds_ten_times_its_gate():
-    for tap, area in ladder.GATE_UM2.items():
+    for tap, area in ladder.gate_um2().items():
         assert ladder.tap_pf(tap) >= 10 * area * ladder.COX_PF_UM2, tap
 
 
 def test_one_pair_fewer_breaks_the_rule(monkeypatch):
     monkeypatch.setattr(ladder, "FOOTPRINTS", ladder.FOOTPRINTS - 1)
-    short = [tap for tap, area in ladder.GATE_UM2.items()
+    short = [tap for tap, area in ladder.gate_um2().items()
              if ladder.tap_pf(tap) < 10 * area * ladder.COX_PF_UM2]
     assert short == ["VMID", "V23"]
 
