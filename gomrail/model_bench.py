@@ -7,7 +7,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from gomrail import ModelError, blocks, oxide, parameters, tlp
 from gomrail.fits import fit_drv_coupling, fit_leakage, fit_trigger
-from gomrail.model import (HBM_END, RAMP_CURRENT_LIMIT, first_crossing, leakage, model_discharge, ramp_current,
+from gomrail.model import (HBM_END, RAMP_CURRENT_LIMIT, RangeError, first_crossing, leakage, model_discharge, ramp_current,
                            shortest_ramp, split_peak)
 
 HBM_RAW = "hbm_tran.raw"  # written by the hbm bench's own control block
@@ -26,6 +26,29 @@ def gate_stress(folder, name):
     # Each raw file holds every node, about 100 MB a run, so it is kept only when the measure fails.
     raw.unlink()
     return found.volts
+
+
+def model_figures(fitted, kv, tag, transistor_peak):
+    """The model's figures at one level. Only the judged level (no tag) must stay
+    inside the clamp table; a higher one that leaves it is reported as not held."""
+    try:
+        result = model_discharge(fitted, kv)
+    except RangeError as error:
+        if not tag:
+            raise
+        print(f"model at {kv:g} kV: {error}")
+        return {f"model_held{tag}": 0.0}
+    spike, crest = result.split()
+    error_name = "hbm_error_pct" if not tag else f"hbm_error{tag}_pct"
+    return {
+        f"model_held{tag}": 1.0,
+        f"model_peak{tag}_v": result.peak,
+        f"model_spike{tag}_v": spike,
+        f"model_crest{tag}_v": crest,
+        f"model_spike_sets_peak{tag}": float(spike > crest),
+        f"model_drv_1v{tag}_ns": first_crossing(result.time, result.gate, 1.0) * 1e9,
+        error_name: 100 * abs(result.peak - transistor_peak) / transistor_peak,
+    }
 
 
 def bench(args):
@@ -137,23 +160,16 @@ def bench(args):
 
     # MODEL AGAINST TRANSISTORS
     for kv, (hbm_time, hbm_pad, hbm_current, hbm_drv) in transistor.items():
-        result = model_discharge(fitted, kv)
         tag = "" if kv == args.kv[0] else f"_{kv:g}kv"
-        model_spike, model_crest = result.split()
         spike, crest = split_peak(hbm_time, hbm_pad, hbm_current)
-        figures[f"model_peak{tag}_v"] = result.peak
         figures[f"transistor_peak{tag}_v"] = float(hbm_pad.max())
-        figures[f"model_spike{tag}_v"] = model_spike
         figures[f"transistor_spike{tag}_v"] = spike
-        figures[f"model_crest{tag}_v"] = model_crest
         figures[f"transistor_crest{tag}_v"] = crest
-        figures[f"model_spike_sets_peak{tag}"] = float(model_spike > model_crest)
         figures[f"transistor_spike_sets_peak{tag}"] = float(spike > crest)
-        figures[f"model_drv_1v{tag}_ns"] = first_crossing(result.time, result.gate, 1.0) * 1e9
         figures[f"transistor_drv_1v{tag}_ns"] = first_crossing(hbm_time, hbm_drv, 1.0) * 1e9
         figures[f"transistor_gate_stress{tag}_v"] = gate_stresses[kv]
-        error_name = "hbm_error_pct" if not tag else f"hbm_error{tag}_pct"
-        figures[error_name] = 100 * abs(result.peak - hbm_pad.max()) / hbm_pad.max()
+
+        figures.update(model_figures(fitted, kv, tag, float(hbm_pad.max())))
 
     figures["leak_model_ua"] = float(leakage(fitted, fitted.temp)) * 1e6
     figures["leak_transistor_ua"] = float(np.interp(fitted.temp, blocks.LEAK_TEMPS, leak_currents)) * 1e6

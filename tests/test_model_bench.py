@@ -37,3 +37,24 @@ def test_gate_stress_with_a_garbled_raw(run_folder):
     (run_folder / HBM_RAW).write_bytes(b"Title: cut short\n")
     with pytest.raises(MeasureError):
         gate_stress(run_folder, "hbm_2kv")
+
+
+# MODEL FIGURES AT EACH LEVEL
+
+def test_model_figures_at_the_judged_level(corner):
+    from gomrail.model_bench import model_figures
+    from gomrail.parameters import Parameters
+    figures = model_figures(Parameters(corner("typical")), 2, "", 4.0)
+    assert figures["model_held"] == 1.0
+    assert figures["hbm_error_pct"] == pytest.approx(100 * abs(figures["model_peak_v"] - 4.0) / 4.0)
+
+
+def test_model_figures_past_the_table(corner, capsys):
+    from gomrail.model import RangeError
+    from gomrail.model_bench import model_figures
+    from gomrail.parameters import Parameters
+    fitted = Parameters(corner("typical"))
+    assert model_figures(fitted, 40, "_40kv", 20.0) == {"model_held_40kv": 0.0}
+    assert "past the fitted range" in capsys.readouterr().out
+    with pytest.raises(RangeError):
+        model_figures(fitted, 40, "", 20.0)
