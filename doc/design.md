@@ -2,7 +2,7 @@
 
 Gomrail clamps VDDH to VSS with two nfet_01v8 in series, MU (4000 um) over ML (3000 um). MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 4.4 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts, and two limiters keep ML's gate and P1's source-gate voltage under 3.0 V during the discharge (see Gate-voltage limiter). The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
 
-Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision 0341421, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The device figures that the budgets rest on come last.
+Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision 40c4a52, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The ramp sweep, the extra crossings and the ladder sizing were not rerun after the gate-voltage limiter, and their sections name the older revision that they come from. The device figures that the budgets rest on come last.
 
 ## HBM discharge
 
@@ -62,55 +62,57 @@ A weaker DRV limiter gives back peak voltage only by letting the oxide past the 
 
 ### Figures
 
-From `signoff run signoff/gomrail.toml` on the extracted cells of this revision.
+From the sign-off run in `.ci/run` on revision 40c4a52 (`signoff run signoff/gomrail.toml`, hbm bench with powered = 0 and 1).
 
-| Corner | Temp (C) | Peak rail (V) | Gate stress (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) | Powered peak (V) | Powered gate stress (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.99 | 2.17 | 0.50 | 2.17 | 2.11 | 5.03 | 2.33 |
-| tt | 27 | 4.07 | 2.25 | 0.50 | 2.25 | 2.06 | | |
-| tt | 85 | 4.25 | 2.38 | 0.51 | 2.38 | 1.96 | 4.95 | 2.29 |
-| ss | 0 | 4.15 | 2.37 | 0.49 | 2.37 | 2.28 | 4.76 | 2.19 |
-| ss | 85 | 4.37 | 2.57 | 0.50 | 2.57 | 2.15 | 4.69 | 2.15 |
-| ff | 0 | 3.56 | 1.89 | 0.76 | 1.74 | 1.89 | 5.31 | 2.50 |
-| ff | 85 | 4.14 | 2.15 | 0.59 | 2.15 | 1.80 | 5.19 | 2.41 |
-| ss_rclow | 0 | 4.16 | 2.37 | 0.48 | 2.37 | 2.22 | 5.48 | 2.57 |
-| ss_rclow | 85 | 4.39 | 2.55 | 0.49 | 2.55 | 2.05 | 5.36 | 2.50 |
-| ff_rchigh | 0 | 3.55 | 1.92 | 0.58 | 1.74 | 1.92 | 5.27 | 2.40 |
-| ff_rchigh | 85 | 4.10 | 2.18 | 0.53 | 2.18 | 1.87 | 5.15 | 2.37 |
+| Corner | Temp (C) | Peak rail (V) | Gate stress (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) | Powered peak (V) | Powered gate stress (V) | Supply's share at the crest (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.99 | 2.17 | 0.50 | 2.17 | 2.11 | 5.03 | 2.36 | 13.1 |
+| tt | 27 | 4.07 | 2.25 | 0.50 | 2.25 | 2.06 | | | |
+| tt | 85 | 4.25 | 2.38 | 0.51 | 2.38 | 1.96 | 4.95 | 2.29 | 11.9 |
+| ss | 0 | 4.15 | 2.37 | 0.49 | 2.37 | 2.28 | 4.76 | 2.19 | 13.3 |
+| ss | 85 | 4.37 | 2.57 | 0.50 | 2.57 | 2.15 | 4.69 | 2.15 | 12.0 |
+| ff | 0 | 3.56 | 1.89 | 0.76 | 1.74 | 1.89 | 5.41 | 2.58 | 13.0 |
+| ff | 85 | 4.14 | 2.15 | 0.59 | 2.15 | 1.80 | 5.19 | 2.42 | 11.9 |
+| ss_rclow | 0 | 4.16 | 2.37 | 0.48 | 2.37 | 2.22 | 5.59 | 2.66 | 13.7 |
+| ss_rclow | 85 | 4.39 | 2.55 | 0.49 | 2.55 | 2.05 | 5.36 | 2.50 | 12.4 |
+| ff_rchigh | 0 | 3.55 | 1.92 | 0.58 | 1.74 | 1.92 | 5.27 | 2.40 | 12.6 |
+| ff_rchigh | 85 | 4.10 | 2.18 | 0.53 | 2.18 | 1.87 | 5.15 | 2.37 | 11.5 |
 
-- Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget.
+- Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget. At ff and ff_rchigh, 0 C, P1's gate-drain voltage sets the figure (1.89 and 1.92 V at about 4 ns).
 - DRV passes 1 V at 0.48 to 0.76 ns, against 0.74 to 1.35 ns before, so the limiter does not slow the first nanosecond.
-- Powered, the largest oxide voltage is MU's gate-drain (VDDH - VMID).
-- At ss_rclow and at ff, 0 C, the powered rail is still rising when the bench ends at 200 ns, and the figures of those runs are taken at the window's end. DRV falls below 1 V while the tester still delivers about 0.35 A, so the clamp slews off early on a powered rail. The sign-off decks of those two runs, extended to 600 ns by hand, peak at 5.59 V (ss_rclow) and 5.41 V (ff) near 280 ns, with MU's gate-drain voltage at 2.66 and 2.58 V. No row covers the time past 200 ns yet.
-- The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row.
-- At 4 kV (`signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow,ff_rchigh,tt --at temp=0,85 --at kv=4`) the largest oxide voltage is ML's gate, 3.06 to 3.55 V unpowered (ff_rchigh, 85 C, worst), against 5.7 V (tt) to 7.7 V (ff_rchigh) before the limiter, and 2.47 to 3.02 V powered. The unpowered rail peaks at 6.06 to 7.32 V. No row covers 4 kV.
+- Powered, the largest oxide voltage is MU's gate-drain voltage (VDDH - VMID).
+- On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, so the clamp slews off early and the supply network takes the rest only as the rail climbs. At tt 0 C, ff and ss_rclow 0 C the peak is this late rise, at 275 to 310 ns (5.59 V at ss_rclow, 0 C). The powered run therefore lasts 600 ns, where 2% of the peak current is left. In the other runs the peak is the turn-on spike near 1 ns.
+- The supply network carries 11.5 to 13.7% of the 1.3 A crest, so the clamp, not the supply, holds the rail.
+- The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row, because the P1 limiter charges the detector capacitor during the step.
+- At 4 kV the model bench's transistor runs give 3.24 to 3.55 V of oxide stress (ff_rchigh worst, ML's gate), against 5.7 V (tt) to 7.7 V (ff_rchigh) before the limiter, with the rail at 6.06 to 7.44 V. A run of the hbm bench at 4 kV on the limiter's branch (`signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow,ff_rchigh,tt --at temp=0,85 --at kv=4`, 200 ns powered window) gave 3.06 to 3.55 V unpowered and 2.47 to 3.02 V powered. No row covers 4 kV.
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
+- MU now leaks more than ML at DC, so VX sits above VMID and ML's drain-source voltage at the operating point sets the stress rows (1.948 V at ss_rclow, 1.956 V at three sigma), 32 mV inside 1.98 V.
 
 ## Supply ramp window
 
 The detector's RC is 101 kOhm times 2.9 pF, 0.29 us nominal. The project's own rows run the wake bench at a 5 us ramp, twice the specification's rate, with MU's p-well junction left out (as extraction leaves it) and put back as 0.8 pF at the bench (pwell).
 
-| Corner | Stress, 10 us ramp (V) | Stress, 5 us ramp (V) | Peak clamp current, 10 us / 5 us (uA) | Shortest ramp, transistors | Shortest ramp, model (us) |
+| Corner | Stress, 10 us ramp (V) | Stress, 5 us ramp (V) | Peak clamp current, 10 us / 5 us (uA) | Shortest ramp, transistors, b1a1163 | Shortest ramp, model (us) |
 |---|---|---|---|---|---|
-| tt | 1.683 | 1.691 | 5.4 / 10.9 | 2 us (1 us draws 369 mA) | 1.41 |
-| ss | 1.528 | 1.534 | 5.4 / 10.9 | 2 us (1 us draws 225 mA) | 1.33 |
-| ff | 1.863 | 1.899 | 5.6 / 11.4 | 3 us (2 us gives 2.005 V) | 2.37 |
-| ss_rclow | 1.837 | 1.842 | 5.4 / 10.8 | 1 us or less (1.894 V, 58 uA) | 1.0 |
-| ff_rchigh | 1.881 | 1.946 | 7.0 / 14.8 | 4 us (1.970 V; 3 us gives 1.984 V) | 3.98 |
+| tt | 1.783 | 1.783 | 6.8 / 13.6 | 2 us (1 us draws 369 mA) | 1.41 |
+| ss | 1.645 | 1.645 | 6.8 / 13.7 | 2 us (1 us draws 225 mA) | 1.33 |
+| ff | 1.941 | 1.941 | 7.0 / 14.1 | 3 us (2 us gives 2.005 V) | 1.78 |
+| ss_rclow | 1.948 | 1.948 | 6.7 / 13.5 | 1 us or less (1.894 V, 58 uA) | 0.94 |
+| ff_rchigh | 1.941 | 1.941 | 8.7 / 18.4 | 4 us (1.970 V; 3 us gives 1.984 V) | 3.76 |
 
 - Every 5 us figure is the worse of pwell = 0 and 0.8 pF.
-- MU's drain-source voltage at the end of the ramp sets every figure, and VX tracks VMID through its 101 kOhm in about 0.3 us.
-- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p`, run outside CI on the netlists of this revision. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less, with and without the junction. On revision 9cd2836, with the bias as its schematic, ff_rchigh held 3 us at 1.979 V, and the drawn ladder's extra 5 mV moved it to 4 us.
-- The model's column is the shortest ramp that holds both, from the model bench's parameters (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps (model section). It agrees with the transistor sweep at every corner, within its steps of 1 us.
+- Since MU grew to 4000 um, ML's drain-source voltage at the operating point sets every stress figure, and the ramp adds nothing to it. Before, MU's drain-source voltage at the end of the ramp set them.
+- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p` on revision b1a1163, before the gate-voltage limiter, and was not rerun on this revision. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less, with and without the junction.
+- The model's column is the shortest ramp that holds both, from the model bench's parameters on this revision (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps (model section).
 
 ## Standby current
 
 | Corner | Rail current |
 |---|---|
-| tt, 27 C, 3.3 V | 3.09 nA |
-| ff, 85 C, 3.6 V | 0.223 uA |
+| tt, 27 C, 3.3 V | 3.55 nA |
+| ff, 85 C, 3.6 V | 0.256 uA |
 
-The hot figure is a tenth of the plan's 1 to 2 uA estimate for the clamp stack alone, and well inside the 2 uA stretch row. The model's fit of the standby current against temperature gives the curve in the datasheet.
+The limiters add nothing measurable, and MU's fourth row adds about 15% at ff. The hot figure is a tenth of the plan's 1 to 2 uA estimate for the clamp stack alone, and well inside the 2 uA stretch row. The model's fit of the standby current against temperature gives the curve in the datasheet.
 
 ## Device voltages at DC and during wake-up
 
@@ -118,15 +120,15 @@ The stress measurement reads every MOS of the simulated netlist and reports the 
 
 | Corner | DC and 10 us ramp (V) | Power-down (V) |
 |---|---|---|
-| tt | 1.683 | 1.676 |
-| ss | 1.528 | 1.522 |
-| ff | 1.863 | 1.823 |
-| ss_rclow | 1.837 | 1.831 |
-| ff_rchigh | 1.881 | 1.829 |
+| tt | 1.783 | 1.678 |
+| ss | 1.645 | 1.541 |
+| ff | 1.941 | 1.883 |
+| ss_rclow | 1.948 | 1.818 |
+| ff_rchigh | 1.941 | 1.894 |
 
-- MU sets every figure, by its drain-source voltage at the end of the ramp and by its gate-drain voltage over the power-down.
+- ML's drain-source voltage at the operating point sets every DC and ramp figure, and ML's gate-source voltage over the power-down (DRV pulled by the coupling MIMs as the rail falls).
 - In the P stack, N1 and N2 are tied through 101 kOhm to V23 and V13, so each pfet holds about VDDH/3 whatever the leakage ratios.
-- Three sigma over ten mismatch samples adds under 1 mV to the worst figure (1.882 V), because every device that sets it is large.
+- Three sigma over ten mismatch samples adds 8 mV to the worst figure (1.956 V at ss_rclow).
 
 ### Crossings
 
@@ -152,11 +154,11 @@ None fails, so none is kept as a row.
 
 ## Mid-rail and the ladder
 
-The ladder holds VMID at 0.491 to 0.494 of VDDH 100 us after the ramp at every corner, and at 0.491 at three sigma of ten mismatch samples. The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
+The ladder holds VMID at 0.503 to 0.521 of VDDH 100 us after the ramp at every corner, and at 0.522 at three sigma of ten mismatch samples (0.491 to 0.494 before MU grew to 4000 um, whose larger gate loads VMID). The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
 
-The ladder is sized by its taps' gate loads, not by the HBM spike. Each tap must see ten times the gate that it drives, counted as its capacitance to both rails through the ladder, with Cox = 8.3 fF/um2 from the kit's nfet_01v8 card. VMID drives MU's 450 um2 (3.7 pF) and has 38.8 pF, V23 drives P2's 500 um2 (4.2 pF) and V13 drives P3's 300 um2 (2.5 pF), and both have 43.7 pF. One stacked pair fewer of each kind leaves VMID and V23 short of that, so the ladder is 16 pairs of each kind: 96 units of 30 x 30 um, 9.7 pF in series from VDDH to VSS, against 102 units and 10.3 pF before.
+The ladder is sized by its taps' gate loads, not by the HBM spike. Each tap must see ten times the gate that it drives, counted as its capacitance to both rails through the ladder, with Cox = 8.3 fF/um2 from the kit's nfet_01v8 card. VMID drives MU's 450 um2 (3.7 pF) and has 38.8 pF, V23 drives P2's 500 um2 (4.2 pF) and V13 drives P3's 300 um2 (2.5 pF), and both have 43.7 pF. One stacked pair fewer of each kind leaves VMID and V23 short of that, so the ladder is 16 pairs of each kind: 96 units of 30 x 30 um, 9.7 pF in series from VDDH to VSS, against 102 units and 10.3 pF before. MU's growth to 4000 um put 600 um2 (5.0 pF) on VMID, which the ladder now holds only 7.8 times. The rows are met with the ladder as drawn, and the unit test of the rule is kept as a listed miss (signoff/pending).
 
-We sized it with the bias as its schematic and the other cells extracted, on a copy of the sign-off configuration with the bias netlist as a variable.
+On revision 9cd2836 we sized it with the bias as its schematic and the other cells extracted, on a copy of the sign-off configuration with the bias netlist as a variable.
 
 | Pairs of each kind | HBM peak, ss_rclow, 0 C (V) | DRV = 1 V (ns) | 5 us ramp at ff_rchigh, stress with pwell 0 / 0.8 pF (V) |
 |---|---|---|---|
@@ -170,15 +172,15 @@ cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's 
 
 ## Detector and on-time
 
-After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.39 us at ss_rclow and up to 4.47 us at ff_rchigh. The halved RC (0.59 to 0.29 us) bought the ramp window with on-time that the 1 us row can spare.
+After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.30 us at ss_rclow and up to 3.20 us at ff_rchigh. The halved RC (0.59 to 0.29 us) bought the ramp window with on-time that the 1 us row can spare, and the P1 limiter takes a little more, because it charges the detector capacitor while the rail stands above VRC by two thresholds.
 
 | Corner | On-time (us) |
 |---|---|
-| tt | 2.28 |
-| ss | 2.38 |
-| ff | 2.59 |
-| ss_rclow | 1.39 |
-| ff_rchigh | 4.47 |
+| tt | 2.05 |
+| ss | 2.22 |
+| ff | 1.91 |
+| ss_rclow | 1.30 |
+| ff_rchigh | 3.20 |
 
 ## TLP and the loop's stability
 
@@ -186,37 +188,39 @@ The tlp bench drives ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A into a s
 
 | Corner | Pad at 1.3 A (V) | Largest ripple, 10 ns / 1 ns rise (mV) | Overshoot at the 1.3 A level, 10 ns / 1 ns (V) | Largest overshoot, 1 ns (V) |
 |---|---|---|---|---|
-| tt | 4.157 | 0.59 / 0.52 | 0.08 / 0.88 | 1.43 |
-| ss | 4.185 | 0.52 / 0.44 | 0.15 / 0.99 | 1.35 |
-| ff | 4.183 | 0.83 / 0.75 | 0.02 / 0.61 | 1.47 |
-| ss_rclow | 4.188 | 0.42 / 0.38 | 0.20 / 1.18 | 1.46 |
-| ff_rchigh | 4.191 | 0.37 / 0.34 | 0.01 / 0.45 | 1.35 |
+| tt | 4.214 | 4.69 / 3.02 | 0.01 / 0.08 | 0.08 |
+| ss | 4.287 | 1.14 / 1.18 | 0.00 / 0.07 | 0.08 |
+| ff | 4.607 | 3.19 / 2.91 | 0.07 / 0.08 | 0.11 |
+| ss_rclow | 4.301 | 5.99 / 2.98 | 0.01 / 0.16 | 0.20 |
+| ff_rchigh | 4.496 | 3.33 / 2.99 | 0.06 / 0.07 | 0.10 |
 
-- The ripple is under 1 mV, the solver's own floor, so no corner rings. The rail and DRV are back under 2 mV before every pulse.
-- The pad voltage at 1.3 A is held at 4.75 V or less by a row of the project's own, so that the overshoot of a 1 ns edge (1.18 V at 1.3 A, ss_rclow) stays under the specification's 6 V. The half-ML fault fails that row.
-- The driver's inner-node resistors leave charge on V13, VMID and V23 in every pulse, which only the diode string drains, so the taps stand a little high at the top levels. On the earlier ladder VMID stood 0.10 V high before the last pulse, and the top levels read about 0.1 V low against a single pulse. The 2 kV figures are not affected, because the 1.3 A level comes sixth.
+- The ripple is at most 6 mV, against under 1 mV before the limiter, and no corner rings. The DRV limiter now sets ML's gate at the top levels, and the ripple is its small-signal settling.
+- The pad voltage at 1.3 A is held at 4.75 V or less by a row of the project's own, so that the overshoot of a 1 ns edge stays under the specification's 6 V. With the 4.4 pF coupling the 1 ns overshoot at 1.3 A is 0.16 V at most (1.18 V before). The half-ML fault fails that row.
+- The driver's inner-node resistors leave charge on V13, VMID and V23 in every pulse, which only the diode string drains, so the taps stand a little high at the top levels. The 2 kV figures are not affected, because the 1.3 A level comes sixth.
 
 ## Model
 
-`gomrail/model.py` solves the HBM tester (100 pF, 7.5 uH, 1.5 kOhm, 0.5 Ohm bus) with scipy into three states of the clamp: the rail charge on C_rail, the clamp current I(V, G) and ML's gate G.
+`gomrail/model.py` solves the HBM tester, whose values it reads from the hbm bench's `.param` lines, with scipy into three states of the clamp: the rail charge on C_rail, the clamp current I(V, G) and ML's gate G.
 
 - I(V, G) is the clamp cell's DC table with MU's gate at V/2, scaled onto the quasi-static TLP points.
 - dG/dt = k dV/dt + I_drv(V, G) / C_g, with I_drv from the driver cell's DC table. k, C_g and C_rail are fitted to one 1 ns, 1.3 A pulse on the macro, so the trigger's delay and the turn-on spike come from the same solve as the crest.
 - The standby current is I = A (T/300 K)^n exp(-Ea/kT), fitted to the macro's operating point at 0, 27, 55 and 85 C at the corner's own supply.
 - A supply ramp gives VRC a lag of RC dV/dt (RC from the detector cell), the driver's DC transfer at that lag gives DRV, plus the rail's coupling into DRV, and the clamp's DC table gives the current. The device voltage is not modelled. It comes from a line in ramp slope through the 10 us and 5 us transistor ramps of the macro at the same corner.
 
-The model bench (`model` in signoff/gomrail.toml, a command that lists the four cells) runs every block simulation at the corner being judged, through signoff's header and netlists, writes the parameters to `build/model/CORNER.json`, and runs a transistor HBM at 2 and 4 kV. `python3 -m gomrail.model sweep`, `ramp` and `leak` then run the long sweeps from those files. One model bench took 201 to 263 s on two cores at ss_rclow.
+The model bench (`model` in signoff/gomrail.toml, a command that lists the four cells) runs every block simulation at the corner being judged, through signoff's header and netlists, writes the parameters to `build/model/CORNER.json`, and runs a transistor HBM at 2 and 4 kV. `python3 -m gomrail.model sweep`, `ramp` and `leak` then run the long sweeps from those files. `gomrail/fits.py` holds the fits, `gomrail/tlp.py` the TLP measurement, `gomrail/parameters.py` the parameter files and `gomrail/model_bench.py` the bench. One model bench took about 212 s at tt.
 
 | Corner | Model, 2 kV (V) | Transistors, 2 kV (V) | Error (%) | Model, 4 kV (V) | Transistors, 4 kV (V) | Error (%) |
 |---|---|---|---|---|---|---|
-| tt | 4.162 | 4.274 | 2.60 | 6.927 | 7.051 | 1.76 |
-| ss | 4.194 | 4.282 | 2.05 | 6.199 | 6.281 | 1.31 |
-| ff | 4.182 | 4.285 | 2.39 | 8.691 | 8.876 | 2.08 |
-| ss_rclow | 4.196 | 4.275 | 1.84 | 6.206 | 6.269 | 1.01 |
-| ff_rchigh | 4.190 | 4.302 | 2.59 | 8.744 | 8.974 | 2.56 |
+| tt | 4.133 | 4.072 | 1.50 | 6.448 | 6.394 | 0.85 |
+| ss | 4.248 | 4.150 | 2.36 | 6.111 | 6.056 | 0.91 |
+| ff | 4.056 | 4.140 | 2.04 | 7.166 | 7.443 | 3.72 |
+| ss_rclow | 4.249 | 4.163 | 2.07 | 6.102 | 6.071 | 0.51 |
+| ff_rchigh | 4.040 | 4.103 | 1.53 | 7.139 | 7.324 | 2.53 |
 
-- At every corner and both levels the peak falls at the current crest. The model's turn-on spike runs 0.08 to 0.15 V under the transistors', and its crest 0.06 to 0.23 V under. The locked row holds the 2 kV error within 10% at every corner in CI.
-- At 8 kV the model gives 9.74 V at ss and 13.78 V at tt. At ff and ff_rchigh the rail passes the top of the clamp table (15 V) from 5.5 kV on, because the channels alone carry only about 3.6 A there even at 20 V, and the sweep says so rather than extrapolating.
+- At every corner and both levels the peak falls at the current crest. The locked row holds the 2 kV error within 10% at every corner in CI, and the project's row model_hbm_peak holds the model's own 2 kV peak at 4.6 V or less (4.25 V at ss_rclow), which the half-ML fault fails.
+- At ff and ff_rchigh the trigger fit puts ML's gate capacitance at its 100 pF bound, with 0.47 to 0.53 V rms error over the 1 ns pulse (0.08 to 0.16 V at the other corners), because the limiter and the 4.4 pF coupling hold DRV where the fit's single capacitance cannot follow. The peak still agrees within 2.04%, since the crest sets it.
+- A level above the judged 2 kV whose model rail leaves the clamp table prints model_held_KVkv = 0 and no model figures for that level.
+- On revision 0341421, before the limiter, the model gave 9.74 V at 8 kV at ss and 13.78 V at tt, and at ff and ff_rchigh the rail passes the top of the clamp table (15 V) from 5.5 kV on, because the channels alone carry only about 3.6 A there even at 20 V, and the sweep says so rather than extrapolating.
 - The model leaves out snapback and self-heating, which the kit does not model, the tap charge that the stepped TLP leaves, and every device voltage but MU's and ML's drain-source under a ramp. The review table gives the run that bounds each.
 
 ## Layout and extraction
