@@ -1,7 +1,7 @@
 Gomrail design review
 =====================
 
-The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. Every figure in the last column is from the sign-off run in ``.ci/run`` on revision 0341421, with all four leaf cells and the macro drawn and extracted, unless it names another run.
+The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. The figures of rows 11, R5, F1 to F4, G1 and L2 are from the sign-off run in ``.ci/run`` on revision 40c4a52, after the gate-voltage limiter. The other rows keep the figures of the run on revision 0341421, before it, unless they name another run. Every run had all four leaf cells and the macro drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
      - The RC-swap fault patched only the schematic, so once the detector was drawn its extraction still held the right circuit.
      - serious
      - The fault patches the schematic and the layout script together and rebuilds the extracted netlists (``build = "make pex"``). A layout fault, the clamp without its deep n-well, is planted beside it.
-     - The faults check of gomrail (the RC swap fails hbm_peak_typ at 7.77 V at tt, and half of ML fails tlp_clamp_v at 6.05 V at ff_rchigh) and of gomrail_clamp (lvs fails, VX joins VSS).
+     - The faults check of gomrail (the RC swap fails standby_typ at 17.2 uA at tt, since the 4.4 pF coupling now turns ML on without the detector, and half of ML fails tlp_clamp_v at 7.23 V at ff and model_hbm_peak at 5.55 V) and of gomrail_clamp (lvs fails, VX joins VSS).
    * - R6
      - The clamp and driver hold 1,880 fingers, and finger by finger the extracted rows would need about 265 CPU minutes.
      - serious
@@ -156,29 +156,29 @@ The plan was reviewed before design work by reading it against the specification
      - A 2 kV HBM into the rail held at 3.3 V through 10 Ohm and 10 nH peaked at 6.23 V at tt and 6.74 V at ss_rclow, 0 C, in the turn-on spike, because VRC starts at the rail and P1 sees only the excursion above it. MU's gate-drain voltage reached 3.31 V in that spike.
      - serious
      - 4.4 pF from VDDH to DRV (a 17 x 17 um MIM and a stacked 30 x 30 um pair) starts ML with the rail's edge whatever VRC holds, and the bleeder is 25 kOhm so that the coupling cannot lift DRV on a 5 us ramp. The powered run lasts 600 ns, because the clamp slews off while the tester still delivers a few hundred mA and the rail's late rise is the powered peak.
-     - The project's rows powered_hbm_peak (at most 6 V) and powered_gate_stress (at most 3.0 V) on the hbm bench with powered = 1, every corner at 0 and 85 C: POWERED_PEAK and POWERED_STRESS.
+     - The project's rows powered_hbm_peak (at most 6 V) and powered_gate_stress (at most 3.0 V) on the hbm bench with powered = 1, every corner at 0 and 85 C: 5.59 V at ss_rclow, 0 C and 2.66 V at ss_rclow, 0 C (MU's gate-drain).
    * - F2
      - During the 2 kV HBM ML's gate reached 3.15 to 3.87 V and P1's source-gate 2.77 to 3.21 V, and at 4 kV ML's gate 5.7 to 7.7 V.
      - serious
      - A pfet of 80 um from DRV to VSS with its gate on V13 holds DRV at one threshold above VDDH/3, and two diode-connected pfets of 20 um from VDDH to VRC hold P1's source-gate voltage. Both are off at DC and through the ramp.
-     - The project's row hbm_gate_stress, at most 3.0 V at every corner at 0 and 85 C, measured over every MOS of the simulated netlist (``gomrail.oxide``, with unit tests): GATE_STRESS. The model bench prints the same figure at 4 kV at each corner (transistor_gate_stress_4kv_v, GATE_4KV).
+     - The project's row hbm_gate_stress, at most 3.0 V at every corner at 0 and 85 C, measured over every MOS of the simulated netlist (``gomrail.oxide``, with unit tests): 2.57 V at ss, 85 C (ML's gate). The model bench prints the same figure at 4 kV at each corner (transistor_gate_stress_4kv_v, 3.24 to 3.55 V, worst at ff_rchigh).
    * - F3
      - The half-ML fault moved no figure of the model, only the TLP row.
      - minor
      - The model's own 2 kV peak is held to the pad budget by the project's row model_hbm_peak, and the half-ML fault is planted against it as well as against tlp_clamp_v.
-     - The faults check of gomrail: half_ml_model fails model_hbm_peak (FAULT_MODEL) and half_ml_tlp fails tlp_clamp_v (FAULT_TLP).
+     - The faults check of gomrail: half_ml_model fails model_hbm_peak (5.55 V at ff, 4.92 to 5.55 V over the five corners, against 4.04 to 4.25 V without the fault) and half_ml_tlp fails tlp_clamp_v (7.23 V at ff).
    * - F4
      - The shortest supply ramp tolerated is 4 us at ff_rchigh, against 2 us at tt and 1 us at ss_rclow.
      - minor
      - None. The 4.4 pF coupling adds DRV lift on a ramp, which the 25 kOhm bleeder holds.
-     - The project's rows ramp5_stress (RAMP5_STRESS) and ramp5_clamp_current (RAMP5_CURRENT). No ramp sweep was run on this revision.
+     - The project's rows ramp5_stress (1.948 V at ss_rclow) and ramp5_clamp_current (18 uA at ff_rchigh). No ramp sweep was run on this revision.
    * - G1
      - A limiter that lifts the rail's 2 kV peak towards 5 V leaves the I/O pad's up diode no room under 6 V.
      - serious
      - MU grows from 3000 to 4000 um to win back the drive that the limited ML gate takes from it. ML stays at 3000 um, because a wider ML leaks more than MU and pulls VX and VMID down through the ramp (failure log).
-     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: PAD_BUDGET. tlp_clamp_v: TLP_CLAMP.
+     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: 4.39 V at ss_rclow, 85 C. tlp_clamp_v: 4.61 V at ff, up from 4.19 V.
    * - L2
      - MU at 4000 um puts 5.0 pF of gate on VMID, which the ladder's 38.8 pF holds only 7.8 times, against the ten-to-one rule that sized it.
      - minor
      - None in this revision. The rows judge the ladder, and the next sizing of the ladder follows its rows rather than the rule.
-     - Rows mid_rail (MID_RAIL), mid_rail_mismatch, stress and the HBM rows. The unit test of the rule, with the gate loads read from the cells, stays in as a listed miss, and signoff/pending lists it.
+     - Rows mid_rail (0.503 to 0.521), mid_rail_mismatch, stress and the HBM rows. The unit test of the rule, with the gate loads read from the cells, stays in as a listed miss, and signoff/pending lists it.

@@ -30,32 +30,37 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 
 ## Results
 
-Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 0341421, in a fresh clone, and the run on b1a1163 (the same circuits and benches) gave the same worst figure in every row, since the datasheet it wrote differs only in its revision line. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
+Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 40c4a52, in a fresh clone. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
 
 | Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
-| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0031 uA | tt | extracted |
-| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.223 uA | ff | extracted |
-| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.27 V | tt | extracted |
-| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.52 V | ss, 85 C | extracted |
-| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | 4.30 V | ff_rchigh | extracted macro |
-| Clamp on-time after the 7 V step | at least 1 us | 1.39 us | ss_rclow | extracted |
-| Peak clamp current, 10 us ramp | at most 1 mA | 0.0070 mA | ff_rchigh | extracted |
-| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.491 | ss_rclow | extracted |
-| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.491 | ff_rchigh | extracted |
-| Largest device voltage, DC and ramp | at most 1.98 V | 1.881 V | ff_rchigh | extracted |
-| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V | 1.882 V | ff_rchigh | extracted |
-| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.831 V | ss_rclow | extracted |
-| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V | 1.946 V | ff_rchigh | extracted |
-| Peak clamp current, 5 us ramp | at most 1 mA | 0.0148 mA | ff_rchigh | extracted |
-| HBM bench peak current at 2 kV | at least 1.3 A | 1.303 A | ss, 85 C | extracted |
-| TLP ripple over 70 to 90% of each pulse, 10 ns and 1 ns rise | at most 20 mV | 0.83 mV | ff | extracted |
-| TLP pad voltage at 1.3 A | at most 4.75 V | 4.19 V | ff_rchigh | extracted |
-| Model HBM peak against the transistors, 2 kV | within 10% | 2.6% | tt | model |
+| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0036 uA | tt | extracted |
+| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.256 uA | ff | extracted |
+| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.07 V | tt | extracted |
+| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.39 V | ss_rclow, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | MACRO_HBM | MACRO_AT | extracted macro |
+| Clamp on-time after the 7 V step | at least 1 us | 1.30 us | ss_rclow | extracted |
+| Peak clamp current, 10 us ramp | at most 1 mA | 0.0087 mA | ff_rchigh | extracted |
+| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.521 | ff | extracted |
+| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.522 | ff | extracted |
+| Largest device voltage, DC and ramp | at most 1.98 V | 1.948 V | ss_rclow | extracted |
+| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V | 1.956 V | ss_rclow | extracted |
+| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.894 V | ff_rchigh | extracted |
+| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V | 1.948 V | ss_rclow | extracted |
+| Peak clamp current, 5 us ramp | at most 1 mA | 0.0184 mA | ff_rchigh | extracted |
+| HBM bench peak current at 2 kV | at least 1.3 A | 1.303 A | ss_rclow, 85 C | extracted |
+| Gate-oxide stress, 2 kV HBM, every MOS, every corner at 0 and 85 C | at most 3.0 V | 2.57 V | ss, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM, the pad's budget | at most 4.6 V | 4.39 V | ss_rclow, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM into the powered rail | at most 6 V | 5.59 V | ss_rclow, 0 C | extracted |
+| Gate-oxide stress, 2 kV HBM into the powered rail | at most 3.0 V | 2.66 V | ss_rclow, 0 C | extracted |
+| TLP ripple over 70 to 90% of each pulse, 10 ns and 1 ns rise | at most 20 mV | 6.0 mV | ss_rclow | extracted |
+| TLP pad voltage at 1.3 A | at most 4.75 V | 4.61 V | ff | extracted |
+| Model HBM peak against the transistors, 2 kV | within 10% | 2.36% | ss | model |
+| Model HBM peak, 2 kV, the pad's budget | at most 4.6 V | 4.25 V | ss_rclow | model |
 
-The power-down, 5 us ramp, HBM bench current and TLP rows are the project's own. So are four HBM rows on gate stress, the pad's budget and the powered rail, three of which this circuit does not meet yet, from `signoff run signoff/gomrail.toml` on revision 9fcfb03 (same circuits): the gate-oxide stress over the 2 kV HBM is 3.86 V unpowered (ss, 85 C) and 3.31 V powered (ss_rclow, 0 C) against 3.0 V, the powered HBM peak is 6.74 V (ss_rclow, 0 C) against 6 V, and the unpowered peak meets the pad's 4.6 V budget at 4.52 V. The failure log gives the cause. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.875 V of device stress and a 4.52 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.27 V HBM peak for the clamp and 4.26 V for the driver (ff_rchigh), 1.38 us on-time for the detector and a 0.490 mid-rail ratio for the bias (ss_rclow).
+The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. CROSSINGS_SENTENCE Each drawn cell also meets its own row in its own configuration: CELL_ROWS.
 
-The shortest supply ramp that every corner tolerates is 4 us (ff_rchigh, 1.970 V), from a transistor sweep of 1 to 4 us outside CI on the same netlists, against the specification's 10 us, and the model's ramp sweep gives 3.98 us there (design notes). The model agrees with the transistors within 1.8 to 2.6% at 2 kV and 1.0 to 2.6% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. MACRO_AREA_SENTENCE
 
 ## Getting started
 

@@ -194,3 +194,15 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** With the detector's resistor and capacitor swapped, the 2 kV peak at tt was 4.67 V, inside the 6 V row that the fault was aimed at.
 - **Cause.** The 4.4 pF coupling MIM and the 25 kOhm bleeder turn ML on for about 250 ns without any help from the detector.
 - **Fix.** The fault is aimed at the typical standby row. With the swap only the P1 limiter's diodes hold VRC up (1.87 V at tt), P1 conducts, and the rail draws about 17 uA against 0.5 uA.
+
+## Half-ML fault voids the model bench
+
+- **Seen.** In the first `.ci/run` with the row model_hbm_peak, the half-ML fault was not counted as caught. At ff and one more corner the model bench exited with "the rail reaches 934 V at 4 kV, past the fitted range of 15 V", so those runs gave no value and the row could not go from pass to fail.
+- **Cause.** The bench solved the model at every transistor level and failed on the first that left the clamp table, although only the 2 kV level is judged. Half of ML cannot hold 4 kV inside 15 V.
+- **Fix.** A level above the judged one that leaves the table prints model_held_4kv = 0 and no model figures for that level, and the judged level still fails the bench when it leaves the table. The second run caught the fault at every corner (4.92 to 5.55 V against 4.6 V).
+
+## Powered peak after the bench's window
+
+- **Seen.** With the limiter in, the powered rail at ss_rclow and ff, 0 C was still rising when the 200 ns run ended, so the peak was read at the window's end.
+- **Cause.** On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, the clamp slews off, and the supply network takes the rest only as the rail climbs. The rail peaks near 280 ns.
+- **Fix.** The powered run lasts 600 ns, four tester time constants, and the peak at ss_rclow, 0 C reads 5.59 V against 5.48 V at the 200 ns window's end.
