@@ -38,7 +38,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 | Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.256 uA | ff | extracted |
 | Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.07 V | tt | extracted |
 | Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.39 V | ss_rclow, 85 C | extracted |
-| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | MACRO_HBM | MACRO_AT | extracted macro |
+| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | 4.16 V | ss_rclow | extracted macro |
 | Clamp on-time after the 7 V step | at least 1 us | 1.30 us | ss_rclow | extracted |
 | Peak clamp current, 10 us ramp | at most 1 mA | 0.0087 mA | ff_rchigh | extracted |
 | Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.521 | ff | extracted |
@@ -58,9 +58,9 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 | Model HBM peak against the transistors, 2 kV | within 10% | 2.36% | ss | model |
 | Model HBM peak, 2 kV, the pad's budget | at most 4.6 V | 4.25 V | ss_rclow | model |
 
-The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. CROSSINGS_SENTENCE Each drawn cell also meets its own row in its own configuration: CELL_ROWS.
+The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.962 V of device stress at sf, the smallest margin of any row, and a 4.37 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.14 V HBM peak for the clamp and 4.13 V for the driver (ss_rclow), 1.28 us on-time for the detector and a 0.514 mid-rail ratio for the bias.
 
-The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. MACRO_AREA_SENTENCE
+The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 
@@ -71,13 +71,13 @@ bash .ci/install && make hbm
 bash .ci/install && make test
 ```
 
-`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision b1a1163, in a fresh clone with an empty HOME, took 12.2 minutes of wall time and 54 CPU minutes (3149 s user, 93 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet again with only its revision line changed. A 2-core machine was not tried, and by CPU time it should need about 27 minutes.
+`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 40c4a52, in a fresh clone with an empty HOME, took 28.4 minutes of wall time and 110 CPU minutes (6432 s user, 200 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (22 minutes), whose model bench runs one corner on one core and whose three planted faults rerun their rows at every corner. A 2-core machine was not tried, and by CPU time it should need about an hour.
 
 Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 0341421 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds two rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). The other is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 40c4a52 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds three rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 

@@ -134,21 +134,24 @@ The stress measurement reads every MOS of the simulated netlist and reports the 
 
 The locked configuration gomrail_crossings runs HBM and wake where the five corners do not reach. Every row is met.
 
-| Crossing | Stress (V) | Peak clamp current (uA) | HBM peak (V) |
-|---|---|---|---|
-| ff, 3.0 V, 85 C, res and cap high | 1.559 | 5.7 | 4.30 |
-| ss, 3.0 V, 85 C, res and cap high | 1.535 | 5.4 | 4.52 |
-| sf, 3.6 V, 85 C, res and cap high | 1.875 | 6.8 | 4.37 |
+| Crossing | Worst figures over the three crossings |
+|---|---|
+| Stress (V) | 1.962 (sf, 3.6 V, 85 C) |
+| Peak clamp current, 10 us ramp (uA) | 8.5 (sf) |
+| Mid-rail ratio | 0.506 to 0.515 |
+| HBM peak (V) | 4.37 (ss, 3.0 V, 85 C) |
 
-The other crossings were run outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak --samples 0`, whose first lines give the corners), on the netlists of this revision.
+The stress at sf is 18 mV inside 1.98 V, the smallest margin of any row, and is set at the operating point as at the five corners.
+
+The other crossings were run outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak --samples 0`, whose first lines give the corners), on the netlists of revision 40c4a52.
 
 | Crossing | Stress (V) | Peak clamp current (uA) | Mid-rail ratio | Standby (nA) |
 |---|---|---|---|---|
-| fs, 3.6 V, 0 C | 1.835 | 5.9 | 0.492 | 0.35 |
-| tt, 3.0 V, 0 C | 1.529 | 4.9 | 0.492 | 0.48 |
-| tt, 3.6 V, 0 C | 1.836 | 5.9 | 0.492 | 1.6 |
-| tt, 3.0 V, 85 C | 1.540 | 5.0 | 0.492 | 61 |
-| tt, 3.6 V, 85 C | 1.852 | 6.0 | 0.492 | 81 |
+| fs, 3.6 V, 0 C | 1.916 | 7.4 | 0.503 | 0.41 |
+| tt, 3.0 V, 0 C | 1.511 | 6.2 | 0.502 | 1.5 |
+| tt, 3.6 V, 0 C | 1.935 | 7.4 | 0.503 | 0.76 |
+| tt, 3.0 V, 85 C | 1.645 | 6.2 | 0.511 | 70 |
+| tt, 3.6 V, 85 C | 1.951 | 7.5 | 0.511 | 94 |
 
 None fails, so none is kept as a row.
 
@@ -227,18 +230,18 @@ The model bench (`model` in signoff/gomrail.toml, a command that lists the four 
 
 Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode.
 
-| Cell | Size (um) | Area (um2) | Wiring (fF) | Matched devices |
-|---|---|---|---|---|
-| gomrail (macro) | 769.05 x 111.825 | 85,999 | 14,021 | 239 |
-| gomrail_bias | 586.08 x 110.5 | 64,936 | 9,263 | 102 (96 MIM, 6 pfet) |
-| gomrail_clamp | 104.0 x 49.5 | 5,186 | 2,938 | 122 |
-| gomrail_driver | 37.0 x 140.0 | 5,224 | 1,452 | 10 |
-| gomrail_detect | 69.8 x 66.5 | 4,676 | 249 | 5 |
+| Cell | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| gomrail (macro) | 769.05 x 111.825 | 85,999 | 14,830 |
+| gomrail_bias | 586.33 x 110.75 | 64,936 | 9,263 |
+| gomrail_clamp | 104.25 x 55.95 | 5,833 | 3,495 |
+| gomrail_driver | 37.25 x 172.25 | 6,416 | 1,685 |
+| gomrail_detect | 70.05 x 66.75 | 4,676 | 273 |
 
-The areas and wiring are signoff's figures from the drawn configurations in the same run. The macro is 5.7 times the kit clamp's 15,000 um2, and the ladder is three quarters of it. Each drawn configuration also meets its own row on its extraction: 4.30 V HBM peak on the whole macro, 4.27 V on the clamp and 4.26 V on the driver (ff_rchigh), 1.38 us on-time on the detector and 0.490 mid-rail on the bias (ss_rclow). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The areas and wiring are signoff's figures from the drawn configurations in the same run, and the sizes are the GDS bounding boxes. Every cell and the macro are DRC clean and match their schematics. The macro is 5.7 times the kit clamp's 15,000 um2, and the ladder is three quarters of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver, and the macro's routes moved round them inside the same outline. Each drawn configuration also meets its own row on its extraction: 4.16 V HBM peak on the whole macro, 4.14 V on the clamp and 4.13 V on the driver, 1.28 us on-time on the detector (all at ss_rclow) and 0.514 mid-rail on the bias (ff_rchigh). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 - MU sits in an isolated p-well on VX over a deep n-well, which an n-well ring with n-taps ties to VDDH. ML has its own p-tap ring on VSS, and an outer p+ ring on VSS surrounds the clamp.
-- The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut.
+- The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut. MU's fourth row of 200 fingers sits in the same isolated p-well.
 - The three pfets of the driver sit in separate n-wells tied to their own sources, and every MIM lies over bare field, which `make capm` checks because neither DRC deck that signoff runs codes capm.10.
 - The kit's nfet card has one body resistance network an instance, so one instance of 600 fingers overstated MU at the HBM peak by 0.22 V (failure log). The schematic and the merged extraction keep 10 fingers a device, and the merged clamp agrees with the finger-by-finger one within 3 mV at tt.
 - The bias is three rows of 16 stacked MIM pairs, one row for each kind, beside a column that holds the diode string, each pfet in its own n-well on its source, inside a VSS p-tap ring. The bands between the rows carry met3 and met4 of one tap and met5 of the next, so the rows join inside the array. V13, V23 and VMID leave the cell's top edge on met3.
