@@ -7,6 +7,11 @@ from decimal import Decimal
 from gomrail import MeasureError
 
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+")
+KIT_PREFIX = "sky130_fd_pr__"
+MEASURED_MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?")
+# Magic writes the parasitic ps2dn diode of a deep n-well when the extraction keeps it.
+KIT_PASSIVE = re.compile(r"sky130_fd_pr__(?:res_high_po(?:_\w+)?|cap_mim_m3_[12]|diode_pd2nw_05v5|diode_pw2nd_05v5"
+                         r"|model__parasitic__diode_ps2dn)")
 GROUND = ("0", "gnd")
 
 # A plain number with an optional SPICE scale suffix (10u, 2.5n, 1e-5, 2meg)
@@ -50,10 +55,20 @@ def pdk_root():
 
 def flatten(path, kit_root=None):
     """Every MOS of a deck, named and connected as seen from its top level."""
+    return classify(path, kit_root)[0]
+
+
+def classify(path, kit_root=None):
+    """Every MOS of a deck and the number of kit passives beside them.
+
+    A kit instance that is neither a measured MOS nor a known passive, or an instance of
+    a subcircuit that the deck does not define, stops the reading.
+    """
     deck = parse(path, kit_root)
     devices = []
-    _walk(deck, deck.top, "", {}, (), devices)
-    return devices
+    passives = []
+    _walk(deck, deck.top, "", {}, (), devices, passives)
+    return devices, len(passives)
 
 
 def spice_number(text):
@@ -197,7 +212,7 @@ def _join(lines):
 
 # FLATTENING
 
-def _walk(deck, lines, prefix, ports, chain, devices):
+def _walk(deck, lines, prefix, ports, chain, devices, passives):
     def net(name):
         if name in GROUND:
             return "0"
@@ -218,18 +233,31 @@ def _walk(deck, lines, prefix, ports, chain, devices):
                 if cell in chain:
                     raise NetlistError(f"{where}: {cell} instantiates itself")
                 mapping = dict(zip(subckt.ports, (net(node) for node in nodes)))
-                _walk(deck, subckt.lines, prefix + first + ".", mapping, chain + (cell,), devices)
+                _walk(deck, subckt.lines, prefix + first + ".", mapping, chain + (cell,), devices, passives)
                 continue
-            match = KIT_MOS.fullmatch(cell)
+            match = MEASURED_MOS.fullmatch(cell)
             if match:
                 if len(nodes) != 4:
                     raise NetlistError(f"{where}: {first} has {len(nodes)} nodes, a {cell} has 4")
                 devices.append(Mos(prefix + first, match.group(1), *(net(node) for node in nodes)))
+            elif KIT_PASSIVE.fullmatch(cell):
+                passives.append(prefix + first)
+            elif cell.startswith(KIT_PREFIX):
+                raise NetlistError(f"{where}: {prefix + first} is a {cell}, which is neither a measured MOS "
+                                   f"nor a known passive of the kit")
+            else:
+                raise NetlistError(f"{where}: {prefix + first} names subcircuit {cell}, which the deck does not define")
         elif first.startswith("m"):
             if len(tokens) < 6:
                 raise NetlistError(f"{where}: {first} needs drain, gate, source, bulk and a model")
-            kind = _model_kind(tokens[5], deck.models, where)
+            kind = _model_kind(prefix + first, tokens[5], deck.models, where)
             devices.append(Mos(prefix + first, kind, *(net(node) for node in tokens[1:5])))
+        else:
+            for model in (token for token in tokens[1:] if "=" not in token and token.startswith(KIT_PREFIX)):
+                if not KIT_PASSIVE.fullmatch(model):
+                    raise NetlistError(f"{where}: {prefix + first} is a {model}, which is neither a measured MOS "
+                                       f"nor a known passive of the kit")
+                passives.append(prefix + first)
 
 
 def _instance(tokens, where):
@@ -243,11 +271,13 @@ def _instance(tokens, where):
     return body[:-1], body[-1]
 
 
-def _model_kind(model, models, where):
+def _model_kind(name, model, models, where):
     declared = models.get(model)
     if declared in ("nmos", "pmos"):
         return declared[0]
-    match = KIT_MOS.fullmatch(model)
+    match = MEASURED_MOS.fullmatch(model)
     if match:
         return match.group(1)
-    raise NetlistError(f"{where}: cannot tell whether model {model} is n or p")
+    if model.startswith(KIT_PREFIX):
+        raise NetlistError(f"{where}: {name} is a {model}, which is not a measured MOS of the kit")
+    raise NetlistError(f"{where}: cannot tell whether model {model} of {name} is n or p")

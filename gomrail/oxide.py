@@ -4,13 +4,13 @@ import argparse
 import sys
 
 from gomrail import MeasureError
-from gomrail.netlist import flatten
+from gomrail.netlist import classify
 from gomrail.raw import read_raw
-from gomrail.stress import GATE_PAIRS, terminal_voltages, worst
+from gomrail.stress import GATE_PAIRS, count_line, terminal_voltages, worst
 
 
 def measure(deck, tran, start=0.0):
-    devices = flatten(deck)
+    devices, passives = classify(deck)
     if not devices:
         raise MeasureError(f"{deck} holds no MOS device")
     plot = read_raw(tran)
@@ -25,7 +25,7 @@ def measure(deck, tran, start=0.0):
     device = next(device for device in devices if device.name == found.device)
     first, second = found.pair.split("-")
     nets = f"{first} on {getattr(device, first)}, {second} on {getattr(device, second)}"
-    return found, nets, len(devices)
+    return found, nets, count_line(len(devices), passives)
 
 
 def main(argv=None):
@@ -37,13 +37,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        found, nets, count = measure(args.deck, args.tran, args.start)
+        found, nets, counted = measure(args.deck, args.tran, args.start)
     except MeasureError as error:
         print(f"gomrail.oxide: {error}", file=sys.stderr)
         return 1
 
     print(f"{args.name} = {found.volts:.6f}")
-    print(f"measured {count} of {count} MOS devices")
+    print(counted)
     print(f"worst gate stress: {found.describe(unit='ns')} ({nets})")
     return 0
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from gomrail import MeasureError
-from gomrail.netlist import flatten
+from gomrail.netlist import classify
 from gomrail.raw import read_raw
 
 GATE_PAIRS = (
@@ -45,6 +45,7 @@ class Result:
     stress: Worst  # operating point and transient up to t_mid
     down_stress: Worst  # transient after t_mid
     devices: int
+    passives: int  # kit passives, which hold no gate oxide
 
 
 def read_split(path):
@@ -98,8 +99,12 @@ def worst(devices, terminals, times, select, pairs=PAIRS):
     return found
 
 
+def count_line(devices, passives):
+    return f"measured {devices} of {devices} MOS devices, and {passives} kit passives left out"
+
+
 def measure(deck, op, tran, split_file):
-    devices = flatten(deck)
+    devices, passives = classify(deck)
     if not devices:
         raise MeasureError(f"{deck} holds no MOS device")
     t_mid = read_split(split_file)
@@ -122,7 +127,7 @@ def measure(deck, op, tran, split_file):
     at_op = worst(devices, op_terminals, None, everything)
     rising = worst(devices, tran_terminals, times, up)
     stress = rising if rising.volts > at_op.volts else at_op
-    return Result(stress, worst(devices, tran_terminals, times, down), len(devices))
+    return Result(stress, worst(devices, tran_terminals, times, down), len(devices), passives)
 
 
 def main(argv=None):
@@ -154,7 +159,7 @@ def main(argv=None):
 
     print(f"stress_v = {result.stress.volts:.6f}")
     print(f"down_stress_v = {result.down_stress.volts:.6f}")
-    print(f"measured {result.devices} of {result.devices} MOS devices")
+    print(count_line(result.devices, result.passives))
     print(f"worst stress: {result.stress.describe()}")
     print(f"worst down stress: {result.down_stress.describe()}")
     return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from gomrail.netlist import Mos, NetlistError, flatten
+from gomrail.netlist import Mos, NetlistError, classify, flatten
 
 STACK = [
     Mos("xtop.xhi.xmu", "n", "vdd", "xtop.bias", "xtop.xhi.inner", "mid"),
@@ -59,4 +59,28 @@ def test_port_count(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("short instance\n.subckt cell a b\nxm a b a b sky130_fd_pr__nfet_01v8\n.ends\nx1 n1 cell\n")
     with pytest.raises(NetlistError, match="has 1 nodes and cell has 2 ports"):
+        flatten(deck)
+
+
+# KIT DEVICES
+
+def test_kinds_the_cells_use(cases):
+    devices, passives = classify(cases / "stress_kinds.sp")
+    assert [(device.name, device.kind) for device in devices] == [("xn", "n"), ("xp", "p")]
+    assert passives == 7
+
+
+@pytest.mark.parametrize("line, cause", [
+    ("xv a 0 0 sky130_fd_pr__cap_var_lvt w=1 l=0.5", "xcell.xv is a sky130_fd_pr__cap_var_lvt"),
+    ("xe a b 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 w=20 l=0.6", "xcell.xe is a sky130_fd_pr__esd_nfet_g5v0d10v5"),
+    ("xh a b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5", "xcell.xh is a sky130_fd_pr__nfet_g5v0d10v5"),
+    ("dd 0 a sky130_fd_pr__diode_pw2nd_11v0 area=1", "xcell.dd is a sky130_fd_pr__diode_pw2nd_11v0"),
+    ("mm a b 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5", "xcell.mm is a sky130_fd_pr__nfet_03v3_nvt"),
+    ("xu a b stranger", "xcell.xu names subcircuit stranger"),
+])
+def test_unknown_device(tmp_path, line, cause):
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"unknown device\n.subckt cell a b\nxn a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n{line}\n.ends\n"
+                    "xcell n1 n2 cell\n")
+    with pytest.raises(NetlistError, match=f"run.sp:4: {cause}"):
         flatten(deck)

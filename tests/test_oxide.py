@@ -64,6 +64,22 @@ def test_figure_name(tmp_path, make_raw, capsys, cases):
     assert code == 0 and figures == {"powered_gate_stress_v": pytest.approx(2.0, abs=1e-4)}
 
 
+# KIT DEVICES
+
+def test_each_kind_of_cell_device(tmp_path, make_raw, capsys, cases):
+    code, figures, out, _ = measure(tmp_path, make_raw, capsys, cases / "stress_kinds.sp",
+                                    transient(d=1.7, g=0.3, s=0.5, top=5.0))
+    assert code == 0 and figures == {"gate_stress_v": pytest.approx(1.4, abs=1e-4)}
+    assert "worst gate stress: xn gate-drain 1.4000 V" in out
+    assert "measured 2 of 2 MOS devices, and 7 kit passives left out" in out
+
+
+def test_unknown_kit_device(tmp_path, make_raw, capsys, cases):
+    code, figures, out, err = measure(tmp_path, make_raw, capsys, cases / "stress_unknown.sp", transient(d=1.0, g=0.4))
+    assert code == 1 and not out
+    assert "xvar is a sky130_fd_pr__cap_var_lvt" in err
+
+
 # FAILURES
 
 def test_missing_net(tmp_path, make_raw, capsys, cases):

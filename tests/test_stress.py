@@ -81,6 +81,24 @@ def test_split(tmp_path, make_raw, capsys, cases):
     assert "worst down stress: xb drain-source 2.1000 V at 2 us" in out
 
 
+# KIT DEVICES
+
+@pytest.mark.parametrize("drain, source, volts, name", [(1.7, 0.5, 1.7, "xn"), (0.5, 1.9, 1.9, "xp")])
+def test_each_kind_of_cell_device(tmp_path, make_raw, capsys, cases, drain, source, volts, name):
+    nets = {"d": drain, "g": 0.3, "s": source, "top": 5.0}
+    code, figures, out, _ = measure(tmp_path, make_raw, capsys, cases / "stress_kinds.sp", operating(**nets), steady(**nets))
+    assert code == 0 and figures["stress_v"] == pytest.approx(volts, abs=1e-4)
+    assert f"worst stress: {name} drain-source {volts:.4f} V" in out
+    assert "measured 2 of 2 MOS devices, and 7 kit passives left out" in out
+
+
+def test_unknown_kit_device(tmp_path, make_raw, capsys, cases):
+    nets = {"d": 1.0, "g": 0.4}
+    code, figures, out, err = measure(tmp_path, make_raw, capsys, cases / "stress_unknown.sp", operating(**nets), steady(**nets))
+    assert code == 1 and not out
+    assert "xvar is a sky130_fd_pr__cap_var_lvt" in err
+
+
 # FAILURES
 
 def test_missing_net(tmp_path, make_raw, capsys, cases):
