@@ -1,11 +1,17 @@
 import json
 import math
+import os
+import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from gomrail import blocks, model
 from gomrail.parameters import Parameters
+
+ROOT = pathlib.Path(__file__).parents[1]
 
 
 def run(capsys, *words):
@@ -197,7 +203,21 @@ def test_two_files_for_one_corner(tmp_path, capsys, corner):
     assert code == 1 and "two parameter files for one corner" in err
 
 
-def test_bench_needs_signoff(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+def test_bench_needs_signoff():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "gomrail.model", "bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and not done.stdout and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_bench_only_from_the_command(capsys):
     code, out, err = run(capsys, "bench")
-    assert code == 1 and not out and "SIGNOFF_HEADER" in err
+    assert code == 1 and not out and "python3 -m gomrail.model bench" in err
+
+
+def test_equations_load_no_bench():
+    done = subprocess.run([sys.executable, "-c", "import sys, gomrail.model; print(*sorted(sys.modules))"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    loaded = done.stdout.split()
+    assert "gomrail.model" in loaded and "gomrail.model_bench" not in loaded and "gomrail.fits" not in loaded

@@ -339,7 +339,9 @@ def leak_main(args):
     return rows, columns
 
 
-def main(argv=None):
+def main(argv=None, bench=None):
+    """The model's commands. The bench command runs bench(args), which python3 -m gomrail.model passes in,
+    because the bench imports the equations and they import nothing of it."""
     parser = argparse.ArgumentParser(prog="python3 -m gomrail.model", description="The Gomrail clamp model.")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -365,9 +367,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
-            # The bench imports this module, so it is loaded only when it runs.
-            from gomrail import model_bench
-            return model_bench.bench(args)
+            if bench is None:
+                raise ModelError("the bench runs only as python3 -m gomrail.model bench")
+            return bench(args)
         if args.command == "tlp":
             tlp_main(args)
             return 0
@@ -380,7 +382,3 @@ def main(argv=None):
         print(f"gomrail.model {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

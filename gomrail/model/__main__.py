@@ -1,0 +1,5 @@
+import sys
+
+from gomrail import model, model_bench
+
+sys.exit(model.main(bench=model_bench.bench))
