@@ -1,6 +1,7 @@
 import json
 import math
 import pathlib
+import tomllib
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -9,6 +10,7 @@ from gomrail import ModelError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARAMETER_DIR = ROOT / "build" / "model"
+LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
 CURRENT_FLOOR = 1e-18  # A, under the log interpolation of the clamp table
 
 
@@ -163,6 +165,26 @@ def load_corners(folder):
     if len(set(names)) != len(names):
         raise ModelError(f"{folder} holds two parameter files for one corner")
     return corners
+
+
+def specified_corners():
+    """The corners of the macro's rows, in the order of its limits."""
+    try:
+        with open(LIMITS, "rb") as file:
+            return [corner["name"] for corner in tomllib.load(file)["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"cannot read the corners of {LIMITS}: {error}") from None
+
+
+def select_corners(corners, wanted, folder):
+    """The parameters of exactly the wanted corners, in that order, or ModelError naming those it lacks."""
+    by_name = {parameters.corner: parameters for parameters in corners}
+    missing = [name for name in wanted if name not in by_name]
+    if missing:
+        raise ModelError(f"{folder} holds no parameters for {', '.join(missing)}, so no worst over "
+                         f"{', '.join(wanted)} is taken; run `make model` for the corners it lacks, "
+                         f"or name the corners to cover with --corners")
+    return [by_name[name] for name in wanted]
 
 
 def save(data, *paths):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from gomrail import blocks, model
-from gomrail.parameters import Parameters
+from gomrail.parameters import Parameters, specified_corners
 
 ROOT = pathlib.Path(__file__).parents[1]
 
@@ -118,7 +118,7 @@ def test_leakage_law(corner):
 def test_sweep_worst(tmp_path, capsys, corner, order):
     corners = {"weak": scaled_clamp(corner("weak"), 0.25), "strong": corner("strong")}
     folder = write_corners(tmp_path / "parameters", *(corners[name] for name in order))
-    code, out, err = run(capsys, "sweep", "--kv", "1", "--dir", folder, "--csv", tmp_path / "sweep.csv")
+    code, out, err = run(capsys, "sweep", "--kv", "1", "--dir", folder, "--csv", tmp_path / "sweep.csv", "--corners", *order)
     assert code == 0, err
     assert "worst at 1 kV: weak" in out
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
@@ -129,7 +129,7 @@ def test_sweep_worst(tmp_path, capsys, corner, order):
 def test_sweep_past_the_table(tmp_path, capsys, corner, order):
     corners = {"weak": scaled_clamp(corner("weak"), 1e-6), "strong": corner("strong")}
     folder = write_corners(tmp_path / "parameters", *(corners[name] for name in order))
-    code, out, err = run(capsys, "sweep", "--kv", "2", "--dir", folder, "--csv", tmp_path / "sweep.csv")
+    code, out, err = run(capsys, "sweep", "--kv", "2", "--dir", folder, "--csv", tmp_path / "sweep.csv", "--corners", *order)
     assert code == 0, err
     assert "worst at 2 kV: weak, over 10 V" in out
     assert "not held by the channels alone" in out
@@ -143,7 +143,7 @@ def test_leak_worst(tmp_path, capsys, corner, order):
     leaks = {name: {"prefactor_a": prefactor, "exponent": 0.0, "activation_ev": 0.48}
              for name, prefactor in (("cold", 0.04), ("hot", 0.4))}
     folder = write_corners(tmp_path / "parameters", *(corner(name, leak=leaks[name]) for name in order))
-    code, out, err = run(capsys, "leak", "--temps", "0:85:85", "--dir", folder)
+    code, out, err = run(capsys, "leak", "--temps", "0:85:85", "--dir", folder, "--corners", *order)
     assert code == 0, err
     assert "worst at 0 C: hot" in out and "worst at 85 C: hot" in out
     expected = 0.4 * math.exp(-0.48 / (model.BOLTZMANN_EV * (85 + model.KELVIN))) * 1e6
@@ -155,14 +155,14 @@ def test_ramp_worst(tmp_path, capsys, corner, order):
     stresses = {"quiet": [1.60, 1.62], "touchy": [1.70, 1.78]}
     folder = write_corners(tmp_path / "parameters", *(
         corner(name, stress={"ramp_s": [1e-5, 2e-6], "device_v": stresses[name]}) for name in order))
-    code, out, err = run(capsys, "ramp", "--ramps", "1", "10", "--dir", folder)
+    code, out, err = run(capsys, "ramp", "--ramps", "1", "10", "--dir", folder, "--corners", *order)
     assert code == 0, err
     assert "worst: touchy" in out
 
 
 def test_transistor_figure_in_sweep(tmp_path, capsys, corner):
     folder = write_corners(tmp_path / "parameters", corner("typical"))
-    code, out, _ = run(capsys, "sweep", "--kv", "4", "--dir", folder)
+    code, out, _ = run(capsys, "sweep", "--kv", "4", "--dir", folder, "--corners", "typical")
     assert code == 0
     row = next(line for line in out.splitlines() if line.strip().startswith("typical"))
     assert row.split()[6] == "7"
@@ -181,7 +181,7 @@ def test_no_parameters_names_the_make_target(tmp_path, capsys, command):
 def test_csv_into_a_missing_folder(tmp_path, capsys, corner, command):
     folder = write_corners(tmp_path / "parameters", corner("typical"))
     target = tmp_path / "absent" / "table.csv"
-    code, out, err = run(capsys, command, "--dir", folder, "--csv", target)
+    code, out, err = run(capsys, command, "--dir", folder, "--csv", target, "--corners", "typical")
     assert code == 1 and not out
     assert f"cannot write {target}: the folder {target.parent} does not exist" in err
 
@@ -193,8 +193,44 @@ def test_csv_into_a_missing_folder(tmp_path, capsys, corner, command):
 ])
 def test_bad_levels(tmp_path, capsys, corner, words, cause):
     folder = write_corners(tmp_path / "parameters", corner("typical"))
-    code, _, err = run(capsys, "sweep", *words, "--dir", folder)
+    code, _, err = run(capsys, "sweep", *words, "--dir", folder, "--corners", "typical")
     assert code == 1 and cause in err
+
+
+# CORNERS COVERED
+
+FIVE = ["tt", "ss", "ff", "ff_rchigh", "ss_rclow"]
+
+
+def test_five_corners_from_the_limits():
+    assert specified_corners() == FIVE
+
+
+@pytest.mark.parametrize("command, words", [("sweep", ["--kv", "4"]), ("ramp", ["--ramps", "10"]), ("leak", ["--temps", "27"])])
+def test_missing_corners_refused(tmp_path, capsys, corner, command, words):
+    folder = write_corners(tmp_path / "parameters", corner("tt"), corner("ss"))
+    code, out, err = run(capsys, command, *words, "--dir", folder)
+    assert code == 1 and not out
+    assert "holds no parameters for ff, ff_rchigh, ss_rclow, so no worst" in err
+
+
+@pytest.mark.parametrize("weak", ["tt", "ss_rclow"])
+def test_worst_over_the_five(tmp_path, capsys, corner, weak):
+    folder = write_corners(tmp_path / "parameters", *(
+        scaled_clamp(corner(name), 0.25) if name == weak else corner(name) for name in FIVE))
+    code, out, err = run(capsys, "sweep", "--kv", "1", "--dir", folder)
+    assert code == 0, err
+    assert f"worst at 1 kV: {weak}," in out
+    assert [line.split()[0] for line in out.splitlines()[1:6]] == FIVE
+
+
+def test_named_corners_only(tmp_path, capsys, corner):
+    folder = write_corners(tmp_path / "parameters", corner("tt"), scaled_clamp(corner("ss"), 0.25))
+    code, out, err = run(capsys, "sweep", "--kv", "1", "--dir", folder, "--corners", "tt")
+    assert code == 0, err
+    assert "worst at 1 kV: tt," in out and not any(line.startswith("ss ") for line in out.splitlines())
+    code, _, err = run(capsys, "sweep", "--kv", "1", "--dir", folder, "--corners", "tt", "ff")
+    assert code == 1 and "holds no parameters for ff," in err
 
 
 def test_two_files_for_one_corner(tmp_path, capsys, corner):

@@ -10,7 +10,7 @@ from scipy.integrate import solve_ivp
 
 from gomrail import MeasureError, ModelError
 from gomrail import blocks, tlp
-from gomrail.parameters import PARAMETER_DIR, load_corners
+from gomrail.parameters import PARAMETER_DIR, load_corners, select_corners, specified_corners
 
 HBM_END = 200e-9
 
@@ -296,13 +296,20 @@ def write_csv(path, rows, columns):
 
 # COMMANDS
 
+def chosen_corners(args):
+    wanted = args.corners or specified_corners()
+    if len(set(wanted)) != len(wanted):
+        raise ModelError(f"--corners names a corner twice: {' '.join(wanted)}")
+    return select_corners(load_corners(args.dir), wanted, args.dir)
+
+
 def tlp_main(args):
     found, figures = tlp.analyse(args.file, args.pulses)
     tlp.print_figures(found, figures)
 
 
 def sweep_main(args):
-    corners = load_corners(args.dir)
+    corners = chosen_corners(args)
     rows, highest = sweep_rows(corners, parse_values(args.kv, "--kv"))
     columns = ["corner", "kv", "model_peak_v", "spike_v", "crest_v", "peak_current_a", "transistor_peak_v",
                "error_pct", "note"]
@@ -318,7 +325,7 @@ def sweep_main(args):
 
 
 def ramp_main(args):
-    corners = load_corners(args.dir)
+    corners = chosen_corners(args)
     rows, longest = ramp_rows(corners, parse_values(args.ramps, "--ramps"))
     columns = ["corner", "ramp_us", "rail_ma", "stress_v", "passes", "shortest_us"]
     print_table(rows, columns)
@@ -329,7 +336,7 @@ def ramp_main(args):
 
 
 def leak_main(args):
-    corners = load_corners(args.dir)
+    corners = chosen_corners(args)
     rows, highest = leak_rows(corners, parse_values(args.temps, "--temps"))
     columns = ["corner", "temp_c", "leak_ua"]
     print_table(rows, columns)
@@ -362,6 +369,8 @@ def main(argv=None, bench=None):
         sub = commands.add_parser(name, help=f"{name} from the stored parameters")
         sub.add_argument(option, nargs="+", default=default, help=text)
         sub.add_argument("--dir", default=str(PARAMETER_DIR), help="folder of CORNER.json files (default build/model)")
+        sub.add_argument("--corners", nargs="+", metavar="CORNER",
+                         help="corners to cover, each of which must have parameters (default the five of the macro's limits)")
         sub.add_argument("--csv", help="also write the table to this file")
 
     args = parser.parse_args(argv)
