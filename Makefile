@@ -17,18 +17,36 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARGUMENTS := --samples "$(SAMPLES)" --temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)" --jobs "$(JOBS)"
 
+# PYTHON ENVIRONMENT
+# Every recipe runs the environment that .ci/install makes in .venv, and signoff's post
+# scripts, which call python3, find it first on PATH.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+ifeq ($(wildcard $(PYTHON)),)
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),hbm)),)
+$(error no Python environment in .venv, run bash .ci/install first)
+endif
+endif
+
+ifneq ($(JOBS),)
+ifeq ($(shell echo '$(JOBS)' | grep -Ex '[1-9][0-9]*'),)
+$(error JOBS=$(JOBS) is not a whole number above 0)
+endif
+endif
+
 .PHONY: $(BENCHES) model arguments test unit signoff ladder clean layout lvs pex capm pictures datasheet
 .DELETE_ON_ERROR:
 
 # BENCHES
 # The benches simulate the drawn cells as their merged extractions.
 $(BENCHES): pex
-	@python3 -m gomrail.simargs $@ --corner "$(CORNER)" $(ARGUMENTS)
+	@$(PYTHON) -m gomrail.simargs $@ --corner "$(CORNER)" $(ARGUMENTS)
 
 # Every corner, unless CORNER is given
 MODEL_CORNER := $(if $(filter file,$(origin CORNER)),,$(CORNER))
 model: pex
-	@python3 -m gomrail.simargs model --corner "$(MODEL_CORNER)" --jobs "$(JOBS)"
+	@$(PYTHON) -m gomrail.simargs model --corner "$(MODEL_CORNER)" --jobs "$(JOBS)"
 
 # A bench goal checks its arguments before any layout or extraction step starts,
 # because every layout waits for this check.
@@ -40,7 +58,7 @@ endif
 arguments:
 	@for bench in $(GOALS); do \
 		corner="$(CORNER)"; test $$bench != model || corner="$(MODEL_CORNER)"; \
-		python3 -m gomrail.simargs $$bench --check --corner "$$corner" $(ARGUMENTS) || exit 1; \
+		$(PYTHON) -m gomrail.simargs $$bench --check --corner "$$corner" $(ARGUMENTS) || exit 1; \
 	done
 
 # LAYOUT
@@ -56,6 +74,8 @@ build/layout/%.gds: layout/%.tcl | $(CHECK)
 # EXTRACTION
 # The match runs inside signoff extract, which writes build/extracted/CELL.spice.
 lvs: $(CELLS:%=build/extracted/%.spice)
+	@$(PYTHON) -m gomrail.lvs $(foreach cell,$(DRAWN),build/signoff/$(cell).extract.$(cell)) \
+		build/signoff/$(MACRO)_macro.extract.$(MACRO)
 
 build/extracted/%.spice: build/layout/%.gds cells/%.spice
 	signoff extract -D pex= signoff/$*.toml $*
@@ -68,11 +88,11 @@ pex: $(CELLS:%=build/pex/%.spice)
 
 build/pex/%.spice: build/extracted/%.spice gomrail/extracted.py
 	@mkdir -p build/pex
-	python3 -m gomrail.extracted $< -o $@
+	$(PYTHON) -m gomrail.extracted $< -o $@
 
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout
-	python3 -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
+	$(PYTHON) -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
 
 pictures: layout
 	$(PYTHON_EXE) doc/pictures.py $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
@@ -81,27 +101,28 @@ pictures: layout
 test: unit capm signoff
 
 unit:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: pex
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $(if $(JOBS),-j $(JOBS)) $$config || exit 1; \
 	done
 
 # DATASHEET
 # Written from the last make signoff, which runs first when a configuration has no whole run.
+# JOBS passes through to it.
 datasheet:
-	@python3 -m gomrail.datasheet --ready || $(MAKE) signoff
-	python3 -m gomrail.model sweep --kv 1:8:0.5 --csv build/model/hbm_levels.csv > build/model/hbm_levels.txt
-	python3 -m gomrail.model ramp --ramps 0.5 0.7 1 1.5 2 2.5 3 4 5 7 10 15 20 --csv build/model/ramp.csv > build/model/ramp.txt
-	python3 -m gomrail.model leak --csv build/model/leak.csv > build/model/leak.txt
-	python3 -m gomrail.datasheet
+	@$(PYTHON) -m gomrail.datasheet --ready || $(MAKE) signoff
+	$(PYTHON) -m gomrail.model sweep --kv 1:8:0.5 --csv build/model/hbm_levels.csv > build/model/hbm_levels.txt
+	$(PYTHON) -m gomrail.model ramp --ramps 0.5 0.7 1 1.5 2 2.5 3 4 5 7 10 15 20 --csv build/model/ramp.csv > build/model/ramp.txt
+	$(PYTHON) -m gomrail.model leak --csv build/model/leak.csv > build/model/leak.txt
+	$(PYTHON) -m gomrail.datasheet
 
 # GENERATED NETLIST
 ladder:
-	python3 cells/ladder.py
+	$(PYTHON) cells/ladder.py
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@ from gomrail.netlist import spice_number
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gomrail.toml"
 LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
+# A corner runs through the first configuration that holds it.
+CONFIGS = (CONFIG, "signoff/gomrail_crossings.toml", "signoff/extra/crossings_more.toml")
 RESULTS = ROOT / "build" / "signoff"
 BENCHES = ("hbm", "leak", "wake", "step", "devices", "model")
 
@@ -34,6 +36,47 @@ class ArgumentError(Exception):
 def corners():
     with open(LIMITS, "rb") as file:
         return [corner["name"] for corner in tomllib.load(file)["corner"]]
+
+
+def read_config(path, chain=()):
+    """Corner and bench names of a configuration, with those of the files it includes."""
+    if path in chain:
+        raise ArgumentError(f"{path} includes itself")
+    try:
+        with open(ROOT / path, "rb") as file:
+            data = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ArgumentError(f"cannot read {path}: {error}") from None
+    names = [corner["name"] for corner in data.get("corner", [])]
+    benches = [bench["name"] for bench in data.get("bench", [])]
+    included = data.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        more_names, more_benches = read_config(other, chain + (path,))
+        names += more_names
+        benches += more_benches
+    return names, benches
+
+
+def config_of_corners(corner):
+    """The configuration that holds every corner of a list with commas, and its benches."""
+    held = {}
+    benches = {}
+    for config in CONFIGS:
+        names, benches[config] = read_config(config)
+        for name in names:
+            held.setdefault(name, config)
+    configs = set()
+    for name in corner.split(","):
+        if name not in held:
+            crossings = [other for other in held if other not in corners()]
+            raise ArgumentError(f"unknown corner {name!r}, expected one of {', '.join(corners())}, "
+                                f"or a crossing: {', '.join(crossings)}")
+        configs.add(held[name])
+    if len(configs) > 1:
+        raise ArgumentError(f"the corners {corner} are held by {' and '.join(sorted(configs))}; "
+                            f"run each configuration's corners on their own")
+    config = configs.pop()
+    return config, benches[config]
 
 
 def accepted(name):
@@ -59,19 +102,18 @@ def command(bench, corner="", samples="0", jobs="", **values):
     """The signoff command for one bench, or ArgumentError naming the bad value."""
     if bench not in BENCHES:
         raise ArgumentError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
-    known = corners()
     # The model bench fits every corner unless one is named.
     if not corner:
-        corner = ",".join(known) if bench == "model" else "tt"
-    for name in corner.split(","):
-        if name not in known:
-            raise ArgumentError(f"unknown corner {name!r}, expected one of {', '.join(known)}")
+        corner = ",".join(corners()) if bench == "model" else "tt"
+    config, benches = config_of_corners(corner)
+    if bench not in benches:
+        raise ArgumentError(f"{config}, which holds {corner}, has no bench {bench}")
     if not re.fullmatch(r"\d+", samples):
         raise ArgumentError(f"SAMPLES={samples!r} is not a whole number")
     if jobs and not re.fullmatch(r"[1-9]\d*", jobs):
         raise ArgumentError(f"JOBS={jobs!r} is not a whole number above 0")
 
-    words = ["signoff", "sim", CONFIG, bench, "--out", str(results(bench).relative_to(ROOT)),
+    words = ["signoff", "sim", config, bench, "--out", str(results(bench, config).relative_to(ROOT)),
              "--corner", corner, "--samples", samples]
     if jobs:
         words += ["-j", jobs]
@@ -85,8 +127,8 @@ def command(bench, corner="", samples="0", jobs="", **values):
 
 # LAST GOOD RESULTS
 
-def results(bench):
-    return RESULTS / f"gomrail.sim.{bench}"
+def results(bench, config=CONFIG):
+    return RESULTS / f"{pathlib.Path(config).stem}.sim.{bench}"
 
 
 def measured(folder):
@@ -154,7 +196,7 @@ def main(argv=None):
     print(" ".join(words), flush=True)
     if args.dry_run:
         return 0
-    return run_keeping(words, results(args.bench))
+    return run_keeping(words, ROOT / words[words.index("--out") + 1])
 
 
 if __name__ == "__main__":

@@ -39,6 +39,42 @@ def test_unknown_corner_fails(corner):
         simargs.command("hbm", corner)
 
 
+# CROSSING CORNERS
+
+@pytest.mark.parametrize("corner, config, out", [
+    ("sf_hot", "signoff/gomrail_crossings.toml", "build/signoff/gomrail_crossings.sim.hbm"),
+    ("ff_hot_lowv,ss_hot_lowv", "signoff/gomrail_crossings.toml", "build/signoff/gomrail_crossings.sim.hbm"),
+    ("fs_cold", "signoff/extra/crossings_more.toml", "build/signoff/crossings_more.sim.hbm"),
+    ("tt_hot_highv", "signoff/extra/crossings_more.toml", "build/signoff/crossings_more.sim.hbm"),
+    ("ss_rclow", "signoff/gomrail.toml", "build/signoff/gomrail.sim.hbm"),
+])
+def test_crossing_runs_through_its_configuration(corner, config, out):
+    words = simargs.command("hbm", corner, kv="2")
+    assert words[:4] == ["signoff", "sim", config, "hbm"]
+    assert words[words.index("--out") + 1] == out
+    assert words[words.index("--corner") + 1] == corner
+
+
+@pytest.mark.parametrize("bench, corner", [("step", "sf_hot"), ("leak", "ss_hot_lowv"), ("model", "sf_hot"), ("step", "fs_cold")])
+def test_crossing_without_the_bench_fails(bench, corner):
+    with pytest.raises(simargs.ArgumentError, match=f"holds {corner}, has no bench {bench}"):
+        simargs.command(bench, corner)
+
+
+def test_leak_at_a_further_crossing():
+    assert simargs.command("leak", "tt_cold_lowv")[2] == "signoff/extra/crossings_more.toml"
+
+
+def test_corners_of_two_configurations_fail():
+    with pytest.raises(simargs.ArgumentError, match="held by signoff/gomrail.toml and signoff/gomrail_crossings.toml"):
+        simargs.command("hbm", "tt,sf_hot")
+
+
+def test_unknown_corner_lists_the_crossings():
+    with pytest.raises(simargs.ArgumentError, match="or a crossing: ff_hot_lowv, ss_hot_lowv, sf_hot, fs_cold"):
+        simargs.command("hbm", "nokit")
+
+
 @pytest.mark.parametrize("name,value", [("temp", "hot"), ("kv", "2kV"), ("ramp", "10us"), ("vdd", "3.3,")])
 def test_value_not_a_number_fails(name, value):
     with pytest.raises(simargs.ArgumentError, match="is not a number"):
