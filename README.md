@@ -60,7 +60,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 
 The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.962 V of device stress at sf, the smallest margin of any row, and a 4.37 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.14 V HBM peak for the clamp and 4.13 V for the driver (ss_rclow), 1.28 us on-time for the detector and a 0.514 mid-rail ratio for the bias.
 
-The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python3 -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 
@@ -71,9 +71,15 @@ bash .ci/install && make hbm
 bash .ci/install && make test
 ```
 
-`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 40c4a52, in a fresh clone with an empty HOME, took 28.4 minutes of wall time and 110 CPU minutes (6432 s user, 200 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (22 minutes), whose model bench runs one corner on one core and whose three planted faults rerun their rows at every corner. A 2-core machine was not tried, and by CPU time it should need about an hour.
+`.ci/install` installs what the project uses from Debian and PyPI (numpy and scipy for the model, matplotlib for the datasheet's plots, pytest, and klayout for the MIM check). The Python packages go into the project's own virtual environment, `.venv`, because Debian's python3 refuses pip installs into the system. Every make target runs that environment's python and puts `.venv/bin` first on PATH, so signoff's post scripts, which call `python3 -m gomrail...`, find it too. Outside make, the environment is activated first:
 
-Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python3 -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run.
+```
+. .venv/bin/activate
+python -m gomrail.model sweep --kv 4
+```
+ ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 40c4a52, in a fresh clone with an empty HOME, took 28.4 minutes of wall time and 110 CPU minutes (6432 s user, 200 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (22 minutes), whose model bench runs one corner on one core and whose three planted faults rerun their rows at every corner. A 2-core machine was not tried, and by CPU time it should need about an hour.
+
+Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run. The sweep, ramp and leak commands take their worst over the five corners of the macro's limits and refuse to run when `build/model` lacks one of them, as it does while `make model` is part done, naming the missing corners. `--corners` names fewer corners to cover (`--corners tt` after `make model CORNER=tt`).
 
 ## Sign-off
 
@@ -84,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | Target | Does |
 |---|---|
 | `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells and then the macro |
-| `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice` |
+| `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice`, then a line a cell with netgen's verdict, which fails when a cell did not match or its verdict cannot be read |
 | `make pex` | merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
 | `make pictures` | `doc/CELL.png` for each drawn cell and the macro, with KLayout's Python module (`$PYTHON_EXE`) |
@@ -127,17 +133,19 @@ Each target runs `signoff sim` on one bench. The variables below pass through, f
 
 | Variable | Accepted | Default |
 |---|---|---|
-| CORNER | tt, ss, ff, ff_rchigh or ss_rclow, or a list of them | tt, and every corner for `make model` |
+| CORNER | tt, ss, ff, ff_rchigh or ss_rclow, a crossing (below), or a list of corners of one configuration | tt, and every corner for `make model` |
 | TEMP | 0 to 85 C, the specification's range | the corner's |
 | VDD | 3.0 to 3.6 V, the specification's range | the corner's |
 | KV | above 0 and at most 4 kV | each row's own, else the deck's 2 kV |
 | RAMP | above 0 s | each row's own, else the deck's 10 us |
 | SAMPLES | a whole number | 0 |
-| JOBS | signoff's `-j`, a whole number above 0 | signoff's own |
+| JOBS | signoff's `-j`, a whole number above 0, also for `make signoff`, `make test` and `make datasheet` | signoff's own |
 
-A bad value stops the target with the accepted range before any layout or extraction step runs. KV stops at 4 kV because the extracted HBM run at ff_rchigh ends in 'Timestep too small' on a body node of ML at 5 kV, while 4 kV finishes at 0 and 85 C. Logs and decks land in `build/signoff/gomrail.sim.BENCH/`. signoff empties that folder on every call, so the target moves the last run aside first. A run that leaves a row without a value, or that fails with no table, is moved to `build/signoff/gomrail.sim.BENCH.failed/` and the last good run is put back, while a run whose rows all have values stays, whether or not they meet the limits.
+A crossing corner runs through the configuration that holds it: ff_hot_lowv, ss_hot_lowv and sf_hot through `signoff/gomrail_crossings.toml` (hbm and wake), and fs_cold, tt_cold_lowv, tt_cold_highv, tt_hot_lowv and tt_hot_highv through `signoff/extra/crossings_more.toml` (hbm, wake and leak). A bench that the configuration lacks, or a list whose corners sit in two configurations, is refused.
 
-The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The tester and the bus are set once, as `.param` lines of `benches/hbm.sp` (c_hbm, l_hbm, r_hbm, volts_per_kv, amps_per_kv, r_bus), and the model reads them from there. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress measurement takes every MOS device from the simulated netlist and fails when it cannot measure one of them.
+A bad value stops the target with the accepted range before any layout or extraction step runs. KV stops at 4 kV because the extracted HBM run at ff_rchigh ends in 'Timestep too small' on a body node of ML at 5 kV, while 4 kV finishes at 0 and 85 C. Logs and decks land in `build/signoff/CONFIG.sim.BENCH/` (gomrail, gomrail_crossings or crossings_more). signoff empties that folder on every call, so the target moves the last run aside first. A run that leaves a row without a value, or that fails with no table, is moved to `build/signoff/CONFIG.sim.BENCH.failed/` and the last good run is put back, while a run whose rows all have values stays, whether or not they meet the limits.
+
+The HBM charge is raised by 7% because the tester's 7.5 uH holds a 2 kV discharge to 1.22 A, and the limit is set at a 1.3 A peak. The tester and the bus are set once, as `.param` lines of `benches/hbm.sp` (c_hbm, l_hbm, r_hbm, volts_per_kv, amps_per_kv, r_bus), and the model reads them from there. The project's own row `hbm_drive` fails a run whose peak current falls short. The on-time ends at the first downward crossing of 10% of the peak current after the current first passes it, so a clamp that drops out and fires again fails. The stress and gate-oxide measurements take every MOS device from the simulated netlist and fail when they cannot measure one of them. They measure nfet_01v8 and pfet_01v8 with their lvt and hvt variants, and leave out the passives that the cells use (res_high_po, cap_mim_m3_1, cap_mim_m3_2, the pd2nw and pw2nd diodes, and the ps2dn diode of a deep n-well). Any other kit device, or an instance of a subcircuit that the deck does not define, stops the measurement with its name and model, and the count line gives the passives left out.
 
 The powered HBM's supply network stands for a board regulator behind package, bond wire and trace, and is the bench's estimate, not part of the macro. It leaves out on-chip decoupling, which would take part of the discharge from the clamp. gate_stress_v is the largest gate-source, gate-drain or gate-bulk voltage of any MOS over the discharge, and the run's post.log names the device, the pair and the nets.
 
@@ -147,7 +155,7 @@ The powered HBM's supply network stands for a board regulator behind package, bo
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, the macro, and `ladder.py`, which types out the MIM ladder in gomrail_bias |
 | benches/ | ngspice decks |
-| gomrail/ | the model's equations and sweeps (`model.py`), its bench, fits, parameter files and block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the finger merge of extracted netlists, the MIM check and the datasheet writer |
+| gomrail/ | the model's equations and sweeps (`model/`, whose `__main__.py` adds the bench to its command line), its bench, fits, parameter files and block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the match verdicts, the finger merge of extracted netlists, the MIM check and the datasheet writer |
 | layout/ | one Magic script a drawn cell |
 | signoff/ | the locked limits, one configuration each for the macro's rows, the crossings and each block, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
