@@ -12,18 +12,23 @@ JOBS ?=
 DRAWN := gomrail_clamp gomrail_detect gomrail_driver gomrail_bias
 MACRO := gomrail
 CELLS := $(DRAWN) $(MACRO)
-PDK_ROOT ?= /opt/pdk
+# Magic's kit startup file falls back to a folder under HOME when PDK_ROOT is not in its environment.
+export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARGUMENTS := --samples "$(SAMPLES)" --temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)" --jobs "$(JOBS)"
 
 # PYTHON ENVIRONMENT
 # Every recipe runs the environment that .ci/install makes in .venv, and signoff's post
-# scripts, which call python3, find it first on PATH.
+# scripts, which call python3, find it first on PATH. A copy of the project without its own
+# .venv, such as a planted fault's, runs the environment of the make that called it.
 VENV := $(CURDIR)/.venv
-PYTHON := $(VENV)/bin/python3
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export VIRTUAL_ENV := $(VENV)
 export PATH := $(VENV)/bin:$(PATH)
-ifeq ($(wildcard $(PYTHON)),)
+endif
+PYTHON := $(VIRTUAL_ENV)/bin/python3
+ifeq ($(and $(VIRTUAL_ENV),$(wildcard $(PYTHON))),)
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),hbm)),)
 $(error no Python environment in .venv, run bash .ci/install first)
 endif
