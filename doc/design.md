@@ -203,7 +203,7 @@ The tlp bench drives ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A into a s
 
 ## Model
 
-`gomrail/model.py` solves the HBM tester, whose values it reads from the hbm bench's `.param` lines, with scipy into three states of the clamp: the rail charge on C_rail, the clamp current I(V, G) and ML's gate G.
+`gomrail/model/` solves the HBM tester, whose values it reads from the hbm bench's `.param` lines, with scipy into three states of the clamp: the rail charge on C_rail, the clamp current I(V, G) and ML's gate G.
 
 - I(V, G) is the clamp cell's DC table with MU's gate at V/2, scaled onto the quasi-static TLP points.
 - dG/dt = k dV/dt + I_drv(V, G) / C_g, with I_drv from the driver cell's DC table. k, C_g and C_rail are fitted to one 1 ns, 1.3 A pulse on the macro, so the trigger's delay and the turn-on spike come from the same solve as the crest.
