@@ -1,10 +1,13 @@
 * Cascoded clamp: MU on the mid-rail over ML on DRV
 .subckt gomrail_clamp VDDH VMID DRV VSS
 
-* MU 4000 um, ML 3000 um. MU, with its gate near VDDH/2, sets the voltage at the
+* MU 4000 um, ML 3600 um. MU, with its gate near VDDH/2, sets the voltage at the
 * 1.3 A peak. The DRV limiter holds ML's gate near 2.6 V, which raises VX, so MU
-* carries a fourth row to win the drive back. A wider ML would leak more than MU
-* and pull VX and VMID down through the ramp.
+* carries a fourth row to win the drive back.
+* At DC the leakage ratio of MU to ML sets VX, and VMID follows it, because the
+* diode string carries only about 20 pA at 0 C. At 4000 to 3000 ML held 1.95 V
+* at ss_rclow. 3600 um (1.1 to 1) leaves 1.86 V at DC. A wider ML pulls VX down
+* through a fast ramp, where DRV lifts it, and leaves MU the larger share.
 * Fingers of 5 um, 0.29 um of diffusion on each side, written out as devices of
 * 10 fingers and never multiplied with m. The kit's card has one body resistance
 * an instance, so a large instance puts all its impact-ionisation current in one
@@ -154,6 +157,18 @@ xml57 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 p
 xml58 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 xml59 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 xml60 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml61 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml62 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml63 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml64 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml65 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml66 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml67 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml68 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml69 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml70 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml71 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xml72 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 
 * ISOLATED P-WELL
 * MU's body is its own p-well on VX, over a deep n-well on VDDH, so MU and ML
@@ -167,9 +182,9 @@ xml60 VX DRV VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 p
 * milliseconds at ss and 0 C, and a MIM tuned to even that coupling depends on the
 * p-well junction that extraction leaves out (0.6 pF gave ML 1.98 V at ss_rclow
 * with the junction back). 101 kOhm from VX to VMID (two 53.5 um segments, as
-* in the driver) ties VX to the mid-rail in 0.3 us whatever the junctions: MU and
-* ML stay at 1.93 V or less through a 5 us ramp at every corner, and the
-* current through it is only MU's and ML's leakage mismatch (nA), so VMID holds.
+* in the driver) ties VX to the mid-rail in 0.3 us whatever the junctions. The
+* current through it is only MU's and ML's leakage mismatch (nA), so it does not
+* set the DC point.
 xrvx1 VX NVX VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrvx2 NVX VMID VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 

@@ -80,7 +80,7 @@ proc driverbox {x1 y1 x2 y2} {
 # The stripes stop 1.4 um short of the detector's MIMs, whose top plates are
 # VRC, so the rails add almost no coupling to the detector's RC node.
 set railend [expr {$detectx + 27.0}]
-set vsstop 18.5
+set vsstop 24.7
 rect m5 [expr {$biaswidth - 0.5}] 0 $railend $vsstop
 rect m4 [expr {$biaswidth - 0.5}] 0.3 [expr {$biaswidth + 3.5}] 3.5    ;# bias band
 rect via4 [expr {$biaswidth - 0.3}] 0.5 [expr {$biaswidth + 3.3}] 3.3
@@ -95,7 +95,7 @@ rect m1 [expr {$detectx + 5.0}] 65.6 [expr {$detectx + 8.0}] [expr {$drivertop -
 # end, where a stack drops onto the detector's VDDH plate. A met5 column on the
 # bias's edge joins it to the bias's band, and a branch from there drops onto
 # the driver's met4 VDDH strap.
-set vddhy1 26.0
+set vddhy1 32.2
 set vddhy2 64.0
 rect m5 [expr {$biaswidth - 1.5}] $vddhy1 $railend $vddhy2
 rect m5 [expr {$biaswidth - 1.5}] $vddhy1 [expr {$biaswidth + 3.5}] [expr {$biasheight - 0.1}]  ;# bias band
@@ -140,8 +140,8 @@ proc gatetap {y1 y2 bottom} {
 
 # V13 AND V23
 # Down the channel on met3 and along the gap over the clamp on met2
-set v13y 59.0
-set v23y 57.0
+set v13y 65.0
+set v23y 63.0
 rect m3 $v13x $v13y [expr {$v13x + 1.0}] 110.5
 stack $v13x $v13y [expr {$v13x + 1.0}] [expr {$v13y + 1.0}] m2 m3
 # The V13 tap sits past the gate limiter, whose met2 bars reach the driver's edge.
@@ -155,8 +155,8 @@ rect m2 $v23x $v23y $x2 [expr {$v23y + 1.0}]
 
 # VMID
 # Down the channel on met4, over V13, V23 and DRV, to the clamp's met2 port
-set vmidy1 53.8
-set vmidy2 54.35
+set vmidy1 60.0
+set vmidy2 60.55
 rect m4 $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] $turny2
 stack $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] [expr {$vmidy2 + 0.25}] m2 m4
 rect m2 $vmidx $vmidy1 [expr {$clampx + 0.5}] $vmidy2
