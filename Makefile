@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := hbm leak wake step devices
+BENCHES := hbm leak wake step devices noise hotplug
 
 CORNER ?= tt
 SAMPLES ?= 0

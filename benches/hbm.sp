@@ -16,10 +16,12 @@
 .param r_supply=10 l_supply=10n
 .param vcharge={kv*volts_per_kv}
 * On a powered rail the clamp slews off while the tester still delivers a few
-* hundred mA, and the supply network takes it over only as the rail climbs, so
-* that run lasts four tester time constants (2 percent of the peak current left).
-.param t_end={powered ? 600n : 200n}
-.csparam kv={kv} amps_per_kv={amps_per_kv} powered={powered} t_last={t_end-0.1n}
+* hundred mA, and a weak supply network takes it over only as the rail climbs
+* for several hundred ns, so that run lasts 1 us. release=1 runs 6 us, long
+* enough to see the clamp let go within 5 us or to void the run.
+.param release=0
+.param t_end={powered ? (release ? 6u : 1u) : 200n}
+.csparam kv={kv} amps_per_kv={amps_per_kv} powered={powered} release={release} t_last={t_end-0.1n}
 
 * A charged capacitor is an uncharged one behind a step to its voltage, so the
 * operating point is found with the tester idle, at the supply or at 0 V.
@@ -36,8 +38,13 @@ rsupply nsupply pad {powered ? r_supply : 1e12}
 
 xdut vddh 0 gomrail
 
-* 10 ps steps through the turn-on and the current's peak
-.tran 10p {t_end} 0 10p
+* STEP
+* The unpowered run holds 10 ps steps through the turn-on and the current's peak.
+* The powered run leaves the step to ngspice up to 1 ns, which took about 1,100
+* points in place of 100,000 over 1 us and matched the 10 ps run within 0.02% on
+* the peaks and the gate stress (ss_rclow, 0 C, 10 Ohm and 1 kOhm).
+.param t_max={powered ? 1n : 10p}
+.tran 10p {t_end} 0 {t_max}
 
 .control
 set num_threads=1
@@ -65,6 +72,31 @@ if powered > 0
   let pad_crest_v = mean(v(pad)*crest)/mean(crest)
   let supply_crest_pct = 100*supply_crest_a/peak_current_a
   print supply_crest_a supply_crest_pct pad_crest_v
+
+* HOLD
+  let crest_t = mean(time*crest)/mean(crest)
+  meas tran rail_min_v min v(pad) from=$&crest_t to=$&t_last
+  meas tran drv_max_v max v(xdut.drv)
+  meas tran drv_min_v min v(xdut.drv)
+  meas tran vrc_max_v max v(xdut.vrc)
+  meas tran vrc_min_v min v(xdut.vrc)
+
+* RELEASE
+* The rail current into the macro is the tester's and the supply network's.
+* A clamp still on at the end may have dipped under 10 uA before, so its last
+* fall is no release. release_us is then left unprinted, which voids the run,
+* as does a release_s that finds no fall at all.
+  if release > 0
+    let rail_ua = (i(vsense)-i(vsupply))*1e6
+    meas tran release_s when rail_ua=10 fall=last
+    meas tran rail_end_ua find rail_ua at=$&t_last
+    if rail_end_ua < 10
+      let release_us = release_s*1e6
+      print release_us
+    else
+      echo the rail still draws $&rail_end_ua uA at the end of the run
+    end
+  end
 end
 
 * waveform for the datasheet

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gomrail.toml"
 LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
 RESULTS = ROOT / "build" / "signoff"
-BENCHES = ("hbm", "leak", "wake", "step", "devices", "model")
+BENCHES = ("hbm", "leak", "wake", "step", "devices", "noise", "hotplug", "model")
 
 # ACCEPTED RANGES
 # name: lowest, highest, whether the lowest itself is accepted, unit

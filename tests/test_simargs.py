@@ -73,6 +73,13 @@ def test_value_out_of_range(name, value, shown, message):
     assert str(caught.value) == f"{name.upper()}={shown} is outside the accepted range, {message}"
 
 
+@pytest.mark.parametrize("bench", ["noise", "hotplug"])
+def test_supply_benches_accepted(bench):
+    words = simargs.command(bench, "ff_rchigh")
+    assert words[3] == bench
+    assert words[words.index("--out") + 1] == f"build/signoff/gomrail.sim.{bench}"
+
+
 def test_unknown_bench_fails():
     with pytest.raises(simargs.ArgumentError, match="unknown bench"):
         simargs.command("cdm")

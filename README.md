@@ -77,7 +77,7 @@ Then `make model` fits the model at every corner (about 4 minutes of CPU time a 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 40c4a52 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds three rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 40c4a52 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds three rows of the project's own, and the rows of the project's own that the present circuit misses (the powered HBM with the 1 kOhm supply network, the 1.90 V stress margins and the 2 us ramp, with their figures in the design notes). One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 
@@ -116,9 +116,12 @@ The datasheet's Integration section gives the pin and outline coordinates, read 
 |---|---|---|
 | `make leak` | supply at VDD through 1 Ohm, 200 us from the operating point | leak.rail_ua |
 | `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v, gate_stress_v |
-| `signoff sim signoff/gomrail.toml hbm --at powered=1` | as `make hbm`, with the pad held at the corner's supply through 10 Ohm and 10 nH | as `make hbm`, and supply_crest_a, supply_crest_pct and pad_crest_v at the crest of the discharge current |
+| `signoff sim signoff/gomrail.toml hbm --at powered=1` | as `make hbm`, with the pad held at the corner's supply through 10 nH and R_SUPPLY (10 Ohm, or `--at r_supply=1k`), 1 us with ngspice's own step of at most 1 ns | as `make hbm`, and supply_crest_a, supply_crest_pct and pad_crest_v at the crest of the discharge current, rail_min_v after the crest, drv_max_v, drv_min_v, vrc_max_v, vrc_min_v |
+| `signoff sim signoff/gomrail.toml hbm --at powered=1 --at release=1` | as the powered run, for 6 us | as the powered run, and release_us, the last fall of the rail current below 10 uA; a rail still above 10 uA at the end leaves it unprinted |
 | `make step` | 0 to 7 V in 10 ns through 50 Ohm into the unpowered rail, 30 us | step.on_time_us, peak_ma |
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
+| `make noise` | supply a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm, 10 us from the operating point | noise.drv_max_v, drv_end_v (over the last 50 cycles), rail_ua (average over the last 50 cycles), vrc_min_v |
+| `make hotplug` | unpowered rail plugged into 3.6 V with a 100 ns edge through 1 Ohm, 10 us | hotplug.peak_ma, conduction_us and charge_nc (rail current above 1 mA, first rise to last fall), mu_vds_max_v over that time |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
 | `signoff sim signoff/gomrail.toml tlp` | ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A, through the 0.5 Ohm bus into the unpowered rail, 10 ns rise (`--at rise=1n` for 1 ns) | tlp.v_1p3a_v, ring_max_mv, overshoot_max_v, and each level's voltage, current, overshoot and ripple |
 | `make model` | the model bench at every corner, or at CORNER when it is given: block runs at the corner, the fit, transistor HBM at 2 and 4 kV, and the parameters in `build/model/CORNER.json` | model.hbm_error_pct, model and transistor peaks, transistor_gate_stress_v and transistor_gate_stress_4kv_v, fit figures |

@@ -81,12 +81,73 @@ From the sign-off run in `.ci/run` on revision 40c4a52 (`signoff run signoff/gom
 - Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget. At ff and ff_rchigh, 0 C, P1's gate-drain voltage sets the figure (1.89 and 1.92 V at about 4 ns).
 - DRV passes 1 V at 0.48 to 0.76 ns, against 0.74 to 1.35 ns before, so the limiter does not slow the first nanosecond.
 - Powered, the largest oxide voltage is MU's gate-drain voltage (VDDH - VMID).
-- On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, so the clamp slews off early and the supply network takes the rest only as the rail climbs. At tt 0 C, ff and ss_rclow 0 C the peak is this late rise, at 275 to 310 ns (5.59 V at ss_rclow, 0 C). The powered run therefore lasts 600 ns, where 2% of the peak current is left. In the other runs the peak is the turn-on spike near 1 ns.
+- On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, so the clamp slews off early and the supply network takes the rest only as the rail climbs. At tt 0 C, ff and ss_rclow 0 C the peak is this late rise, at 275 to 310 ns (5.59 V at ss_rclow, 0 C). The powered run lasted 600 ns then, where 2% of the peak current is left, and lasts 1 us now (below). In the other runs the peak is the turn-on spike near 1 ns.
 - The supply network carries 11.5 to 13.7% of the 1.3 A crest, so the clamp, not the supply, holds the rail.
 - The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row, because the P1 limiter charges the detector capacitor during the step.
 - At 4 kV the model bench's transistor runs give 3.24 to 3.55 V of oxide stress (ff_rchigh worst, ML's gate), against 5.7 V (tt) to 7.7 V (ff_rchigh) before the limiter, with the rail at 6.06 to 7.44 V. A run of the hbm bench at 4 kV on the limiter's branch (`signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow,ff_rchigh,tt --at temp=0,85 --at kv=4`, 200 ns powered window) gave 3.06 to 3.55 V unpowered and 2.47 to 3.02 V powered. No row covers 4 kV.
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 - MU now leaks more than ML at DC, so VX sits above VMID and ML's drain-source voltage at the operating point sets the stress rows (1.948 V at ss_rclow, 1.956 V at three sigma), 32 mV inside 1.98 V.
+
+## Powered rail, supply noise and hot plug
+
+These benches were run with `signoff sim` on the extracted cells of revision 6081f43, one bench at a time at the five corners, and not in a whole sign-off run.
+
+### Powered HBM
+
+The powered rows run 1 us at 0 and 85 C with the supply network's resistance at 10 Ohm and at 1 kOhm (`at = {powered = [1], r_supply = [10, "1k"]}`). The 1 kOhm network sinks almost nothing, so the clamp alone must end the rail's climb. The unpowered run keeps its 10 ps steps over 200 ns. The powered run lets ngspice pick its own step up to 1 ns, which resolves the crest by truncation error alone. We checked this once against a 10 ps run over the same 1 us at ss_rclow, 0 C (`--at t_max=10p`).
+
+| Supply network | Peak rail, 10 ps (V) | Peak rail, own step (V) | Gate stress, 10 ps (V) | Gate stress, own step (V) |
+|---|---|---|---|---|
+| 10 Ohm | 5.5939 | 5.5938 | 2.6602 | 2.6597 |
+| 1 kOhm | 7.6145 | 7.6144 | 3.6195 | 3.6193 |
+
+The 10 ps runs took 118 s of CPU time each and the own-step runs about 4 s, including the gate-stress measurement.
+
+| Corner | Temp (C) | Peak, 10 Ohm (V) | Peak, 1 kOhm (V) | Gate stress, 10 Ohm (V) | Gate stress, 1 kOhm (V) | Rail after the crest, 1 kOhm, lowest (V) | Release, 10 Ohm (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.03 | 6.40 | 2.36 | 3.04 | 4.82 | 0.35 |
+| tt | 85 | 4.95 | 5.65 | 2.29 | 2.71 | 4.50 | 0.41 |
+| ss | 0 | 4.76 | 5.77 | 2.19 | 2.74 | 4.42 | 0.37 |
+| ss | 85 | 4.69 | 5.09 | 2.15 | 2.43 | 4.08 | 0.44 |
+| ff | 0 | 5.41 | 7.13 | 2.58 | 3.40 | 5.19 | 0.33 |
+| ff | 85 | 5.19 | 6.34 | 2.42 | 3.06 | 4.88 | 0.39 |
+| ff_rchigh | 0 | 5.27 | 6.02 | 2.40 | 2.88 | 4.86 | 0.39 |
+| ff_rchigh | 85 | 5.15 | 5.37 | 2.37 | 2.58 | 4.45 | 0.49 |
+| ss_rclow | 0 | 5.59 | 7.61 | 2.66 | 3.62 | 5.37 | 0.31 |
+| ss_rclow | 85 | 5.36 | 6.70 | 2.50 | 3.23 | 5.06 | 0.36 |
+
+- With 1 kOhm the rail climbs for the whole window, so six of the ten peaks exceed 6 V and five gate stresses exceed 3.0 V (MU's gate-source voltage, VDDH - VMID, at 833 ns at ss_rclow, 0 C). Both rows fail there.
+- With 10 Ohm the rail never falls below the supply after the crest (3.6159 V at ss_rclow, 0 C), because the clamp lets go within 0.31 to 0.49 us.
+- The release is the last fall of the rail current into the macro (the tester's current and the supply network's) below 10 uA, in a 6 us run (`release = 1`). A rail still above 10 uA at the end leaves the figure unprinted, and a rail that never falls below it fails the measure, so either voids the run.
+- DRV stays between -0.47 and 1.99 V and VRC between the supply and 6.87 V over the ten points of both networks.
+
+### Supply noise
+
+The noise bench drives the supply as a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm for 10 us, from the operating point at 3.0 V. A peak-holding gate with a 2 us time constant settles in five of them. The rail current is averaged over the last 50 whole cycles, so the ladder's charging current cancels.
+
+| Corner | Largest DRV (V) | Largest DRV over the last 50 cycles (V) | Average rail current (uA) |
+|---|---|---|---|
+| tt | 0.386 | 0.197 | 0.065 |
+| ss | 0.401 | 0.204 | 0.617 |
+| ff | 0.367 | 0.189 | 2.53 |
+| ff_rchigh | 0.393 | 0.202 | 4.16 |
+| ss_rclow | 0.374 | 0.192 | 0.510 |
+
+Over the last 50 cycles DRV peaks at about half its largest value. At ff_rchigh a run with steps of at most 0.2 ns in place of 1 ns (`--at t_max=0.2n`) gave the same DRV and 3.99 uA, so the average current is drawn by the circuit and not made by the solver. The rows hold DRV to 0.5 V and the average to 10 uA.
+
+### Hot plug
+
+The hot plug bench plugs the unpowered rail into 3.6 V with a 100 ns edge through 1 Ohm and runs 10 us. The clamp conducts while the rail current exceeds 1 mA, from its first rise to its last fall. Charging the macro takes about 0.6 mA during the edge, so the rail current stands for the clamp current. The charge is the integral of the rail current over that time.
+
+| Corner | Peak (mA) | Conduction (us) | Charge (nC) | MU drain-source, largest while conducting (V) |
+|---|---|---|---|---|
+| tt | 795 | 0.71 | 306 | 2.58 |
+| ss | 743 | 0.79 | 354 | 2.64 |
+| ff | 799 | 0.58 | 196 | 2.49 |
+| ff_rchigh | 808 | 0.89 | 299 | 2.49 |
+| ss_rclow | 738 | 0.51 | 218 | 2.65 |
+
+No row judges these figures, because the specification sets no limit on a supply edge faster than the 10 us ramp, and `signoff run` runs no bench that no row names. `make hotplug CORNER=C` runs the bench one corner at a time (the bench has no supply that follows the corner) into `build/signoff/gomrail.sim.hotplug`.
 
 ## Supply ramp window
 
@@ -104,6 +165,21 @@ The detector's RC is 101 kOhm times 2.9 pF, 0.29 us nominal. The project's own r
 - Since MU grew to 4000 um, ML's drain-source voltage at the operating point sets every stress figure, and the ramp adds nothing to it. Before, MU's drain-source voltage at the end of the ramp set them.
 - The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p` on revision b1a1163, before the gate-voltage limiter, and was not rerun on this revision. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less, with and without the junction.
 - The model's column is the shortest ramp that holds both, from the model bench's parameters on this revision (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps (model section).
+
+### 2 us ramp to 3.6 V and the 1.90 V margin
+
+Rows of the project's own run the wake bench at a 2 us ramp to 3.6 V at every corner, with and without the junction, and hold the clamp current to 1 mA and the device voltage to 1.98 V. Further rows hold the device voltage at DC and through the 10 us and 5 us ramps, at three sigma and at the crossings to 1.90 V. The 2 us figures below are from `signoff sim signoff/gomrail.toml wake --samples 0 --corner tt,ss,ff,ff_rchigh,ss_rclow --at ramp=2u --at vdd=3.6` on the cells of revision 6081f43.
+
+| Corner | Stress, pwell 0 (V) | Stress, 0.8 pF (V) | Peak clamp current, pwell 0 / 0.8 pF (mA) |
+|---|---|---|---|
+| tt | 1.933 | 1.933 | 0.037 / 0.038 |
+| ss | 1.948 | 1.948 | 0.041 / 0.041 |
+| ff | 1.986 | 1.973 | 0.043 / 0.043 |
+| ff_rchigh | 2.435 | 2.433 | 96.3 / 96.2 |
+| ss_rclow | 1.948 | 1.948 | 0.033 / 0.034 |
+
+- The clamp fires at ff_rchigh, and MU's drain-source voltage sets that stress. At ff MU's drain-source voltage reaches 1.986 V without the junction.
+- Every 1.90 V row is missed today. At DC and through the 10 and 5 us ramps ML's drain-source voltage gives 1.941 V at ff and ff_rchigh and 1.948 V at ss_rclow, 1.956 V at three sigma and 1.962 V at sf (the sign-off run on revision 40c4a52, above). These rows share their runs with the 1.98 V rows.
 
 ## Standby current
 
