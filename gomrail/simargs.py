@@ -17,7 +17,7 @@ LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
 # A corner runs through the first configuration that holds it.
 CONFIGS = (CONFIG, "signoff/gomrail_crossings.toml", "signoff/extra/crossings_more.toml")
 RESULTS = ROOT / "build" / "signoff"
-BENCHES = ("hbm", "leak", "wake", "step", "devices", "model")
+BENCHES = ("hbm", "leak", "wake", "step", "devices", "noise", "hotplug", "model")
 
 # ACCEPTED RANGES
 # name: lowest, highest, whether the lowest itself is accepted, unit
