@@ -120,6 +120,7 @@ signoff: pex
 # JOBS passes through to it.
 datasheet:
 	@$(PYTHON) -m gomrail.datasheet --ready || $(MAKE) signoff
+	signoff sim signoff/gomrail.toml hotplug --corner tt,ss,ff,ff_rchigh,ss_rclow --at vdd=3.6 $(if $(JOBS),-j $(JOBS)) > build/hotplug.txt
 	$(PYTHON) -m gomrail.model sweep --kv 1:8:0.5 --csv build/model/hbm_levels.csv > build/model/hbm_levels.txt
 	$(PYTHON) -m gomrail.model ramp --ramps 0.5 0.7 1 1.5 2 2.5 3 4 5 7 10 15 20 --csv build/model/ramp.csv > build/model/ramp.txt
 	$(PYTHON) -m gomrail.model leak --csv build/model/leak.csv > build/model/leak.txt

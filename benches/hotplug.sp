@@ -1,11 +1,11 @@
-* hotplug: unpowered rail plugged into 3.6 V with a 100 ns edge through 1 Ohm
+* hotplug: unpowered rail plugged into {vdd} with a 100 ns edge through 1 Ohm
 .include ../cells/gomrail.spice
 
-.param v_plug=3.6 edge=100n
+.param vdd=3.6 edge=100n
 .param t_end=10u
 .csparam t_end={t_end} t_last={t_end-1n}
 
-vsup sup 0 pwl(0 0 {edge} {v_plug})
+vsup sup 0 pwl(0 0 {edge} {vdd})
 rsup sup vddh 1
 xdut vddh 0 gomrail
 

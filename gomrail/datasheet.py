@@ -605,7 +605,7 @@ PLOTS = {
 }
 GATE_ROWS = (("hbm_gate_stress", "unpowered"), ("powered_gate_stress", "powered"))
 UNPOWERED_ROWS = ("hbm_peak", "hbm_peak_pad_budget", "hbm_gate_stress")
-POWERED_ROWS = ("powered_hbm_peak", "powered_gate_stress")
+POWERED_ROWS = ("powered_hbm_peak", "powered_gate_stress", "powered_release")
 POWERED_FIGURES = ("start_v", "pad_crest_v", "supply_crest_a", "supply_crest_pct", "ml_vgs_max_v")
 SI_PREFIX = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]?)$")
 
@@ -676,18 +676,49 @@ def powered_runs(spec_folder):
         missing = [name for name in POWERED_FIGURES if name not in figures]
         if missing:
             raise Missing(f"{folder / 'run.log'}: no {', '.join(missing)}")
-        runs[corner] = {"where": where, "folder": folder, "peak_v": volts, **{name: figures[name] for name in POWERED_FIGURES}}
+        runs[corner] = {"where": where, "folder": folder, "peak_v": volts, "r_supply": params.get("r_supply"),
+                        **{name: figures[name] for name in POWERED_FIGURES}}
     return runs
 
 
-def powered_table(runs, kind):
-    lines = ["| Corner | Peak rail (V) | Start (V) | Pad at the crest (V) | Supply network at the crest (A) | "
-             "Share of the crest (%) | Largest DRV (V) | Run | Source |",
-             "|---|---|---|---|---|---|---|---|---|"]
+def powered_table(runs, kind, default_supply):
+    """default_supply is the deck's own r_supply, for a run that does not set it."""
+    lines = ["| Corner | Supply resistance | Peak rail (V) | Start (V) | Pad at the crest (V) | "
+             "Supply network at the crest (A) | Share of the crest (%) | Largest DRV (V) | Run | Source |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, run in sorted(runs.items()):
-        lines.append(f"| {corner} | {run['peak_v']:.3f} | {run['start_v']:.2f} | {run['pad_crest_v']:.3f} | "
+        supply = quantity(run.get("r_supply") or default_supply, "Ohm")
+        lines.append(f"| {corner} | {supply} | {run['peak_v']:.3f} | {run['start_v']:.2f} | {run['pad_crest_v']:.3f} | "
                      f"{run['supply_crest_a']:.3f} | {run['supply_crest_pct']:.1f} | {run['ml_vgs_max_v']:.3f} | "
                      f"`hbm/{run['folder'].name}` | {kind} |")
+    return lines
+
+
+HOTPLUG_FIGURES = ("peak_ma", "conduction_us", "charge_nc", "mu_vds_max_v")
+
+
+def hotplug_runs(folder):
+    """What each corner's hot-plug run printed, from `signoff sim` of the hotplug bench."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.glob("*/run.log"))
+    if not logs:
+        raise Missing(f"{folder}: no hot-plug run; make datasheet runs the hotplug bench")
+    runs = {}
+    for log in logs:
+        figures = run_figures(log)
+        missing = [name for name in HOTPLUG_FIGURES if name not in figures]
+        if missing:
+            raise Missing(f"{log}: no {', '.join(missing)}")
+        runs[log.parent.name.split("_vdd_")[0]] = figures
+    return runs
+
+
+def hotplug_table(runs):
+    lines = ["| Corner | Peak current (mA) | Conduction (us) | Charge (nC) | MU drain-source while on (V) |",
+             "|---|---|---|---|---|"]
+    for corner, run in sorted(runs.items()):
+        lines.append(f"| {corner} | {run['peak_ma']:.0f} | {run['conduction_us']:.2f} | {run['charge_nc']:.0f} | "
+                     f"{run['mu_vds_max_v']:.2f} |")
     return lines
 
 
@@ -721,7 +752,7 @@ def coverage_table(specs, params):
     missing = [row for row in UNPOWERED_ROWS + POWERED_ROWS if row not in names]
     if missing:
         raise Missing(f"no row {', '.join(missing)} in the configuration")
-    network = f"{quantity(params['r_supply'], 'Ohm')} and {quantity(params['l_supply'], 'H')}"
+    network = f"{quantity(params['l_supply'], 'H')} and 10 Ohm or 1 kOhm"
     return ["| Discharge | Rail | Covered by |", "|---|---|---|",
             f"| 2 kV HBM, VDDH positive to VSS | unpowered | rows {', '.join(UNPOWERED_ROWS)} |",
             f"| 2 kV HBM, VDDH positive to VSS | held at the supply through {network} | rows {', '.join(POWERED_ROWS)} |",
@@ -764,6 +795,7 @@ def write(doc, model):
     ramps = read_csv(model / "ramp.csv", ["ramp_us", "rail_ma", "shortest_us"])
     leaks = read_csv(model / "leak.csv", ["temp_c", "leak_ua"])
     powered = powered_runs(spec_folder)
+    hotplug = hotplug_runs(ROOT / "build/signoff/gomrail.sim.hotplug/spec/hotplug")
     if "tt" not in powered:
         raise Missing("powered_hbm_peak has no run at tt")
     wave_run = powered["tt"]["folder"]
@@ -788,7 +820,7 @@ def write(doc, model):
     plot_leakage(leaks, parameters, limits, doc / PLOTS["leakage"])
     plot_ramp(ramps, ramp_points(spec_folder / "values.csv"), limits, doc / PLOTS["ramp"])
 
-    network = f"{quantity(params['r_supply'], 'Ohm')} and {quantity(params['l_supply'], 'H')}"
+    network = f"{quantity(params['l_supply'], 'H')} and either 10 Ohm or 1 kOhm"
     text = ["# Gomrail datasheet", "",
             "This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's "
             f"sweeps, here on revision {revision()}; change the generator, not this file.", "", INTRO, "", "## Pins", "", *PINS, "",
@@ -796,10 +828,14 @@ def write(doc, model):
             "| Condition | Range |", "|---|---|",
             "| Supply VDDH | 3.0 to 3.6 V |",
             "| Temperature | 0 to 85 C |",
-            "| Supply ramp from 0 V | 5 us or longer (rows ramp5_stress and ramp5_clamp_current below, transistors); 10 us is the specification's |",
+            "| Supply ramp from 0 V | 2 us or longer to 3.6 V (rows ramp2_clamp_current and ramp2_stress below); 10 us is the specification's |",
             f"| HBM | 2 kV ({limits['hbm_current_a']:g} A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply |", "",
             "The model's shortest tolerated ramp at each corner, from `python3 -m gomrail.model ramp`:", "",
             *shortest_ramps(ramps), "",
+            "A supply edge faster than 2 us fires the clamp. A hot plug from 0 to 3.6 V in 100 ns through 1 Ohm "
+            "(the hotplug bench, `signoff sim signoff/gomrail.toml hotplug --at vdd=3.6`, run by `make datasheet`) "
+            "conducts while the rail current is above 1 mA, and the hold keeps it on for its own time constant:", "",
+            *hotplug_table(hotplug), "",
             "## Specification", "",
             f"Every row of the specification and of the project, worst over its corners, from {run_name}. "
             "Source says whether the figure comes from the model, the schematic or the "
@@ -819,13 +855,16 @@ def write(doc, model):
              "## HBM into a powered rail", "",
              "In operation the rail is at the supply when a discharge arrives, so the detector's capacitor is charged "
              "and the taps sit at their DC points. The hbm bench with powered=1 holds the pad at the corner's supply "
-             f"through {network}, a board regulator behind package, bond wire and trace. The network is the bench's "
-             "estimate of what surrounds the macro, not part of the macro, and on-chip decoupling is left out, because "
-             "it would take part of the discharge from the clamp.", "",
+             f"through {network}, a board regulator behind package, bond wire and trace that sinks either some of "
+             "the discharge or almost none of it. The network is the bench's estimate of what surrounds the macro, not "
+             "part of the macro, and on-chip decoupling is left out, because it would take part of the discharge from "
+             "the clamp. Once DRV rises, the driver's hold pulls the detector's resistor midpoint down, so the clamp "
+             "stays on for the hold's time constant whatever the supply can sink, and lets go afterwards (row "
+             "powered_release, the rail current under 10 uA within 5 us with the 10 Ohm network).", "",
              f"Each line is the worst run of its corner over 0 and 85 C (row powered_hbm_peak, at most "
              f"{limits['powered_peak_v']:g} V), from the hbm bench of {run_name}. The supply network's current is read "
              "where the discharge current peaks, and the clamp carries the rest of the crest.", "",
-             *powered_table(powered, powered_source), "",
+             *powered_table(powered, powered_source, params["r_supply"]), "",
              f"The powered waveform at tt, from the run `hbm/{wave_run.name}` ({powered_source}), with the current "
              "that the supply network sinks:", "",
              f"![Powered HBM]({PLOTS['powered_wave']})", "",

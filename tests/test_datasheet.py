@@ -176,8 +176,42 @@ def test_powered_runs_take_the_worst_run_and_its_supply_current(cases):
     assert runs["tt"]["supply_crest_a"] == pytest.approx(0.16288)
     assert runs["tt"]["supply_crest_pct"] == pytest.approx(12.481)
     assert runs["ss"]["pad_crest_v"] == pytest.approx(5.6)
-    line = datasheet.powered_table(runs, "extracted layout")[3]
-    assert line == "| tt | 6.230 | 3.30 | 4.920 | 0.163 | 12.5 | 1.624 | `hbm/tt_powered_1_temp_0` | extracted layout |"
+    line = datasheet.powered_table(runs, "extracted layout", "10")[3]
+    assert line == ("| tt | 10 Ohm | 6.230 | 3.30 | 4.920 | 0.163 | 12.5 | 1.624 | `hbm/tt_powered_1_temp_0` | "
+                    "extracted layout |")
+
+
+def test_powered_table_names_the_run_s_own_supply(cases):
+    runs = datasheet.powered_runs(cases / "datasheet_runs")
+    runs["tt"]["r_supply"] = "1k"
+    lines = datasheet.powered_table(runs, "extracted layout", "10")
+    assert lines[3].startswith("| tt | 1 kOhm | 6.230 |")
+    assert lines[2].startswith("| ss | 10 Ohm |")
+
+
+# HOT PLUG
+
+def test_hotplug_runs_read_each_corner(cases):
+    runs = datasheet.hotplug_runs(cases / "datasheet_hotplug")
+    assert sorted(runs) == ["ss_rclow", "tt"]
+    assert runs["tt"]["conduction_us"] == pytest.approx(0.71)
+    assert runs["ss_rclow"]["charge_nc"] == pytest.approx(218)
+    lines = datasheet.hotplug_table(runs)
+    assert lines[2] == "| ss_rclow | 738 | 0.51 | 218 | 2.65 |"
+    assert lines[3] == "| tt | 795 | 0.71 | 306 | 2.58 |"
+
+
+def test_hotplug_runs_fail_without_a_figure(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_hotplug", tmp_path / "hotplug")
+    log = tmp_path / "hotplug" / "tt_vdd_3.6" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "charge_nc" not in line))
+    with pytest.raises(datasheet.Missing, match="charge_nc"):
+        datasheet.hotplug_runs(tmp_path / "hotplug")
+
+
+def test_hotplug_runs_fail_without_runs(tmp_path):
+    with pytest.raises(datasheet.Missing, match="no hot-plug run"):
+        datasheet.hotplug_runs(tmp_path)
 
 
 def test_powered_runs_fail_without_the_supply_figures(cases, tmp_path):
@@ -278,8 +312,8 @@ def test_coverage_table_fails_when_a_rated_row_is_gone(cases):
     params = {"r_supply": "10", "l_supply": "10n"}
     specs = [{"name": name} for name in datasheet.UNPOWERED_ROWS + datasheet.POWERED_ROWS]
     lines = datasheet.coverage_table(specs, params)
-    assert "held at the supply through 10 Ohm and 10 nH" in lines[3]
-    with pytest.raises(datasheet.Missing, match="powered_gate_stress"):
+    assert "held at the supply through 10 nH and 10 Ohm or 1 kOhm" in lines[3]
+    with pytest.raises(datasheet.Missing, match="powered_release"):
         datasheet.coverage_table(specs[:-1], params)
 
 
