@@ -206,3 +206,33 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** With the limiter in, the powered rail at ss_rclow and ff, 0 C was still rising when the 200 ns run ended, so the peak was read at the window's end.
 - **Cause.** On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, the clamp slews off, and the supply network takes the rest only as the rail climbs. The rail peaks near 280 ns.
 - **Fix.** The powered run lasts 600 ns, four tester time constants, and the peak at ss_rclow, 0 C reads 5.59 V against 5.48 V at the 200 ns window's end.
+
+## ML's fourth row against the ramp
+
+- **Seen.** With ML widened to 3600 um (a fourth row of 180 fingers), the operating point fell from 1.948 to 1.857 V at ss_rclow, but MU's drain-source voltage at the end of a 5 us ramp at ff_rchigh rose from 1.924 to 1.947 V, over the 1.90 V margin. At 4000 um the operating point at ss and ss_rclow converged to a wrong solution with VX near 0 V.
+- **Cause.** On a fast ramp the coupling MIMs lift DRV to 0.13 V across the 25 kOhm bleeder, ML conducts a few uA at ff and 85 C, and MU needs 0.09 V of gate drive to carry it, so VX lags VMID. A wider ML carries more at the same DRV. A smaller VX resistor (50 kOhm) changed nothing, because MU's gate drive, not the tie, sets the lag.
+- **Fix.** The bleeder is four 50.5 kOhm segments in parallel (12.6 kOhm), which halves DRV on a ramp. MU then holds 1.852 V at the end of the 5 us ramp at ff_rchigh, and ML 1.857 V at the operating point at ss_rclow (scratch decks from signoff's run decks on the extracted cells, ML and the bleeder added by hand).
+
+## A diode-fed hold gate never fires on a strong clamp
+
+- **Seen.** With HG fed from DRV through a coupling MIM and a p+/n-well feed diode into HG's own MIM, the 2 kV discharge into the rail held through 1 kOhm still reached 7.37 V at ff, 0 C and 6.26 V at ff_rchigh, 0 C (at about 845 ns), and HG peaked at 0.52 V. Larger coupling, a wider pull-down (64 um) and 50 kOhm in series changed nothing there.
+- **Cause.** On a powered rail DRV rises only as far as ML needs to carry the discharge, 1.31 V at ff and 0 C. The feed diode drops 0.6 to 0.75 V while it charges HG, so HG stays below the pull-down's threshold and the clamp slews off as before.
+- **Fix.** HG follows DRV through the coupling MIM alone and decays through its bleeder, with a diode from VSS that catches it when DRV falls. The hold starts at every corner (HG 1.3 to 1.9 V), and the 1 kOhm peak is 5.29 to 5.61 V.
+
+## The kit's substrate diode stalls the solver
+
+- **Seen.** With a pw2nd diode as HG's reset diode, every 6 us powered run stopped advancing near 3.65 us, long after the clamp had let go, while the same runs without the hold, or with an ideal diode, finished in seconds.
+- **Cause.** The kit's pw2nd card, with HG recovering through -0.1 V of forward bias, drives ngspice to ever smaller steps. Gear integration, a 0.2 ns step limit and the card's own series resistance did not help.
+- **Fix.** The reset diode is a pd2nw, p+ on VSS in an n-well on HG, whose junction to the substrate points the same way.
+
+## A pull-down on VRC overstresses itself in the power-down
+
+- **Seen.** With the hold's pull-down on VRC, the upper device held 2.076 V from gate to drain over the 0.1 us power-down at ss_rclow (2.00 V at ff_rchigh), against 1.98 V.
+- **Cause.** In a fast power-down VRC stands a diode drop (about 0.8 V at 0.1 A) above the falling rail, while the upper gate follows VMID down with the ladder.
+- **Fix.** The pull-down sits on the detector's resistor midpoint NR1, which stands only half the diode drop above the rail. The upper device then holds 1.82 V at ss_rclow. A divider of 50 kOhm from VDDH to the pull-down's drain did the same, but it put 100 kOhm across the detector's resistor and cut the on-time at ss_rclow to 0.72 us.
+
+## A 2 us ramp fires the clamp at ff_rchigh
+
+- **Seen.** A 2 us ramp to 3.6 V drew 5.8 mA at ff_rchigh and put 2.235 V across MU, with the hold in and the detector at 101 kOhm. With the detector cut to two thirds (67 kOhm) the ramp passed (0.048 mA, 1.923 V) but the on-time after the 7 V step fell to 0.93 us at ss_rclow, and at half (50 kOhm) to 0.73 us.
+- **Cause.** The lag on a 2 us ramp at the longest RC brings P1 past its threshold at ff and 85 C, and the on-time scales with the RC at the shortest.
+- **Fix.** The detector is cut to 81 kOhm (two 42.8 um segments) and the hold's bleeder raised to 808 kOhm (3.1 us), so that the hold carries the step: 1.24 us at ss_rclow, and the 2 us ramp at ff_rchigh draws 0.07 mA with 1.94 V across MU (scratch decks as above).
