@@ -88,6 +88,36 @@ From the sign-off run in `.ci/run` on revision 40c4a52 (`signoff run signoff/gom
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 - MU now leaks more than ML at DC, so VX sits above VMID and ML's drain-source voltage at the operating point sets the stress rows (1.948 V at ss_rclow, 1.956 V at three sigma), 32 mV inside 1.98 V.
 
+## Retriggered hold
+
+On a powered rail the detector's capacitor is already charged when a discharge arrives, so P1 sees only the rail's excursion above VRC and the clamp runs in its slew mode from the start. The rail must then climb with VRC at about |Vtp| / RC to keep P1 on. A supply network that sinks some of the discharge (10 Ohm) ends that climb, but one that sinks almost nothing (1 kOhm) let the rail reach 7.61 V at ss_rclow, 0 C within 1 us, with 3.62 V across MU's gate (section below, revision 6081f43).
+
+The hold resets the detector once the clamp has fired, so P1 sees the whole rail whatever VRC held before, and the clamp stays on for a time of its own.
+
+- **Pull-down.** Two nfet_01v8 of 8/0.25 um in series pull the detector's resistor midpoint NR1 to VSS. VRC then drains through the lower 40 kOhm segment, and the upper segment limits the current, so P1's limiter keeps its source-gate voltage near 2 V. The upper gate sits on VMID, and its source NH is tied to VMID through 101 kOhm, because nothing else sets NH at DC or through the ramp.
+- **Hold gate.** HG follows DRV through a 3.8 pF stacked MIM pair and decays through 808 kOhm (3.1 us). A p+/n-well diode from VSS catches HG when DRV falls (to -1.9 V in the 0.1 us power-down). The coupling is AC, so a DRV that the clamp itself holds up lets go after the decay, and the clamp cannot latch on a rail held at the supply.
+- **Release.** Once HG falls below the pull-down's threshold, VRC recharges through the detector's RC, P1 turns off and the bleeder takes DRV down.
+
+The plan fed HG one way, through a diode into a capacitor of its own, so that HG would hold DRV's peak. On a powered rail DRV rises only as far as ML needs to carry the discharge, 1.31 V at ff and 0 C, and the feed diode drops 0.6 to 0.75 V, so that gate never reached threshold and the 1 kOhm peak stayed at 7.37 V (failure log). HG therefore follows DRV directly, and the diode from VSS keeps it within one junction drop of VSS when DRV falls.
+
+### Choosing the hold
+
+Each line was simulated with scratch decks made from signoff's run decks of revision 97f211e, with the extracted cells of that revision, ML at 3600 um and the 12.6 kOhm bleeder, and the hold added to the extracted driver as its schematic devices. They cannot be rerun from the repository. The peaks are 2 kV into the rail held through 1 kOhm and 10 nH over 1 us, the worst over the corners at 0 and 85 C.
+
+| Hold gate | Pull-down on | Bleeder on HG | Detector R | Peak, 1 kOhm (V) | Power-down, hold device (V) | On-time, ss_rclow (us) | 2 us ramp, ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| diode feed, 7.6 pF to 0.55 pF | VRC | 1.8 MOhm | 101 kOhm | 7.38 (ff, 0 C) | | | |
+| direct, 3.8 pF | VRC through 50 kOhm | 404 kOhm | 101 kOhm | 5.62 | 2.076 | 1.34 | |
+| direct, 3.8 pF | VRC, 150 kOhm from VDDH | 404 kOhm | 101 kOhm | 5.61 | 1.878 | 0.94 | |
+| direct, 3.8 pF | NR1 | 404 kOhm | 101 kOhm | 5.61 | 1.816 | 1.31 | 5.8 mA, 2.235 V |
+| direct, 3.8 pF | NR1 | 404 kOhm | 67 kOhm | 5.61 | | 0.93 | 0.048 mA, 1.923 V |
+| direct, 3.8 pF | NR1 | 606 kOhm | 81 kOhm | 5.61 | 1.858 | 1.16 | 0.070 mA, 1.948 V |
+| **direct, 3.8 pF** | **NR1** | **808 kOhm** | **81 kOhm** | | | **1.24** | **0.070 mA, 1.938 V** |
+
+- A divider on the pull-down's drain relieves its upper device in the power-down but puts its resistance across the detector's, which shortens the on-time. The midpoint NR1 stands only half the detector diode's drop above the falling rail and adds nothing across the detector.
+- The longer bleeder on HG lengthens the hold, which carries the 7 V step as the detector's RC is cut for the 2 us ramp.
+- The final figures are from the sign-off run, below.
+
 ## Powered rail, supply noise and hot plug
 
 These benches were run with `signoff sim` on the extracted cells of revision 6081f43, one bench at a time at the five corners, and not in a whole sign-off run.
