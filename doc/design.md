@@ -109,7 +109,7 @@ Each line was simulated with scratch decks made from signoff's run decks of revi
 | diode feed, 7.6 pF to 0.55 pF | VRC | 1.8 MOhm | 101 kOhm | 7.38 (ff, 0 C) | | | |
 | direct, 3.8 pF | VRC through 50 kOhm | 404 kOhm | 101 kOhm | 5.62 | 2.076 | 1.34 | |
 | direct, 3.8 pF | VRC, 150 kOhm from VDDH | 404 kOhm | 101 kOhm | 5.61 | 1.878 | 0.94 | |
-| direct, 3.8 pF | NR1 | 404 kOhm | 101 kOhm | 5.61 | 1.816 | 1.31 | 5.8 mA, 2.235 V |
+| direct, 3.8 pF | NR1 | 404 kOhm | 101 kOhm | 5.61 | 1.857 | 1.31 | 5.8 mA, 2.235 V |
 | direct, 3.8 pF | NR1 | 404 kOhm | 67 kOhm | 5.61 | | 0.93 | 0.048 mA, 1.923 V |
 | direct, 3.8 pF | NR1 | 606 kOhm | 81 kOhm | 5.61 | 1.858 | 1.16 | 0.070 mA, 1.948 V |
 | **direct, 3.8 pF** | **NR1** | **808 kOhm** | **81 kOhm** | | | **1.24** | **0.070 mA, 1.938 V** |
