@@ -11,21 +11,23 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
         |                |                 |                 |
    +----+-----+     +----+-----+     +-----+------+     +----+-----+
    |   bias   |     |  detect  |     |   driver   |     |  clamp   |
-   +-+--+--+--+     +----+-----+     +-+---+---+--+     +-+-----+--+
-     |  |  |             | VRC         |   |   |  DRV     |     |
-     |  |  |             +------------>+   |   +--------->+ ML  |
+   +-+--+--+--+     +--+---+---+     +-+-+-+---+--+     +-+-----+--+
+     |  |  |          |   | VRC       | | |   |  DRV     |     |
+     |  |  |          |   +---------->+ | |   +--------->+ ML  |
+     |  |  |          +---- NR1 <-------+ |  (hold)             |
      |  |  +---- V23 --------------------->+                    |
      +--|------- V13 ------------------------->+                |
-        +------- VMID ------------------------------------------+ MU
+        +------- VMID ----------------------------------------+-+ MU
+                                       (hold's upper gate) <--+
  VSS --- common to all four blocks
 ```
 
 | Cell | Ports | Contents |
 |---|---|---|
 | gomrail_bias | VDDH V23 VMID V13 VSS | six diode-connected pfet_01v8 (4/4 um), each in its own n-well, and a MIM ladder of C, 2C, 2C, C in 48 stacked pairs (9.7 pF from VDDH to VSS) |
-| gomrail_detect | VDDH VRC VSS | 101 kOhm res_high_po to VRC, 2.9 pF MIM to VSS, a 20 x 20 um p+/n-well diode from VRC to VDDH, and two diode-connected pfet_01v8 (20 um) from VDDH to VRC that limit P1's gate-source voltage |
-| gomrail_driver | VDDH VRC V23 V13 DRV VSS | P1, P2, P3 (200, 2000, 1200 um at L = 0.25 um) in series from VDDH to DRV, gates on VRC, V23 and V13, N1 and N2 tied to V23 and V13 through 101 kOhm, a 25 kOhm bleeder on DRV, 4.4 pF from VDDH to DRV, and an 80 um pfet_01v8 from DRV to VSS with its gate on V13 that limits ML's gate |
-| gomrail_clamp | VDDH VMID DRV VSS | MU (4000 um, isolated p-well on VX, deep n-well on VDDH) over ML (3000 um), and 101 kOhm from VX to VMID that keeps VX at the mid-rail through the ramp |
+| gomrail_detect | VDDH VRC NR1 VSS | 81 kOhm res_high_po in two segments to VRC, with their midpoint NR1 brought out for the hold, 2.9 pF MIM to VSS, a 20 x 20 um p+/n-well diode from VRC to VDDH, and two diode-connected pfet_01v8 (20 um) from VDDH to VRC that limit P1's gate-source voltage |
+| gomrail_driver | VDDH VRC NR1 V23 VMID V13 DRV VSS | P1, P2, P3 (200, 2000, 1200 um at L = 0.25 um) in series from VDDH to DRV, gates on VRC, V23 and V13, N1 and N2 tied to V23 and V13 through 101 kOhm, a 12.6 kOhm bleeder on DRV, 4.4 pF from VDDH to DRV, an 80 um pfet_01v8 from DRV to VSS with its gate on V13 that limits ML's gate, and the hold: two nfet_01v8 (8/0.25 um) from NR1 to VSS, the upper gated by VMID, the lower by HG, which follows DRV through 3.8 pF and decays through 808 kOhm |
+| gomrail_clamp | VDDH VMID DRV VSS | MU (4000 um, isolated p-well on VX, deep n-well on VDDH) over ML (3600 um), and 101 kOhm from VX to VMID that keeps VX at the mid-rail through the ramp |
 | gomrail | VDDH VSS | the four cells above, drawn as one top cell |
 
 ## Results
