@@ -6,7 +6,7 @@
 
 .subckt gomrail VDDH VSS
 xbias VDDH V23 VMID V13 VSS gomrail_bias
-xdetect VDDH VRC VSS gomrail_detect
-xdriver VDDH VRC V23 V13 DRV VSS gomrail_driver
+xdetect VDDH VRC NR1 VSS gomrail_detect
+xdriver VDDH VRC NR1 V23 VMID V13 DRV VSS gomrail_driver
 xclamp VDDH VMID DRV VSS gomrail_clamp
 .ends gomrail

@@ -1,11 +1,12 @@
 * Edge detector: VRC lags a rising rail by RC, and follows a falling one through its diode
-.subckt gomrail_detect VDDH VRC VSS
+.subckt gomrail_detect VDDH VRC NR1 VSS
 
-* RC = 101 kOhm * 2.9 pF = 0.29 us nominal. At 1.36 times nominal a 5 us ramp to
-* 3.6 V lags VRC by 0.29 V, while the on-time after the step stays above 1.3 us
-* at the shortest RC. Two 53.5 um segments of 0.35 um res_high_po.
-xr1 VDDH NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
-xr2 NR1 VRC VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
+* RC = 81 kOhm * 2.9 pF = 0.23 us nominal. At 101 kOhm a 2 us ramp to 3.6 V fired
+* the clamp at ff_rchigh (5.8 mA). With the driver's hold carrying the step, the
+* on-time at the shortest RC stays above 1.1 us. Two 42.8 um segments of 0.35 um
+* res_high_po. The hold pulls NR1 down.
+xr1 VDDH NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=42.8
+xr2 NR1 VRC VSS sky130_fd_pr__res_high_po w=0.35 l=42.8
 
 * Two 30 x 24 um MIM units, 2.9 pF
 xc1 VRC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=24

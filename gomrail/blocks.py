@@ -118,7 +118,8 @@ vdd vddh 0 0
 vg drv 0 0
 e23 v23 0 vddh 0 {2 / 3:.9f}
 e13 v13 0 vddh 0 {1 / 3:.9f}
-xdriver vddh 0 v23 v13 drv 0 gomrail_driver
+emid vmid 0 vddh 0 0.5
+xdriver vddh 0 vddh v23 vmid v13 drv 0 gomrail_driver
 
 .control
 set num_threads=1
@@ -138,7 +139,8 @@ vdd vddh 0 0
 vlag vddh vrc 0
 e23 v23 0 vddh 0 {2 / 3:.9f}
 e13 v13 0 vddh 0 {1 / 3:.9f}
-xdriver vddh vrc v23 v13 drv 0 gomrail_driver
+emid vmid 0 vddh 0 0.5
+xdriver vddh vrc vddh v23 vmid v13 drv 0 gomrail_driver
 
 .control
 set num_threads=1
@@ -158,7 +160,7 @@ vrc vddh vrc 0
 e23 v23 0 vddh 0 {2 / 3:.9f}
 e13 v13 0 vddh 0 {1 / 3:.9f}
 emid vmid 0 vddh 0 0.5
-xdriver vddh vrc v23 v13 drv 0 gomrail_driver
+xdriver vddh vrc vddh v23 vmid v13 drv 0 gomrail_driver
 xclamp vddh vmid drv 0 gomrail_clamp
 
 .control
@@ -174,7 +176,7 @@ def detector_deck(header, netlist, vdd):
     ramp = 10e-6
     return preamble(header, netlist, macro=False) + f"""
 vsup vddh 0 pwl(0 0 {ramp:g} {vdd:.4f})
-xdetect vddh vrc 0 gomrail_detect
+xdetect vddh vrc nr1 0 gomrail_detect
 
 .control
 set num_threads=1

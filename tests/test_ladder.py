@@ -54,7 +54,7 @@ def test_tap_capacitance_known_answers():
 def test_gate_loads_from_the_cells():
     areas = ladder.gate_um2()
     assert areas["V13"] == pytest.approx(1200 * 0.25 + 80 * 0.15)  # P3 and the DRV limiter
-    assert areas["VMID"] == pytest.approx(80 * 50 * 0.15)  # MU
+    assert areas["VMID"] == pytest.approx(80 * 50 * 0.15 + 8 * 0.25)  # MU and the hold's pull-down
     assert areas["V23"] == pytest.approx(2000 * 0.25)  # P2
 
 
