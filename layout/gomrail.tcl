@@ -56,14 +56,14 @@ set drvx1 591.0
 set drvx2 592.5
 set clampx 593.0
 set detectx [expr {$clampx + 106.0}]  ;# detector nwell 5 um from the clamp deep nwell
-set width [expr {$detectx + 69.8}]
+set detectend [expr {$detectx + 69.8}]
 set driverx $clampx                   ;# driver's MIM end
 set drivertop 104.5                   ;# 1 um clear of the detector
 
 place gomrail_bias xbias $biaswidth 0 h
 place gomrail_driver xdriver $driverx $drivertop 90
 place gomrail_clamp xclamp $clampx 0
-place gomrail_detect xdetect $width 0 h
+place gomrail_detect xdetect $detectend 0 h
 
 # A box in the driver's own coordinates, x across its 37 um and y along its 172 um
 proc driverbox {x1 y1 x2 y2} {
@@ -161,6 +161,21 @@ rect m4 $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] $turny2
 stack $vmidx [expr {$vmidy1 - 0.25}] [expr {$vmidx + 1.0}] [expr {$vmidy2 + 0.25}] m2 m4
 rect m2 $vmidx $vmidy1 [expr {$clampx + 0.5}] $vmidy2
 
+# Along the top edge on met4, clear of the driver, and down onto its pin past the hold pair
+set vmidpad [driverbox -7.2 208.9 6.0 209.5]
+rect m4 $vmidx $turny1 [lindex $vmidpad 2] $turny2
+rect m4 {*}$vmidpad
+
+# NR1
+# From the detector's edge along the bottom on met3, then up past the detector's
+# end and onto the driver's pin on met4
+set detectnr1 [expr {$detectend - 1.8}]
+lassign [driverbox 25.5 215.1 27.0 216.3] nr1x1 - nr1x2 nr1y
+rect m3 $detectnr1 14.3 $nr1x2 15.5
+rect m3 $nr1x1 14.3 $nr1x2 66.0
+stack $nr1x1 64.8 $nr1x2 66.0 m3 m4
+rect m4 $nr1x1 64.8 $nr1x2 $nr1y
+
 # DRV
 # From the coupling MIM's bottom plate out of the driver's end, down the
 # channel on met3, to the clamp's met2 port
@@ -183,6 +198,7 @@ pin VRC m2 $vrcx1 66.7 $vrcx2 67.3
 pin V13 m3 $v13x 100.0 [expr {$v13x + 1.0}] 101.0
 pin V23 m3 $v23x 100.0 [expr {$v23x + 1.0}] 101.0
 pin VMID m4 $vmidx 100.0 [expr {$vmidx + 1.0}] 101.0
+pin NR1 m3 $nr1x1 30.0 $nr1x2 31.0
 
 select top cell
 gds write build/layout/gomrail.gds

@@ -22,14 +22,15 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # DEVICES
-set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 53.5]
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 42.8]
 set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 24]
 set diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pd2nw_05v5 w 20 l 20 guard 0]
 set limiter [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1]
 
 load gomrail_detect_parts
-place $resistor xr1 6.0 32.0 ;# VDDH on top
-place $resistor xr2 3.0 32.0 ;# VRC on top
+# The tops stay where the 53.5 um segments had them.
+place $resistor xr1 6.0 37.35 ;# VDDH on top
+place $resistor xr2 3.0 37.35 ;# VRC on top
 place $capacitor xc1 25.5 16.0
 place $capacitor xc2 25.5 42.4
 place $diode xdr 56.0 42.0
@@ -59,7 +60,12 @@ ring nsc 44.8 30.8 67.2 53.2 0.86
 ring mcon 44.86 30.86 67.14 53.14 0.74
 
 # NR1
-rect m1 2.6 3.6 6.4 4.6
+# Out to the cell's edge on met3, for the driver's hold
+rect m1 2.6 14.3 6.4 15.5
+rect via1 4.3 14.5 4.75 15.3
+rect m2 0.2 14.3 4.9 15.5
+rect via2 0.4 14.5 1.6 15.3
+rect m3 0.2 14.3 1.8 15.5
 
 # VDDH
 rect m1 5.6 58.7 6.4 64.5
@@ -131,7 +137,7 @@ rect m2 58.5 38.0 63.2 38.5
 pin VDDH m1 30.0 63.0 31.0 64.0
 pin VRC m2 40.0 56.0 41.0 58.0
 pin VSS m1 0.75 20.0 0.95 21.0
-pin NR1 m1 4.5 3.8 5.0 4.4
+pin NR1 m3 0.4 14.5 1.6 15.3
 
 gds write build/layout/gomrail_detect.gds
 quit -noprompt
