@@ -60,7 +60,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 
 The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.962 V of device stress at sf, the smallest margin of any row, and a 4.37 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.14 V HBM peak for the clamp and 4.13 V for the driver (ss_rclow), 1.28 us on-time for the detector and a 0.514 mid-rail ratio for the bias.
 
-The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 769.05 x 111.825 um, 85,999 um2, 5.7 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 
@@ -109,7 +109,7 @@ The bench targets build the merged extractions first. Every step rebuilds only w
 The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet.
 
 - Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
-- The outline is 769.05 x 111.825 um (85,999 um2).
+- The outline is 864.25 x 111.825 um (96,645 um2).
 - Every rating assumes at most 0.5 Ohm of bus in series between the pad and VDDH, as the benches have.
 - The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 Ohm and 10 nH.
 - A discharge from VSS positive to VDDH, which takes the clamp's body diodes, is not simulated, and neither is CDM. The model bench prints 4 kV figures, which are not rated.

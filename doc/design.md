@@ -308,13 +308,13 @@ Each drawn cell is one Magic script in `layout/` that places the kit's generator
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| gomrail (macro) | 769.05 x 111.825 | 85,999 | 14,830 |
+| gomrail (macro) | 864.25 x 111.825 | 96,645 | 15,390 |
 | gomrail_bias | 586.33 x 110.75 | 64,936 | 9,263 |
 | gomrail_clamp | 104.25 x 55.95 | 5,833 | 3,495 |
-| gomrail_driver | 37.25 x 172.25 | 6,416 | 1,685 |
-| gomrail_detect | 70.05 x 66.75 | 4,676 | 273 |
+| gomrail_driver | 37.25 x 271.25 | 10,104 | 1,926 |
+| gomrail_detect | 70.05 x 66.75 | 4,676 | 274 |
 
-The areas and wiring are signoff's figures from the drawn configurations in the same run, and the sizes are the GDS bounding boxes. Every cell and the macro are DRC clean and match their schematics. The macro is 5.7 times the kit clamp's 15,000 um2, and the ladder is three quarters of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver, and the macro's routes moved round them inside the same outline. Each drawn configuration also meets its own row on its extraction: 4.16 V HBM peak on the whole macro, 4.14 V on the clamp and 4.13 V on the driver, 1.28 us on-time on the detector (all at ss_rclow) and 0.514 mid-rail on the bias (ff_rchigh). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The areas and wiring are signoff's figures from the drawn configurations, and the sizes are the GDS bounding boxes. The driver, detector and macro rows are from `signoff run` of gomrail_driver, gomrail_detect and gomrail_macro after the hold was drawn, and the bias and clamp rows from the earlier run, whose cells did not change. Every cell and the macro are DRC clean and match their schematics. The macro is 6.4 times the kit clamp's 15,000 um2, and the ladder is two thirds of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver inside the first outline, and the hold then lengthened the driver by 99 um, which widened the macro by 95 um. Each drawn configuration also meets its own row on its extraction: 4.07 V HBM peak on the whole macro, 4.04 V on the driver and 1.22 us on-time on the detector from the hold's runs, and 4.14 V on the clamp (all at ss_rclow) and 0.514 mid-rail on the bias (ff_rchigh) from the earlier run. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 - MU sits in an isolated p-well on VX over a deep n-well, which an n-well ring with n-taps ties to VDDH. ML has its own p-tap ring on VSS, and an outer p+ ring on VSS surrounds the clamp.
 - The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut. MU's fourth row of 200 fingers sits in the same isolated p-well.
@@ -323,6 +323,8 @@ The areas and wiring are signoff's figures from the drawn configurations in the 
 - The bias is three rows of 16 stacked MIM pairs, one row for each kind, beside a column that holds the diode string, each pfet in its own n-well on its source, inside a VSS p-tap ring. The bands between the rows carry met3 and met4 of one tap and met5 of the next, so the rows join inside the array. V13, V23 and VMID leave the cell's top edge on met3.
 - In the macro the bias is mirrored on the left, a 6.9 um channel runs down its right edge with V13, V23, DRV and VMID, and the clamp and the detector sit side by side with the driver turned across both. The VDDH and VSS pins are met5 stripes over the clamp's own bands, 133 um of label and 141 um of stripe, so the chip's buses land along them and no macro bus adds to the clamped voltage. DRV runs about 85 um of met3 from the driver's coupling MIM to the clamp, about 2.5 Ohm by sheet resistance, which the capacitance-only extraction leaves out.
 - MIM may not lie over the clamp's finger arrays (capm.10), so the ladder sits over bare field beside them. Stacking halves its footprint.
+- The hold sits past the driver's coupling pair. Its own stacked pair repeats the coupling pair with HG on met4, and the two pairs share their DRV plates. Beyond it one array of 20 res_high_po segments holds the two new bleeder segments, the NH tie and the 16-segment HG discharge string. The two pull-down nfets sit beside it, each in its own p-tap ring on VSS, with the reset diode's n-well above them, ringed by n-taps on HG and p-taps on VSS and 5 um from the nearest nfet diffusion.
+- The hold's VMID leaves the driver on met4 at the macro's top edge and runs along that edge to the channel. NR1 leaves the detector on met3 at its far end, runs along the bottom past the detector and rises onto the driver's met4 pin, so neither route passes over a MIM.
 
 ![gomrail](gomrail.png)
 ![gomrail_clamp](gomrail_clamp.png)
