@@ -83,19 +83,20 @@ if powered > 0
 
 * RELEASE
 * The rail current into the macro is the tester's and the supply network's.
-* A clamp still on at the end may have dipped under 10 uA before, so its last
-* fall is no release. release_us is then left unprinted, which voids the run,
-* as does a release_s that finds no fall at all.
+* A clamp still on at the end has not let go, whatever it dipped to before, so
+* it is given the run's length, which fails the row. A release_s that finds no
+* fall at all voids the run.
   if release > 0
     let rail_ua = (i(vsense)-i(vsupply))*1e6
-    meas tran release_s when rail_ua=10 fall=last
     meas tran rail_end_ua find rail_ua at=$&t_last
     if rail_end_ua < 10
+      meas tran release_s when rail_ua=10 fall=last
       let release_us = release_s*1e6
-      print release_us
     else
       echo the rail still draws $&rail_end_ua uA at the end of the run
+      let release_us = t_last*1e6
     end
+    print release_us
   end
 end
 
