@@ -96,9 +96,10 @@ vg drv 0 0
 emid vmid 0 vddh 0 0.5
 xclamp vddh vmid drv 0 gomrail_clamp
 
-* 1 TOhm from every node to ground, because the 800-finger MU's first operating
-* point at 0 V failed gmin and source stepping at tt. It takes under 15 pA at 15 V.
-.option rshunt=1e12
+* 100 GOhm from every node to ground, because the first operating point at 0 V
+* failed gmin and source stepping at tt, with 1 TOhm once ML grew to 3600 um. It
+* takes under 150 pA at 15 V.
+.option rshunt=1e11
 
 .control
 set num_threads=1

@@ -74,6 +74,8 @@ def bench(args):
     tlp_text = blocks.from_bench(blocks.TLP_DECK, header, netlist)
     pulses, summary = tlp.analyse(run("tlp", tlp_text, "tlp.dat"), args.pulses)
     figures["tlp_v_1p3a_v"] = summary["v_1p3a_v"]
+    fitted_points = tlp.fitted(pulses)
+    figures["tlp_fit_points"] = len(fitted_points["current_a"])
 
     # TRIGGER
     trigger_time, (_, pad, current, gate) = blocks.read_wrdata(
@@ -145,7 +147,7 @@ def bench(args):
         "corner": corner, "process": env["SIGNOFF_PROCESS"], "res": env["SIGNOFF_RES"], "cap": env["SIGNOFF_CAP"],
         "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),
         "table_v": volts.tolist(), "clamp_a": clamp_table.tolist(), "drive_a": drive_table.tolist(),
-        "tlp": tlp.points(pulses),
+        "tlp": fitted_points,
         "c_rail_f": c_rail, "coupling": coupling, "c_gate_f": c_gate,
         "leak": {"temps_c": list(blocks.LEAK_TEMPS), "current_a": leak_currents,
                  "prefactor_a": prefactor, "exponent": exponent, "activation_ev": activation},

@@ -119,13 +119,34 @@ def analyse(path, expected):
 
 
 def points(found):
-    """The quasi-static points that the model's clamp is fitted to."""
+    """The quasi-static points that the model's clamp is fitted to.
+
+    The hold keeps the clamp on harder once it has fired, so below its knee a
+    higher level can leave the rail lower. Only the levels above the last such
+    fall are kept, because the fit scales the clamp's table along a rising rail.
+    """
+    start = 0
+    for index in range(len(found) - 1):
+        if found[index + 1].rail <= found[index].rail:
+            start = index + 1
+    kept = found[start:]
     return {
-        "rail_v": [pulse.rail for pulse in found],
-        "gate_v": [pulse.gate for pulse in found],
-        "current_a": [pulse.current for pulse in found],
-        "pad_v": [pulse.pad for pulse in found],
+        "rail_v": [pulse.rail for pulse in kept],
+        "gate_v": [pulse.gate for pulse in kept],
+        "current_a": [pulse.current for pulse in kept],
+        "pad_v": [pulse.pad for pulse in kept],
     }
+
+
+def fitted(found):
+    """points(), refused when the kept levels leave out the 1.3 A that the model is judged at."""
+    kept = points(found)
+    currents = kept["current_a"]
+    level = blocks.HBM_PEAK_CURRENT
+    if not currents[0] <= level <= currents[-1]:
+        raise ModelError(f"the TLP rail rises only over {len(currents)} levels, "
+                         f"{currents[0]:.3g} to {currents[-1]:.3g} A, which leave out {level:g} A")
+    return kept
 
 
 def print_figures(found, figures):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gomrail import blocks, model, tlp
+
+from gomrail import ModelError, blocks, model, tlp
 
 TLP_STEP = 0.1e-9
 
@@ -118,3 +119,36 @@ def test_tlp_garbled_record(tmp_path, capsys, text, cause):
 def test_tlp_missing_record(tmp_path, capsys):
     code, out, err = run(capsys, "tlp", tmp_path / "absent.dat", "--pulses", 1)
     assert code == 1 and "cannot read" in err
+
+
+# FITTED POINTS
+
+def _pulse(rail, current):
+    return tlp.Pulse(level=current, start=0.0, window=(0.0, 1.0), pad=rail, rail=rail, current=current,
+                     gate=1.0, overshoot=0.0, ringing=0.0, rest=0.0)
+
+
+def test_points_keep_every_level_of_a_rising_rail():
+    found = [_pulse(2.5, 0.1), _pulse(2.6, 0.2), _pulse(3.0, 0.5)]
+    assert tlp.points(found)["rail_v"] == [2.5, 2.6, 3.0]
+
+
+def test_points_drop_the_levels_below_the_hold_s_knee():
+    found = [_pulse(2.52, 0.05), _pulse(2.49, 0.15), _pulse(2.55, 0.35), _pulse(4.2, 1.2)]
+    kept = tlp.points(found)
+    assert kept["rail_v"] == [2.49, 2.55, 4.2]
+    assert kept["current_a"] == [0.15, 0.35, 1.2]
+
+
+def test_points_keep_only_the_top_after_a_late_fall():
+    found = [_pulse(2.5, 0.1), _pulse(3.0, 0.5), _pulse(2.9, 1.0)]
+    assert tlp.points(found)["current_a"] == [1.0]
+
+
+def test_fitted_points_must_span_the_judged_level():
+    found = [_pulse(2.52, 0.05), _pulse(2.49, 0.15), _pulse(4.2, 1.2), _pulse(4.6, 1.5)]
+    assert tlp.fitted(found)["current_a"] == [0.15, 1.2, 1.5]
+    with pytest.raises(ModelError, match="leave out 1.3 A"):
+        tlp.fitted([_pulse(2.5, 0.1), _pulse(3.0, 0.5), _pulse(2.9, 1.0), _pulse(3.5, 1.2)])
+    with pytest.raises(ModelError, match="leave out 1.3 A"):
+        tlp.fitted([_pulse(4.0, 1.5), _pulse(3.9, 2.0), _pulse(4.4, 2.5)])
