@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-
 from gomrail import ModelError, blocks, model, tlp
 
 TLP_STEP = 0.1e-9
