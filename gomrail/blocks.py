@@ -96,10 +96,11 @@ vg drv 0 0
 emid vmid 0 vddh 0 0.5
 xclamp vddh vmid drv 0 gomrail_clamp
 
-* 100 GOhm from every node to ground, because the first operating point at 0 V
-* failed gmin and source stepping at tt, with 1 TOhm once ML grew to 3600 um. It
-* takes under 150 pA at 15 V.
-.option rshunt=1e11
+* 10 GOhm from every node to ground, because the first operating point at 0 V
+* failed gmin and source stepping. With ML at 3600 um, 1 TOhm failed at tt and
+* 100 GOhm at ss_rclow, and 10 GOhm converged at all five corners. It takes
+* under 1.5 nA at 15 V.
+.option rshunt=1e10
 
 .control
 set num_threads=1
