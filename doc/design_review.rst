@@ -1,7 +1,7 @@
 Gomrail design review
 =====================
 
-The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. The figures of rows 11, R5, F1 to F4, G1 and L2 are from the sign-off run in ``.ci/run`` on revision 40c4a52, after the gate-voltage limiter. The other rows keep the figures of the run on revision 0341421, before it, unless they name another run. Every run had all four leaf cells and the macro drawn and extracted.
+The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. A review of the limiter, with runs beyond the project's benches, added H1 to H11, which the retriggered hold and the stress margins answer. The figures of rows 11, R5, F1 to F4, G1, L2 and H1 to H11 are from the sign-off run in ``.ci/run`` on revision 23cfc9d, after the hold, unless they name another run. The other rows keep the figures of the run on revision 0341421, before it, unless they name another run. Every run had all four leaf cells and the macro drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -155,18 +155,18 @@ The plan was reviewed before design work by reading it against the specification
    * - F1
      - A 2 kV HBM into the rail held at 3.3 V through 10 Ohm and 10 nH peaked at 6.23 V at tt and 6.74 V at ss_rclow, 0 C, in the turn-on spike, because VRC starts at the rail and P1 sees only the excursion above it. MU's gate-drain voltage reached 3.31 V in that spike.
      - serious
-     - 4.4 pF from VDDH to DRV (a 17 x 17 um MIM and a stacked 30 x 30 um pair) starts ML with the rail's edge whatever VRC holds, and the bleeder is 25 kOhm so that the coupling cannot lift DRV on a 5 us ramp. The powered run lasts 600 ns, because the clamp slews off while the tester still delivers a few hundred mA and the rail's late rise is the powered peak.
-     - The project's rows powered_hbm_peak (at most 6 V) and powered_gate_stress (at most 3.0 V) on the hbm bench with powered = 1, every corner at 0 and 85 C: 5.59 V at ss_rclow, 0 C and 2.66 V at ss_rclow, 0 C (MU's gate-drain).
+     - 4.4 pF from VDDH to DRV (a 17 x 17 um MIM and a stacked 30 x 30 um pair) starts ML with the rail's edge whatever VRC holds, and the bleeder (now 12.6 kOhm) keeps the coupling from lifting DRV on a fast ramp. The clamp still slewed off while the tester delivered a few hundred mA, which the retriggered hold answers (H1).
+     - The project's rows powered_hbm_peak (at most 6 V) and powered_gate_stress (at most 3.0 V) on the hbm bench with powered = 1, 10 Ohm and 1 kOhm, every corner at 0 and 85 C, over 1 us (H1): 5.61 V and 2.80 V, both at ss_rclow, 0 C with 1 kOhm.
    * - F2
      - During the 2 kV HBM ML's gate reached 3.15 to 3.87 V and P1's source-gate 2.77 to 3.21 V, and at 4 kV ML's gate 5.7 to 7.7 V.
      - serious
      - A pfet of 80 um from DRV to VSS with its gate on V13 holds DRV at one threshold above VDDH/3, and two diode-connected pfets of 20 um from VDDH to VRC hold P1's source-gate voltage. Both are off at DC and through the ramp.
-     - The project's row hbm_gate_stress, at most 3.0 V at every corner at 0 and 85 C, measured over every MOS of the simulated netlist (``gomrail.oxide``, with unit tests): 2.57 V at ss, 85 C (ML's gate). The model bench prints the same figure at 4 kV at each corner (transistor_gate_stress_4kv_v, 3.24 to 3.55 V, worst at ff_rchigh).
+     - The project's row hbm_gate_stress, at most 3.0 V at every corner at 0 and 85 C, measured over every MOS of the simulated netlist (``gomrail.oxide``, with unit tests): 2.49 V at ss, 85 C (ML's gate). The model bench prints the same figure at 4 kV at each corner (transistor_gate_stress_4kv_v).
    * - F3
      - The half-ML fault moved no figure of the model, only the TLP row.
      - minor
      - The model's own 2 kV peak is held to the pad budget by the project's row model_hbm_peak, and the half-ML fault is planted against it as well as against tlp_clamp_v.
-     - The faults check of gomrail: half_ml_model fails model_hbm_peak (5.55 V at ff, 4.92 to 5.55 V over the five corners, against 4.04 to 4.25 V without the fault) and half_ml_tlp fails tlp_clamp_v (7.23 V at ff).
+     - The faults check of gomrail: half_ml_model fails model_hbm_peak. The same slip was also planted against tlp_clamp_v until H5.
    * - F4
      - The shortest supply ramp tolerated is 4 us at ff_rchigh, against 2 us at tt and 1 us at ss_rclow.
      - minor
@@ -175,10 +175,65 @@ The plan was reviewed before design work by reading it against the specification
    * - G1
      - A limiter that lifts the rail's 2 kV peak towards 5 V leaves the I/O pad's up diode no room under 6 V.
      - serious
-     - MU grows from 3000 to 4000 um to win back the drive that the limited ML gate takes from it. ML stays at 3000 um, because a wider ML leaks more than MU and pulls VX and VMID down through the ramp (failure log).
-     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: 4.39 V at ss_rclow, 85 C. tlp_clamp_v: 4.61 V at ff, up from 4.19 V.
+     - MU grows from 3000 to 4000 um to win back the drive that the limited ML gate takes from it. ML later grew to 3600 um for the DC stress margin (H2, H9).
+     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: 4.26 V at ss_rclow, 85 C. tlp_clamp_v: 4.30 V at ss_rclow.
    * - L2
      - MU at 4000 um puts 5.0 pF of gate on VMID, which the ladder's 38.8 pF holds only 7.8 times, against the ten-to-one rule that sized it.
      - minor
      - None in this revision. The rows judge the ladder, and the next sizing of the ladder follows its rows rather than the rule.
      - Rows mid_rail (0.503 to 0.521), mid_rail_mismatch, stress and the HBM rows. The unit test of the rule, with the gate loads read from the cells, stays in as a listed miss, and signoff/pending lists it.
+   * - H1
+     - 2 kV into the rail held at 3.3 V through 1 kOhm and 10 nH, a supply that cannot sink. The clamp runs in its slew mode from the start, and the rail reached 6.40 V at tt and 7.62 V at ss_rclow, 0 C within 1 us, with MU's gate-drain at 3.62 V.
+     - serious
+     - The retriggered hold in the driver: once DRV rises, a two-high nfet pull-down on the detector's resistor midpoint resets the detector, so P1 sees the whole rail until the hold's gate decays (3.1 us).
+     - The project's rows powered_hbm_peak and powered_gate_stress at 10 Ohm and 1 kOhm, every corner at 0 and 85 C over 1 us: 5.61 V and 2.80 V (ss_rclow, 0 C, 1 kOhm, the upper hold device's gate-bulk in the spike). The row powered_release, the rail current under 10 uA within 5 us with 10 Ohm: 4.18 us at worst (ss, 85 C). The planted fault hold_bleeder_open fails it.
+   * - H2
+     - DC stress at ss_rclow: MU at 4000 um leaks more than ML at 3000 um, so ML held 1.948 V, 1.956 V at three sigma and 1.962 V at sf.
+     - serious
+     - ML grows to 3600 um (a fourth row of 180 fingers), which balances the leakage (H9).
+     - The project's 1.90 V rows stress_margin, ramp5_stress_margin, stress_margin_mismatch and crossing_stress_margin: 1.852 V at DC (ff), 1.864 V through the 5 us ramp (ff_rchigh), 1.859 V at sf.
+   * - H3
+     - An unclassified kit instance (a varactor, an ESD fet) was dropped from the oxide and stress measurements without a word.
+     - serious
+     - Both measurements fail on any kit instance that is neither a measured MOS nor a known passive, and name it.
+     - Unit tests of ``gomrail.netlist``, ``gomrail.stress`` and ``gomrail.oxide``: a netlist with an unknown kit device fails, one with a device of each kind that the cells use gives the known worst voltage.
+   * - H4
+     - Supply ramps shorter than the specification's: a 2 us ramp fired the clamp at ff_rchigh (96 mA), and a hot plug in 100 ns fired it for 0.54 us at 0.84 A.
+     - minor
+     - The detector's RC is cut to 81 kOhm once the hold carries the 7 V step. The hot plug's duration and charge are printed and the datasheet states the fastest supported supply edge.
+     - The project's rows ramp2_clamp_current and ramp2_stress (2 us to 3.6 V, every corner): 0.070 mA and 1.939 V at ff_rchigh. The hotplug bench, run by ``make datasheet``.
+   * - H5
+     - The half-ML slip was planted twice.
+     - minor
+     - half_ml_tlp is dropped.
+     - The faults check of gomrail.
+   * - H6
+     - Stale comments and notes: the bleeder's segments, the limiter's 20 mA, the powered peak read at 200 ns and the claim that the powered row bounds any supply, the F1 and F2 rows.
+     - minor
+     - Corrected from the runs.
+     - Reading of cells/gomrail_driver.spice, the design notes and this table.
+   * - H7
+     - The hold's pull-down with its inner node floating, or its upper gate on V13 or V23, overstresses a device at DC, through the ramp or after the power-down.
+     - blocking
+     - Upper gate on VMID, inner node tied to VMID through 101 kOhm, lower gate caught by a diode from VSS. The pull-down sits on the detector's resistor midpoint, because on VRC its upper device held 2.08 V in the power-down (failure log).
+     - The rows stress, stress_margin, ramp5_stress and wake_down_stress over every MOS: 1.873 V at most over the power-down (ff_rchigh).
+   * - H8
+     - A hold gate coupled from DRV alone is a high-pass copy of DRV and lets go as DRV sags.
+     - blocking
+     - The plan's one-way feed was built and failed: on a powered rail DRV rises only to 1.31 V at ff and 0 C, and the feed diode's 0.6 to 0.75 V left HG under threshold (failure log). HG follows DRV through 3.8 pF with an 808 kOhm bleeder, so it decays over 3.1 us. Once the pull-down acts, P1 holds DRV up, so DRV does not sag while the hold is needed.
+     - Rows powered_hbm_peak at 1 kOhm (H1), step_on_time (1.24 us at ss_rclow with the shorter RC), noise_drv and noise_rail_current (0.374 V and 3.76 uA at worst).
+   * - H9
+     - The VX resistor does not set the DC stress. The leakage ratio of MU and ML does.
+     - serious
+     - ML at 3600 um against MU at 4000 um. A fast ramp then leaves VX further behind VMID, because DRV lifts ML, so the bleeder is cut to 12.6 kOhm (failure log).
+     - The 1.90 V rows (H2) and hbm_peak_pad_budget (4.26 V).
+   * - H10
+     - A hot plug that fires the clamp is held by the hold, with MU at about 3.3 V drain-source for microseconds.
+     - serious
+     - None in the circuit: the hold cannot tell a hot plug from a discharge. The hot plug's duration, charge and MU's drain-source voltage are printed, and the datasheet states 2 us as the fastest supported supply edge.
+     - The hotplug bench at every corner (``make datasheet``): 2.5 to 4.8 us, 1.4 to 2.5 uC, MU at 2.99 to 3.20 V.
+   * - H11
+     - 1 us and 5 us powered runs at a 10 ps step would cost about ten times today's powered rows.
+     - serious
+     - The powered runs let ngspice choose its step up to 1 ns after the turn-on, checked once against the 10 ps run (within 0.02% on peak and gate stress).
+     - CI wall and CPU time in the README.
