@@ -235,5 +235,5 @@ The plan was reviewed before design work by reading it against the specification
    * - H11
      - 1 us and 5 us powered runs at a 10 ps step would cost about ten times today's powered rows.
      - serious
-     - The powered runs let ngspice choose its step up to 1 ns after the turn-on, checked once against the 10 ps run (within 0.02% on peak and gate stress).
+     - The powered runs let ngspice choose its own step, at most 1 ns, which follows the turn-on by truncation error alone. It was checked once against a 10 ps run at ss_rclow, 0 C (within 0.02% on the peak and the gate stress).
      - CI wall and CPU time in the README.

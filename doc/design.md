@@ -56,7 +56,7 @@ The first four lines were simulated on the extracted cells of revision 8fa8e43 w
 | three pfet diodes, 200 um | three pfet diodes, 20 um | 0.6 pF | 3000 | 4.53 | 3.53 | | | |
 | V13 pfet, 80 um | two pfet diodes, 20 um | 4.3 pF | 3000 | 4.62 | 2.75 | 5.43 | | |
 | V13 pfet, 30 um | two pfet diodes, 20 um | 4.4 pF | 3000 | 4.56 | 3.35 | 5.43 | | |
-| V13 pfet, 80 um | two pfet diodes, 20 um | 4.4 pF | 4000 | 4.37 | 2.57 | 5.48 | 1.30 | 4.61 (ff) |
+| V13 pfet, 80 um | two pfet diodes, 20 um | 4.4 pF | 4000 | 4.37 | 2.57 | 5.59 (600 ns run) | 1.30 | 4.61 (ff) |
 
 A weaker DRV limiter gives back peak voltage only by letting the oxide past the target, so the strength comes from MU.
 
@@ -81,7 +81,7 @@ From the sign-off run in `.ci/run` on revision 40c4a52 (`signoff run signoff/gom
 - Unpowered, the largest oxide voltage is ML's gate at the crest, 2.57 V (ss, 85 C), and the peak rail is 4.39 V (ss_rclow, 85 C), 0.21 V inside the pad budget. At ff and ff_rchigh, 0 C, P1's gate-drain voltage sets the figure (1.89 and 1.92 V at about 4 ns).
 - DRV passes 1 V at 0.48 to 0.76 ns, against 0.74 to 1.35 ns before, so the limiter does not slow the first nanosecond.
 - Powered, the largest oxide voltage is MU's gate-drain voltage (VDDH - VMID).
-- On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, so the clamp slews off early and the supply network takes the rest only as the rail climbs. At tt 0 C, ff and ss_rclow 0 C the peak is this late rise, at 275 to 310 ns (5.59 V at ss_rclow, 0 C). The powered run lasted 600 ns then, where 2% of the peak current is left, and lasts 1 us now (below). In the other runs the peak is the turn-on spike near 1 ns.
+- On the powered rail DRV falls below 1 V while the tester still delivers a few hundred mA, so the clamp slews off early and the 10 Ohm supply network takes the rest as the rail climbs. A network that cannot sink the tail lets the rail climb on, which the retriggered hold answers (next section). At tt 0 C, ff and ss_rclow 0 C the peak is this late rise, at 275 to 310 ns (5.59 V at ss_rclow, 0 C). The powered run lasted 600 ns then, where 2% of the peak current is left, and lasts 1 us now (below). In the other runs the peak is the turn-on spike near 1 ns.
 - The supply network carries 11.5 to 13.7% of the 1.3 A crest, so the clamp, not the supply, holds the rail.
 - The on-time after the 7 V step is 1.30 us at ss_rclow (1.39 us before), inside the 1 us row, because the P1 limiter charges the detector capacitor during the step.
 - At 4 kV the model bench's transistor runs give 3.24 to 3.55 V of oxide stress (ff_rchigh worst, ML's gate), against 5.7 V (tt) to 7.7 V (ff_rchigh) before the limiter, with the rail at 6.06 to 7.44 V. A run of the hbm bench at 4 kV on the limiter's branch (`signoff sim signoff/gomrail.toml hbm --corner ss,ss_rclow,ff_rchigh,tt --at temp=0,85 --at kv=4`, 200 ns powered window) gave 3.06 to 3.55 V unpowered and 2.47 to 3.02 V powered. No row covers 4 kV.
