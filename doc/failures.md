@@ -236,3 +236,9 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** A 2 us ramp to 3.6 V drew 5.8 mA at ff_rchigh and put 2.235 V across MU, with the hold in and the detector at 101 kOhm. With the detector cut to two thirds (67 kOhm) the ramp passed (0.048 mA, 1.923 V) but the on-time after the 7 V step fell to 0.93 us at ss_rclow, and at half (50 kOhm) to 0.73 us.
 - **Cause.** The lag on a 2 us ramp at the longest RC brings P1 past its threshold at ff and 85 C, and the on-time scales with the RC at the shortest.
 - **Fix.** The detector is cut to 81 kOhm (two 42.8 um segments) and the hold's bleeder raised to 808 kOhm (3.1 us), so that the hold carries the step: 1.24 us at ss_rclow, and the 2 us ramp at ff_rchigh draws 0.07 mA with 1.94 V across MU (scratch decks as above).
+
+## Clamp faults left behind by the wider ML
+
+- **Seen.** The first `.ci/run` on revision 23cfc9d stopped at the faults check of gomrail: the half-ML patch no longer applied to the clamp's schematic and layout script.
+- **Cause.** The patches were regenerated for ML's fourth row in a separate worktree and never carried over, so the project still held the patches for three rows of 200 fingers.
+- **Fix.** Both clamp patches were regenerated against the 3600 um ML and checked with `patch --dry-run`. Half of ML (360 fingers) lifts the model's 2 kV peak to 4.76 V at tt and 4.82 V at ss_rclow, against the 4.6 V row.
