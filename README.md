@@ -32,37 +32,42 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 
 ## Results
 
-Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision 40c4a52, in a fresh clone. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
+Every cell and the macro are drawn, and every row below runs the four leaf cells as their merged extractions (`make pex`). The figures are from the sign-off run in `.ci/run` on revision b2dbe90, in a fresh clone. Each figure is the worst over the corners of its row. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its source, the area, and the curves.
 
 | Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
-| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0036 uA | tt | extracted |
-| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.256 uA | ff | extracted |
-| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 4.07 V | tt | extracted |
-| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.39 V | ss_rclow, 85 C | extracted |
-| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | 4.16 V | ss_rclow | extracted macro |
-| Clamp on-time after the 7 V step | at least 1 us | 1.30 us | ss_rclow | extracted |
-| Peak clamp current, 10 us ramp | at most 1 mA | 0.0087 mA | ff_rchigh | extracted |
-| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.521 | ff | extracted |
-| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.522 | ff | extracted |
-| Largest device voltage, DC and ramp | at most 1.98 V | 1.948 V | ss_rclow | extracted |
-| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V | 1.956 V | ss_rclow | extracted |
-| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.894 V | ff_rchigh | extracted |
-| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V | 1.948 V | ss_rclow | extracted |
-| Peak clamp current, 5 us ramp | at most 1 mA | 0.0184 mA | ff_rchigh | extracted |
+| Standby rail current, tt, 27 C, 3.3 V | at most 0.5 uA | 0.0039 uA | tt | extracted |
+| Standby rail current, ff, 85 C, 3.6 V | at most 5 uA (stretch 2 uA) | 0.281 uA | ff | extracted |
+| Peak rail voltage, 2 kV HBM, tt | at most 6 V | 3.96 V | tt | extracted |
+| Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C | at most 6 V (stretch 5 V) | 4.26 V | ss_rclow, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM, the whole macro extracted | at most 6 V | 4.07 V | ss_rclow | extracted macro |
+| Clamp on-time after the 7 V step | at least 1 us | 1.24 us | ss_rclow | extracted |
+| Peak clamp current, 10 us ramp | at most 1 mA | 0.0085 mA | ff_rchigh | extracted |
+| Mid-rail ratio 100 us after the ramp | 0.45 to 0.55 | 0.506 | ff | extracted |
+| Mid-rail ratio, 10 mismatch samples, 3 sigma | 0.45 to 0.55 | 0.507 | ff | extracted |
+| Largest device voltage, DC and ramp | at most 1.98 V (own row 1.90 V) | 1.852 V | ff | extracted |
+| Largest device voltage, 10 mismatch samples, 3 sigma | at most 1.98 V (own row 1.90 V) | 1.862 V | ff | extracted |
+| Largest device voltage, 0.1 us power-down | at most 1.98 V | 1.873 V | ff_rchigh | extracted |
+| Largest device voltage, 5 us ramp, with and without the p-well junction | at most 1.98 V (own row 1.90 V) | 1.864 V | ff_rchigh | extracted |
+| Peak clamp current, 5 us ramp | at most 1 mA | 0.0170 mA | ff_rchigh | extracted |
+| Largest device voltage, 2 us ramp to 3.6 V | at most 1.98 V | 1.939 V | ff_rchigh | extracted |
+| Peak clamp current, 2 us ramp to 3.6 V | at most 1 mA | 0.070 mA | ff_rchigh | extracted |
 | HBM bench peak current at 2 kV | at least 1.3 A | 1.303 A | ss_rclow, 85 C | extracted |
-| Gate-oxide stress, 2 kV HBM, every MOS, every corner at 0 and 85 C | at most 3.0 V | 2.57 V | ss, 85 C | extracted |
-| Peak rail voltage, 2 kV HBM, the pad's budget | at most 4.6 V | 4.39 V | ss_rclow, 85 C | extracted |
-| Peak rail voltage, 2 kV HBM into the powered rail | at most 6 V | 5.59 V | ss_rclow, 0 C | extracted |
-| Gate-oxide stress, 2 kV HBM into the powered rail | at most 3.0 V | 2.66 V | ss_rclow, 0 C | extracted |
-| TLP ripple over 70 to 90% of each pulse, 10 ns and 1 ns rise | at most 20 mV | 6.0 mV | ss_rclow | extracted |
-| TLP pad voltage at 1.3 A | at most 4.75 V | 4.61 V | ff | extracted |
-| Model HBM peak against the transistors, 2 kV | within 10% | 2.36% | ss | model |
-| Model HBM peak, 2 kV, the pad's budget | at most 4.6 V | 4.25 V | ss_rclow | model |
+| Gate-oxide stress, 2 kV HBM, every MOS, every corner at 0 and 85 C | at most 3.0 V | 2.49 V | ss, 85 C | extracted |
+| Peak rail voltage, 2 kV HBM, the pad's budget | at most 4.6 V | 4.26 V | ss_rclow, 85 C | extracted |
+| Peak rail voltage over 1 us, 2 kV HBM into the powered rail, 10 Ohm and 1 kOhm | at most 6 V | 5.61 V | ss_rclow, 0 C, 1 kOhm | extracted |
+| Gate-oxide stress over 1 us, 2 kV HBM into the powered rail | at most 3.0 V | 2.80 V | ss_rclow, 0 C, 1 kOhm | extracted |
+| Release after the powered HBM, rail current under 10 uA, 10 Ohm | at most 5 us | 4.18 us | ss, 85 C | extracted |
+| DRV on a 3.0 to 3.6 V square supply, 50 MHz, 1 ns edges | at most 0.5 V | 0.374 V | ss | extracted |
+| Average rail current on that square supply | at most 10 uA | 3.76 uA | ff_rchigh | extracted |
+| TLP ripple over 70 to 90% of each pulse, 10 ns and 1 ns rise | at most 20 mV | 17.8 mV | ss | extracted |
+| TLP pad voltage at 1.3 A | at most 4.75 V | 4.30 V | ss_rclow | extracted |
+| Model HBM peak against the transistors, 2 kV | within 10% | 5.14% | ss_rclow | model |
+| Model HBM peak, 2 kV, the pad's budget | at most 4.6 V | 4.28 V | ss_rclow | model |
 
-The power-down, 5 us ramp, HBM bench current, gate-oxide, pad budget, powered, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, and MU has grown to 4000 um to win back the drive that the limited ML gate takes (design notes). At 4 kV the oxide stress is 3.24 to 3.55 V and the rail 6.06 to 7.44 V, from the model bench's transistor runs, and no row covers that level. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.962 V of device stress at sf, the smallest margin of any row, and a 4.37 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.14 V HBM peak for the clamp and 4.13 V for the driver (ss_rclow), 1.28 us on-time for the detector and a 0.514 mid-rail ratio for the bias.
+The power-down, 5 us and 2 us ramp, 1.90 V margin, HBM bench current, gate-oxide, pad budget, powered, release, noise, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, MU is 4000 um to win back the drive that the limited ML gate takes, and ML is 3600 um so that the two leak alike at DC. On a powered rail the retriggered hold resets the detector once DRV has risen, so the clamp stays on for about 3 us whatever the supply can sink, and lets go afterwards (design notes). While it holds, the clamp pulls the rail down to 1.5 to 2.3 V. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.859 V of device stress at sf and a 4.24 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.05 V HBM peak for the clamp and 4.04 V for the driver (ss_rclow), 1.22 us on-time for the detector and a 0.493 mid-rail ratio for the bias.
 
-The shortest supply ramp that every corner tolerated before the limiter was 4 us (ff_rchigh), from a transistor sweep on revision b1a1163 that was not rerun, and the model's ramp sweep on this revision gives 3.76 us there (design notes). The model agrees with the transistors within 1.5 to 2.4% at 2 kV and 0.5 to 3.7% at 4 kV at every corner. `python -m gomrail.model sweep --kv 4` prints both figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+A supply edge faster than 2 us to 3.6 V fires the clamp, and the hold then keeps it on: a hot plug from 0 to 3.6 V in 100 ns conducts for 2.5 to 4.8 us, 0.76 to 0.85 A at its peak, 1.4 to 2.5 uC, with 3.0 to 3.2 V across MU (`make datasheet`, which runs the hotplug bench). The model's ramp sweep gives 2.11 us as the shortest ramp at ff_rchigh, against the transistors' pass at 2 us. The model agrees with the transistors within 1.5 to 5.1% at 2 kV at every corner. `python -m gomrail.model sweep --kv 4` prints the model's and the transistors' 4 kV figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
 
@@ -79,13 +84,13 @@ bash .ci/install && make test
 . .venv/bin/activate
 python -m gomrail.model sweep --kv 4
 ```
- ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 40c4a52, in a fresh clone with an empty HOME, took 28.4 minutes of wall time and 110 CPU minutes (6432 s user, 200 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (22 minutes), whose model bench runs one corner on one core and whose three planted faults rerun their rows at every corner. A 2-core machine was not tried, and by CPU time it should need about an hour.
+ ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision b2dbe90, in a fresh clone with a copy of shared beside it, an empty HOME and CI=true, took 31.7 minutes of wall time and 112 CPU minutes (6545 s user, 195 s system) on 8 cores, with every configuration ending in SIGNOFF PASS, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (about 24 minutes: 9.5 for its rows, 14 for its three planted faults, which rerun their rows at every corner), whose model bench runs one corner on one core. A 2-core machine was not tried, and by CPU time it should need about an hour.
 
 Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run. The sweep, ramp and leak commands take their worst over the five corners of the macro's limits and refuse to run when `build/model` lacks one of them, as it does while `make model` is part done, naming the missing corners. `--corners` names fewer corners to cover (`--corners tt` after `make model CORNER=tt`).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision 40c4a52 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds three rows of the project's own, and the rows of the project's own that the present circuit misses (the powered HBM with the 1 kOhm supply network, the 1.90 V stress margins and the 2 us ramp, with their figures in the design notes). One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds four rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The fourth is the I/O-pad diode pair, which the specification names as following work and which is not built yet. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 
@@ -113,7 +118,9 @@ The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit g
 - Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
 - The outline is 864.25 x 111.825 um (96,645 um2).
 - Every rating assumes at most 0.5 Ohm of bus in series between the pad and VDDH, as the benches have.
-- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 Ohm and 10 nH.
+- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 nH and 10 Ohm or 1 kOhm. After a discharge into the powered rail the clamp holds the rail down (to about 2 V with the 10 Ohm network) for up to 4.2 us, then lets go.
+- Supply edges of 2 us or slower to 3.6 V leave the clamp off. A faster edge, such as a hot plug, fires it and the hold keeps it on for microseconds (datasheet).
+- The hold's two pins are internal: NR1 joins the detector's resistor midpoint to the driver, and VMID reaches the driver as well as the clamp.
 - A discharge from VSS positive to VDDH, which takes the clamp's body diodes, is not simulated, and neither is CDM. The model bench prints 4 kV figures, which are not rated.
 
 The datasheet's Integration section gives the pin and outline coordinates, read from the layout script and the GDS when it is written.
@@ -125,11 +132,11 @@ The datasheet's Integration section gives the pin and outline coordinates, read 
 | `make leak` | supply at VDD through 1 Ohm, 200 us from the operating point | leak.rail_ua |
 | `make hbm` | 100 pF at KV * 1.07 kV, 7.5 uH, 1.5 kOhm and 0.5 Ohm into the unpowered rail, 10 ps steps | hbm.peak_rail_v, peak_current_a, drive_ratio, drv_1v_ns, ml_vgs_max_v, p1_vsg_max_v, gate_stress_v |
 | `signoff sim signoff/gomrail.toml hbm --at powered=1` | as `make hbm`, with the pad held at the corner's supply through 10 nH and R_SUPPLY (10 Ohm, or `--at r_supply=1k`), 1 us with ngspice's own step of at most 1 ns | as `make hbm`, and supply_crest_a, supply_crest_pct and pad_crest_v at the crest of the discharge current, rail_min_v after the crest, drv_max_v, drv_min_v, vrc_max_v, vrc_min_v |
-| `signoff sim signoff/gomrail.toml hbm --at powered=1 --at release=1` | as the powered run, for 6 us | as the powered run, and release_us, the last fall of the rail current below 10 uA; a rail still above 10 uA at the end leaves it unprinted |
+| `signoff sim signoff/gomrail.toml hbm --at powered=1 --at release=1` | as the powered run, for 6 us | as the powered run, and release_us, the last fall of the rail current below 10 uA; a rail still above 10 uA at the end gives the run's length, which fails the row |
 | `make step` | 0 to 7 V in 10 ns through 50 Ohm into the unpowered rail, 30 us | step.on_time_us, peak_ma |
 | `make wake` | operating point at VDD, ramp from 0 V in RAMP, 100 us at VDD, 0.1 us power-down | wake.peak_clamp_ma, mid_ratio, stress_v, down_stress_v, mu_vds_max_v, ml_vds_max_v |
 | `make noise` | supply a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm, 10 us from the operating point | noise.drv_max_v, drv_end_v (over the last 50 cycles), rail_ua (average over the last 50 cycles), vrc_min_v |
-| `make hotplug` | unpowered rail plugged into 3.6 V with a 100 ns edge through 1 Ohm, 10 us | hotplug.peak_ma, conduction_us and charge_nc (rail current above 1 mA, first rise to last fall), mu_vds_max_v over that time |
+| `make hotplug VDD=3.6` | unpowered rail plugged into VDD with a 100 ns edge through 1 Ohm, 10 us | hotplug.peak_ma, conduction_us and charge_nc (rail current above 1 mA, first rise to last fall), mu_vds_max_v over that time |
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
 | `signoff sim signoff/gomrail.toml tlp` | ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A, through the 0.5 Ohm bus into the unpowered rail, 10 ns rise (`--at rise=1n` for 1 ns) | tlp.v_1p3a_v, ring_max_mv, overshoot_max_v, and each level's voltage, current, overshoot and ripple |
 | `make model` | the model bench at every corner, or at CORNER when it is given: block runs at the corner, the fit, transistor HBM at 2 and 4 kV, and the parameters in `build/model/CORNER.json` | model.hbm_error_pct, model and transistor peaks, transistor_gate_stress_v and transistor_gate_stress_4kv_v, fit figures |
