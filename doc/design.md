@@ -1,8 +1,8 @@
 # Gomrail design notes
 
-Gomrail clamps VDDH to VSS with two nfet_01v8 in series, MU (4000 um) over ML (3000 um). MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 4.4 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts, and two limiters keep ML's gate and P1's source-gate voltage under 3.0 V during the discharge (see Gate-voltage limiter). The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
+Gomrail clamps VDDH to VSS with two nfet_01v8 in series, MU (4000 um) over ML (3600 um). MU has its gate on the mid-rail VMID and its body in an isolated p-well on the inner node VX, and ML is driven from DRV. In standby VRC equals VDDH, P1 is off, the bleeder holds DRV at 0 V and VX is tied to VMID through 101 kOhm. A fast rail edge leaves VRC behind, the three-high P stack charges DRV, and both devices conduct. A 4.4 pF MIM from VDDH to DRV starts ML with the rail's first edge, before the stack conducts, and two limiters keep ML's gate and P1's source-gate voltage under 3.0 V during the discharge (see Gate-voltage limiter). On a powered rail a retriggered hold resets the detector once DRV has risen, so the clamp stays on for a time of its own (see Retriggered hold). The ladder carries V13, VMID and V23 with the rail on every edge, so no device sees more than its share.
 
-Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision 40c4a52, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The ramp sweep, the extra crossings and the ladder sizing were not rerun after the gate-voltage limiter, and their sections name the older revision that they come from. The device figures that the budgets rest on come last.
+Unless a section names another run, the figures in these notes are from the sign-off run in `.ci/run` on revision b2dbe90, with all four leaf cells drawn and simulated as their merged extractions (`make pex`). The sections on the limiter keep the figures of revision 40c4a52, before the hold. The extra crossings and the ladder sizing were not rerun, and their sections name the older revision that they come from. The device figures that the budgets rest on come last.
 
 ## HBM discharge
 
@@ -44,7 +44,7 @@ The circuit has four parts:
 - **DRV limiter.** One pfet_01v8 of 80 um (four 20 um fingers, L = 0.15 um) from DRV to VSS, with its gate on V13 and its n-well on DRV. It conducts once DRV passes V13 by a threshold, so the limit follows the rail through the ladder, 1.7 to 2.6 V at the 2 kV crest. At DC and through the ramp DRV sits below V13 and the device is off. A stack of diode-connected pfets did not hold (failure log): a stack that starts conducting late at ss and 0 C is too soft at the crest current.
 - **P1 limiter.** Two diode-connected pfet_01v8 of 20 um in series from VDDH to VRC, in the detector, each in its own n-well on its source. They charge the detector capacitor only while P1's source-gate voltage is above about 2 V, and the ramp's 0.3 V lag leaves them far below threshold.
 - **Faster trigger.** The VDDH to DRV coupling grows from 0.6 to 4.4 pF (the 17 x 17 um MIM and a stacked pair of 30 x 30 um cap_mim_m3_1 and cap_mim_m3_2). On the powered rail VRC starts at the supply, so P1 sees only the excursion above it, and the coupling alone starts ML in the turn-on spike. The bleeder's two 101 kOhm segments are put in parallel (25 kOhm), so the coupling current on a 5 us ramp lifts DRV by about 80 mV instead of 0.3 V.
-- **Strength won back.** MU grows from 3000 to 4000 um (a fourth row of 200 fingers). ML's lower gate voltage raises VX, which costs MU gate drive, and MU sets the voltage at the crest. ML keeps 3000 um, because a wider ML leaks more than MU and pulls VX and VMID down during the ramp.
+- **Strength won back.** MU grows from 3000 to 4000 um (a fourth row of 200 fingers). ML's lower gate voltage raises VX, which costs MU gate drive, and MU sets the voltage at the crest. ML kept 3000 um then, because a wider ML pulled VX and VMID down during the ramp. With the bleeder cut to 12.6 kOhm it later grew to 3600 um (failure log).
 
 ### Choosing the level
 
@@ -88,6 +88,26 @@ From the sign-off run in `.ci/run` on revision 40c4a52 (`signoff run signoff/gom
 - The TLP clamp voltage at 1.3 A rose from 4.19 to 4.61 V (ff), inside the 4.75 V row. The limit on ML's gate is lowest at ff, where the pfet threshold is lowest (2.15 V at the HBM crest at 85 C).
 - MU now leaks more than ML at DC, so VX sits above VMID and ML's drain-source voltage at the operating point sets the stress rows (1.948 V at ss_rclow, 1.956 V at three sigma), 32 mV inside 1.98 V.
 
+### With the hold
+
+The unpowered 2 kV discharge on revision b2dbe90, with ML at 3600 um, the 12.6 kOhm bleeder and the hold (hbm bench of the sign-off run):
+
+| Corner | Temp (C) | Peak rail (V) | Gate stress (V) | DRV = 1 V (ns) | ML Vgs max (V) | P1 Vsg max (V) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 3.89 | 2.12 | 0.60 | 2.10 | 2.12 |
+| tt | 27 | 3.96 | 2.18 | 0.60 | 2.18 | 2.07 |
+| tt | 85 | 4.12 | 2.31 | 0.62 | 2.31 | 1.95 |
+| ss | 0 | 4.06 | 2.30 | 0.52 | 2.30 | 2.28 |
+| ss | 85 | 4.24 | 2.49 | 0.53 | 2.49 | 2.13 |
+| ff | 0 | 3.45 | 1.92 | 1.09 | 1.65 | 1.92 |
+| ff | 85 | 3.94 | 2.06 | 0.83 | 2.06 | 1.80 |
+| ff_rchigh | 0 | 3.44 | 1.93 | 0.87 | 1.65 | 1.93 |
+| ff_rchigh | 85 | 3.92 | 2.07 | 0.67 | 2.07 | 1.85 |
+| ss_rclow | 0 | 4.07 | 2.31 | 0.54 | 2.31 | 2.24 |
+| ss_rclow | 85 | 4.26 | 2.49 | 0.57 | 2.49 | 2.05 |
+
+The peak falls by 0.13 V against 40c4a52 (4.26 V at ss_rclow, 85 C), because the wider ML lowers VX at the crest, and ML's gate still sets the largest gate voltage (2.49 V at ss, 85 C).
+
 ## Retriggered hold
 
 On a powered rail the detector's capacitor is already charged when a discharge arrives, so P1 sees only the rail's excursion above VRC and the clamp runs in its slew mode from the start. The rail must then climb with VRC at about |Vtp| / RC to keep P1 on. A supply network that sinks some of the discharge (10 Ohm) ends that climb, but one that sinks almost nothing (1 kOhm) let the rail reach 7.61 V at ss_rclow, 0 C within 1 us, with 3.62 V across MU's gate (section below, revision 6081f43).
@@ -120,146 +140,80 @@ Each line was simulated with scratch decks made from signoff's run decks of revi
 
 ## Powered rail, supply noise and hot plug
 
-These benches were run with `signoff sim` on the extracted cells of revision 6081f43, one bench at a time at the five corners, and not in a whole sign-off run.
-
 ### Powered HBM
 
-The powered rows run 1 us at 0 and 85 C with the supply network's resistance at 10 Ohm and at 1 kOhm (`at = {powered = [1], r_supply = [10, "1k"]}`). The 1 kOhm network sinks almost nothing, so the clamp alone must end the rail's climb. The unpowered run keeps its 10 ps steps over 200 ns. The powered run lets ngspice pick its own step up to 1 ns, which resolves the crest by truncation error alone. We checked this once against a 10 ps run over the same 1 us at ss_rclow, 0 C (`--at t_max=10p`).
+The powered rows run 1 us at 0 and 85 C with the supply network's resistance at 10 Ohm and at 1 kOhm (`at = {powered = [1], r_supply = [10, "1k"]}`), and the release row runs 6 us with 10 Ohm (`release = 1`). The unpowered run keeps its 10 ps steps over 200 ns. The powered run lets ngspice pick its own step up to 1 ns, which follows the turn-on by truncation error alone. We checked this once, before the hold, against a 10 ps run over the same 1 us at ss_rclow, 0 C (`--at t_max=10p`, revision 6081f43): 5.5939 against 5.5938 V and 2.6602 against 2.6597 V with 10 Ohm, 7.6145 against 7.6144 V and 3.6195 against 3.6193 V with 1 kOhm. The 10 ps runs took 118 s of CPU time each and the own-step runs about 4 s.
 
-| Supply network | Peak rail, 10 ps (V) | Peak rail, own step (V) | Gate stress, 10 ps (V) | Gate stress, own step (V) |
-|---|---|---|---|---|
-| 10 Ohm | 5.5939 | 5.5938 | 2.6602 | 2.6597 |
-| 1 kOhm | 7.6145 | 7.6144 | 3.6195 | 3.6193 |
+| Corner | Temp (C) | Peak, 10 Ohm (V) | Peak, 1 kOhm (V) | Gate stress, 10 Ohm (V) | Gate stress, 1 kOhm (V) | Rail while held, lowest, 10 Ohm / 1 kOhm (V) | Largest DRV, 1 kOhm (V) | Lowest VRC, 1 kOhm (V) | Release, 10 Ohm (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 5.06 | 5.18 | 2.53 | 2.57 | 1.99 / 1.66 | 1.70 | 0.34 | 3.15 |
+| tt | 85 | 5.00 | 5.12 | 2.51 | 2.56 | 2.03 / 1.58 | 1.74 | 0.64 | 3.05 |
+| ss | 0 | 4.80 | 4.92 | 2.39 | 2.44 | 1.96 / 1.52 | 1.82 | 0.26 | 4.05 |
+| ss | 85 | 4.74 | 4.86 | 2.38 | 2.42 | 1.98 / 1.48 | 1.97 | 0.51 | 4.18 |
+| ff | 0 | 5.27 | 5.36 | 2.63 | 2.66 | 2.01 / 1.93 | 1.38 | 0.53 | 1.27 |
+| ff | 85 | 5.23 | 5.34 | 2.62 | 2.66 | 2.07 / 1.70 | 1.66 | 0.81 | 1.91 |
+| ff_rchigh | 0 | 5.20 | 5.29 | 2.58 | 2.60 | 1.94 / 1.85 | 1.36 | 0.58 | 2.40 |
+| ff_rchigh | 85 | 5.15 | 5.24 | 2.57 | 2.61 | 1.99 / 1.58 | 1.63 | 0.73 | 3.45 |
+| ss_rclow | 0 | 5.48 | 5.61 | 2.75 | 2.80 | 2.21 / 1.94 | 2.03 | 0.38 | 2.53 |
+| ss_rclow | 85 | 5.43 | 5.57 | 2.73 | 2.78 | 2.26 / 1.80 | 2.01 | 0.66 | 2.58 |
 
-The 10 ps runs took 118 s of CPU time each and the own-step runs about 4 s, including the gate-stress measurement.
-
-| Corner | Temp (C) | Peak, 10 Ohm (V) | Peak, 1 kOhm (V) | Gate stress, 10 Ohm (V) | Gate stress, 1 kOhm (V) | Rail after the crest, 1 kOhm, lowest (V) | Release, 10 Ohm (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 5.03 | 6.40 | 2.36 | 3.04 | 4.82 | 0.35 |
-| tt | 85 | 4.95 | 5.65 | 2.29 | 2.71 | 4.50 | 0.41 |
-| ss | 0 | 4.76 | 5.77 | 2.19 | 2.74 | 4.42 | 0.37 |
-| ss | 85 | 4.69 | 5.09 | 2.15 | 2.43 | 4.08 | 0.44 |
-| ff | 0 | 5.41 | 7.13 | 2.58 | 3.40 | 5.19 | 0.33 |
-| ff | 85 | 5.19 | 6.34 | 2.42 | 3.06 | 4.88 | 0.39 |
-| ff_rchigh | 0 | 5.27 | 6.02 | 2.40 | 2.88 | 4.86 | 0.39 |
-| ff_rchigh | 85 | 5.15 | 5.37 | 2.37 | 2.58 | 4.45 | 0.49 |
-| ss_rclow | 0 | 5.59 | 7.61 | 2.66 | 3.62 | 5.37 | 0.31 |
-| ss_rclow | 85 | 5.36 | 6.70 | 2.50 | 3.23 | 5.06 | 0.36 |
-
-- With 1 kOhm the rail climbs for the whole window, so six of the ten peaks exceed 6 V and five gate stresses exceed 3.0 V (MU's gate-source voltage, VDDH - VMID, at 833 ns at ss_rclow, 0 C). Both rows fail there.
-- With 10 Ohm the rail never falls below the supply after the crest (3.6159 V at ss_rclow, 0 C), because the clamp lets go within 0.31 to 0.49 us.
-- The release is the last fall of the rail current into the macro (the tester's current and the supply network's) below 10 uA, in a 6 us run (`release = 1`). A rail still above 10 uA at the end leaves the figure unprinted, and a rail that never falls below it fails the measure, so either voids the run.
-- DRV stays between -0.47 and 1.99 V and VRC between the supply and 6.87 V over the ten points of both networks.
+- Every peak is the turn-on spike near 1 ns, which the hold does not reach. Before the hold the 1 kOhm rail climbed for the whole window, to 7.61 V at ss_rclow, 0 C (revision 6081f43).
+- The largest gate voltage is the gate-bulk voltage of the hold's upper device in the spike, 2.80 V at ss_rclow, 0 C, which is VMID itself. MU's gate-drain voltage, VDDH - VMID, is about the same.
+- While the hold acts, the clamp pulls the rail down to 1.5 to 2.3 V against either network. This is the price of a clamp that stays on whatever the supply can sink.
+- The release is the last fall of the rail current into the macro (the tester's current and the supply network's) below 10 uA. It comes 1.27 to 4.18 us after the discharge, latest at ss, because the hold's gate decays through 808 kOhm and the detector then recharges. A rail still above 10 uA at the end of the 6 us run is given the run's length, which fails the row, and the planted fault hold_bleeder_open (HG's bleeder left open) does so at every corner.
 
 ### Supply noise
 
-The noise bench drives the supply as a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm for 10 us, from the operating point at 3.0 V. A peak-holding gate with a 2 us time constant settles in five of them. The rail current is averaged over the last 50 whole cycles, so the ladder's charging current cancels.
+The noise bench drives the supply as a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm for 10 us, from the operating point at 3.0 V. HG follows DRV and decays over 3.1 us, so 10 us lets any pumping settle. The rail current is averaged over the last 50 whole cycles, so the ladder's charging current cancels.
 
 | Corner | Largest DRV (V) | Largest DRV over the last 50 cycles (V) | Average rail current (uA) |
 |---|---|---|---|
-| tt | 0.386 | 0.197 | 0.065 |
-| ss | 0.401 | 0.204 | 0.617 |
-| ff | 0.367 | 0.189 | 2.53 |
-| ff_rchigh | 0.393 | 0.202 | 4.16 |
-| ss_rclow | 0.374 | 0.192 | 0.510 |
+| tt | 0.359 | 0.187 | 0.105 |
+| ss | 0.374 | 0.193 | 0.0793 |
+| ff | 0.339 | 0.179 | 2.13 |
+| ff_rchigh | 0.367 | 0.191 | 3.76 |
+| ss_rclow | 0.346 | 0.182 | 0.245 |
 
-Over the last 50 cycles DRV peaks at about half its largest value. At ff_rchigh a run with steps of at most 0.2 ns in place of 1 ns (`--at t_max=0.2n`) gave the same DRV and 3.99 uA, so the average current is drawn by the circuit and not made by the solver. The rows hold DRV to 0.5 V and the average to 10 uA.
+Over the last 50 cycles DRV peaks at about half its largest value, and HG, which follows it, stays far below the pull-down's threshold. Before the hold, at ff_rchigh, a run with steps of at most 0.2 ns in place of 1 ns gave the same DRV, so the average current is drawn by the circuit and not made by the solver (revision 6081f43). The rows hold DRV to 0.5 V and the average to 10 uA.
 
 ### Hot plug
 
-The hot plug bench plugs the unpowered rail into 3.6 V with a 100 ns edge through 1 Ohm and runs 10 us. The clamp conducts while the rail current exceeds 1 mA, from its first rise to its last fall. Charging the macro takes about 0.6 mA during the edge, so the rail current stands for the clamp current. The charge is the integral of the rail current over that time.
-
-| Corner | Peak (mA) | Conduction (us) | Charge (nC) | MU drain-source, largest while conducting (V) |
-|---|---|---|---|---|
-| tt | 795 | 0.71 | 306 | 2.58 |
-| ss | 743 | 0.79 | 354 | 2.64 |
-| ff | 799 | 0.58 | 196 | 2.49 |
-| ff_rchigh | 808 | 0.89 | 299 | 2.49 |
-| ss_rclow | 738 | 0.51 | 218 | 2.65 |
-
-No row judges these figures, because the specification sets no limit on a supply edge faster than the 10 us ramp, and `signoff run` runs no bench that no row names. `make hotplug CORNER=C` runs the bench one corner at a time (the bench has no supply that follows the corner) into `build/signoff/gomrail.sim.hotplug`.
+The hot plug bench plugs the unpowered rail into VDD (3.6 V) with a 100 ns edge through 1 Ohm and runs 10 us. The clamp conducts while the rail current exceeds 1 mA, from its first rise to its last fall, and the charge is the integral of the rail current over that time. The figures are in the datasheet, from the runs that `make datasheet` makes (`signoff sim signoff/gomrail.toml hotplug --at vdd=3.6`): 2.5 to 4.8 us, 0.76 to 0.85 A at the peak, 1.4 to 2.5 uC, and 3.0 to 3.2 V across MU while it conducts. Before the hold the same plug conducted for 0.5 to 0.9 us (revision 6081f43). The hold cannot tell a hot plug from a discharge, so the datasheet gives 2 us as the fastest supported supply edge. No row judges these figures, because the specification sets no limit on a supply edge faster than the 10 us ramp, and `signoff run` runs no bench that no row names.
 
 ## Supply ramp window
 
-The detector's RC is 101 kOhm times 2.9 pF, 0.29 us nominal. The project's own rows run the wake bench at a 5 us ramp, twice the specification's rate, with MU's p-well junction left out (as extraction leaves it) and put back as 0.8 pF at the bench (pwell).
+The detector's RC is 81 kOhm times 2.9 pF, 0.23 us nominal. The project's own rows run the wake bench at a 5 us ramp, twice the specification's rate, and at a 2 us ramp to 3.6 V, with MU's p-well junction left out (as extraction leaves it) and put back as 0.8 pF at the bench (pwell). The standby column is the leak bench, which runs at tt and ff only.
 
-| Corner | Stress, 10 us ramp (V) | Stress, 5 us ramp (V) | Peak clamp current, 10 us / 5 us (uA) | Shortest ramp, transistors, b1a1163 | Shortest ramp, model (us) |
-|---|---|---|---|---|---|
-| tt | 1.783 | 1.783 | 6.8 / 13.6 | 2 us (1 us draws 369 mA) | 1.41 |
-| ss | 1.645 | 1.645 | 6.8 / 13.7 | 2 us (1 us draws 225 mA) | 1.33 |
-| ff | 1.941 | 1.941 | 7.0 / 14.1 | 3 us (2 us gives 2.005 V) | 1.78 |
-| ss_rclow | 1.948 | 1.948 | 6.7 / 13.5 | 1 us or less (1.894 V, 58 uA) | 0.94 |
-| ff_rchigh | 1.941 | 1.941 | 8.7 / 18.4 | 4 us (1.970 V; 3 us gives 1.984 V) | 3.76 |
+| Corner | Stress, 10 us (V) | Stress, 5 us (V) | Stress, 2 us to 3.6 V (V) | Peak clamp current, 10 / 5 / 2 us (uA) | Power-down (V) | Mid-rail ratio | On-time (us) | Standby (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.698 | 1.698 | 1.857 | 6.8 / 13.8 / 37.3 | 1.673 | 0.496 | 2.07 | 3.9 |
+| ss | 1.548 | 1.548 | 1.858 | 6.9 / 13.8 / 41.0 | 1.540 | 0.496 | 2.24 |  |
+| ff | 1.852 | 1.852 | 1.890 | 7.0 / 13.9 / 35.0 | 1.846 | 0.506 | 2.33 | 281 |
+| ff_rchigh | 1.851 | 1.864 | 1.939 | 8.5 / 17.0 / 70.1 | 1.873 | 0.504 | 4.20 |  |
+| ss_rclow | 1.850 | 1.850 | 1.854 | 6.8 / 13.7 / 34.0 | 1.817 | 0.496 | 1.24 |  |
 
-- Every 5 us figure is the worse of pwell = 0 and 0.8 pF.
-- Since MU grew to 4000 um, ML's drain-source voltage at the operating point sets every stress figure, and the ramp adds nothing to it. Before, MU's drain-source voltage at the end of the ramp set them.
-- The transistor column is from `signoff sim signoff/gomrail.toml wake --samples 0 --at ramp=4u,3u,2u,1u --at pwell=0,0.8p` on revision b1a1163, before the gate-voltage limiter, and was not rerun on this revision. A ramp is tolerated when the largest device voltage stays at 1.98 V or less and the clamp draws 1 mA or less, with and without the junction.
-- The model's column is the shortest ramp that holds both, from the model bench's parameters on this revision (`python3 -m gomrail.model ramp`). It takes the device voltage from a line through the 10 us and 5 us transistor ramps (model section).
-
-### 2 us ramp to 3.6 V and the 1.90 V margin
-
-Rows of the project's own run the wake bench at a 2 us ramp to 3.6 V at every corner, with and without the junction, and hold the clamp current to 1 mA and the device voltage to 1.98 V. Further rows hold the device voltage at DC and through the 10 us and 5 us ramps, at three sigma and at the crossings to 1.90 V. The 2 us figures below are from `signoff sim signoff/gomrail.toml wake --samples 0 --corner tt,ss,ff,ff_rchigh,ss_rclow --at ramp=2u --at vdd=3.6` on the cells of revision 6081f43.
-
-| Corner | Stress, pwell 0 (V) | Stress, 0.8 pF (V) | Peak clamp current, pwell 0 / 0.8 pF (mA) |
-|---|---|---|---|
-| tt | 1.933 | 1.933 | 0.037 / 0.038 |
-| ss | 1.948 | 1.948 | 0.041 / 0.041 |
-| ff | 1.986 | 1.973 | 0.043 / 0.043 |
-| ff_rchigh | 2.435 | 2.433 | 96.3 / 96.2 |
-| ss_rclow | 1.948 | 1.948 | 0.033 / 0.034 |
-
-- The clamp fires at ff_rchigh, and MU's drain-source voltage sets that stress. At ff MU's drain-source voltage reaches 1.986 V without the junction.
-- Every 1.90 V row is missed today. At DC and through the 10 and 5 us ramps ML's drain-source voltage gives 1.941 V at ff and ff_rchigh and 1.948 V at ss_rclow, 1.956 V at three sigma and 1.962 V at sf (the sign-off run on revision 40c4a52, above). These rows share their runs with the 1.98 V rows.
+- Every 5 us and 2 us figure is the worse of pwell = 0 and 0.8 pF.
+- ML's drain-source voltage at the operating point sets the DC, 10 us and 5 us figures except at ff_rchigh, where MU's drain-source voltage at the end of the 5 us ramp sets it (1.864 V). MU's drain-source voltage at the end of the 2 us ramp sets that figure at ff_rchigh (1.939 V) and ff (1.890 V).
+- Over the power-down the largest figure is the gate-drain voltage of a driver pfet (1.873 V at ff_rchigh). The hold's devices stay at 1.82 V or less there.
+- The model's ramp sweep gives 2.11 us as the shortest tolerated ramp at ff_rchigh, a little longer than the transistors' 2 us, and 0.75 to 1.19 us at the other corners (datasheet).
+- Three sigma over ten mismatch samples gives 1.862 V (ff), and the crossings 1.859 V at most (sf). Every 1.90 V row is met, with at least 36 mV to spare.
 
 ## Standby current
 
-| Corner | Rail current |
-|---|---|
-| tt, 27 C, 3.3 V | 3.55 nA |
-| ff, 85 C, 3.6 V | 0.256 uA |
-
-The limiters add nothing measurable, and MU's fourth row adds about 15% at ff. The hot figure is a tenth of the plan's 1 to 2 uA estimate for the clamp stack alone, and well inside the 2 uA stretch row. The model's fit of the standby current against temperature gives the curve in the datasheet.
+The standby current is 3.9 nA at tt, 27 C, 3.3 V and 0.281 uA at ff, 85 C, 3.6 V. ML's fourth row adds about 10% at ff, and the hold's off stack adds nothing measurable. The hot figure is well inside the 2 uA stretch row. The model's fit of the standby current against temperature gives the curve in the datasheet.
 
 ## Device voltages at DC and during wake-up
 
-The stress measurement reads every MOS of the simulated netlist and reports the largest of its gate-source, gate-drain, gate-bulk and drain-source voltages.
+The stress measurement reads every MOS of the simulated netlist and reports the largest of its gate-source, gate-drain, gate-bulk and drain-source voltages. It stops on any kit device that it neither measures nor knows as a passive. The DC, ramp and power-down figures are in the table above.
 
-| Corner | DC and 10 us ramp (V) | Power-down (V) |
-|---|---|---|
-| tt | 1.783 | 1.678 |
-| ss | 1.645 | 1.541 |
-| ff | 1.941 | 1.883 |
-| ss_rclow | 1.948 | 1.818 |
-| ff_rchigh | 1.941 | 1.894 |
-
-- ML's drain-source voltage at the operating point sets every DC and ramp figure, and ML's gate-source voltage over the power-down (DRV pulled by the coupling MIMs as the rail falls).
-- In the P stack, N1 and N2 are tied through 101 kOhm to V23 and V13, so each pfet holds about VDDH/3 whatever the leakage ratios.
-- Three sigma over ten mismatch samples adds 8 mV to the worst figure (1.956 V at ss_rclow).
+- With ML at 3600 um against MU's 4000 um the two leak alike, so VX and VMID sit within 25 mV of mid-rail at DC (1.850 to 1.852 V at 3.6 V), against 1.948 V with ML at 3000 um.
+- In the P stack, N1 and N2 are tied through 101 kOhm to V23 and V13, so each pfet holds about VDDH/3 whatever the leakage ratios. The hold's inner node NH is tied to VMID in the same way.
 
 ### Crossings
 
-The locked configuration gomrail_crossings runs HBM and wake where the five corners do not reach. Every row is met.
+The locked configuration gomrail_crossings runs HBM and wake where the five corners do not reach, and holds its own 1.90 V row. Every row is met: 1.859 V of device stress and 8.4 uA of ramp current at sf, a mid-rail ratio of 0.498 to 0.504, and a 4.24 V HBM peak at ss, 3.0 V, 85 C.
 
-| Crossing | Worst figures over the three crossings |
-|---|---|
-| Stress (V) | 1.962 (sf, 3.6 V, 85 C) |
-| Peak clamp current, 10 us ramp (uA) | 8.5 (sf) |
-| Mid-rail ratio | 0.506 to 0.515 |
-| HBM peak (V) | 4.37 (ss, 3.0 V, 85 C) |
-
-The stress at sf is 18 mV inside 1.98 V, the smallest margin of any row, and is set at the operating point as at the five corners.
-
-The other crossings were run outside CI with wake and leak, from a copy of the crossings configuration with five more corners (`signoff sim signoff/extra/crossings_more.toml wake leak --samples 0`, whose first lines give the corners), on the netlists of revision 40c4a52.
-
-| Crossing | Stress (V) | Peak clamp current (uA) | Mid-rail ratio | Standby (nA) |
-|---|---|---|---|---|
-| fs, 3.6 V, 0 C | 1.916 | 7.4 | 0.503 | 0.41 |
-| tt, 3.0 V, 0 C | 1.511 | 6.2 | 0.502 | 1.5 |
-| tt, 3.6 V, 0 C | 1.935 | 7.4 | 0.503 | 0.76 |
-| tt, 3.0 V, 85 C | 1.645 | 6.2 | 0.511 | 70 |
-| tt, 3.6 V, 85 C | 1.951 | 7.5 | 0.511 | 94 |
-
-None fails, so none is kept as a row.
+The other crossings were last run outside CI with wake and leak on revision 40c4a52, before the hold and the wider ML (`signoff sim signoff/extra/crossings_more.toml wake leak --samples 0`), and were not rerun: 1.511 to 1.951 V of stress, 6.2 to 7.5 uA of ramp current, mid-rail 0.502 to 0.511 and 0.41 to 94 nA of standby.
 
 ## Mid-rail and the ladder
 
@@ -281,31 +235,23 @@ cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's 
 
 ## Detector and on-time
 
-After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.30 us at ss_rclow and up to 3.20 us at ff_rchigh. The halved RC (0.59 to 0.29 us) bought the ramp window with on-time that the 1 us row can spare, and the P1 limiter takes a little more, because it charges the detector capacitor while the rail stands above VRC by two thresholds.
-
-| Corner | On-time (us) |
-|---|---|
-| tt | 2.05 |
-| ss | 2.22 |
-| ff | 1.91 |
-| ss_rclow | 1.30 |
-| ff_rchigh | 3.20 |
+After the 7 V step the rail current stays above 10% of its peak (about 100 mA) for 1.24 us at ss_rclow and up to 4.20 us at ff_rchigh (table above). The detector's RC was cut from 0.29 to 0.23 us for the 2 us ramp, which alone would have left about 1.0 us at ss_rclow. The hold carries the step: once DRV has risen, it pulls NR1 down, and P1 holds DRV up until HG has decayed. The detector's own configuration, with only the detector extracted, gives 1.22 us.
 
 ## TLP and the loop's stability
 
 The tlp bench drives ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A into a short, through the 0.5 Ohm bus into the unpowered rail, 4 us apart in one transient, with a 10 ns rise and again with 1 ns. It reads the pad voltage and current over 70 to 90% of each pulse. The loop from the rail through the detector, the driver and ML back to the rail must settle within each pulse, and the ripple over that window is held to 20 mV by a row of the project's own at every corner and both rises.
 
-| Corner | Pad at 1.3 A (V) | Largest ripple, 10 ns / 1 ns rise (mV) | Overshoot at the 1.3 A level, 10 ns / 1 ns (V) | Largest overshoot, 1 ns (V) |
-|---|---|---|---|---|
-| tt | 4.214 | 4.69 / 3.02 | 0.01 / 0.08 | 0.08 |
-| ss | 4.287 | 1.14 / 1.18 | 0.00 / 0.07 | 0.08 |
-| ff | 4.607 | 3.19 / 2.91 | 0.07 / 0.08 | 0.11 |
-| ss_rclow | 4.301 | 5.99 / 2.98 | 0.01 / 0.16 | 0.20 |
-| ff_rchigh | 4.496 | 3.33 / 2.99 | 0.06 / 0.07 | 0.10 |
+| Corner | Pad at 1.3 A (V) | Largest ripple, 10 ns / 1 ns rise (mV) |
+|---|---|---|
+| tt | 4.149 | 1.30 / 2.15 |
+| ss | 4.249 | 17.78 / 13.42 |
+| ff | 4.109 | 0.03 / 0.05 |
+| ff_rchigh | 4.082 | 0.44 / 0.50 |
+| ss_rclow | 4.296 | 0.35 / 0.74 |
 
-- The ripple is at most 6 mV, against under 1 mV before the limiter, and no corner rings. The DRV limiter now sets ML's gate at the top levels, and the ripple is its small-signal settling.
-- The pad voltage at 1.3 A is held at 4.75 V or less by a row of the project's own, so that the overshoot of a 1 ns edge stays under the specification's 6 V. With the 4.4 pF coupling the 1 ns overshoot at 1.3 A is 0.16 V at most (1.18 V before). The half-ML fault fails that row.
-- The driver's inner-node resistors leave charge on V13, VMID and V23 in every pulse, which only the diode string drains, so the taps stand a little high at the top levels. The 2 kV figures are not affected, because the 1.3 A level comes sixth.
+- The largest ripple is 17.8 mV at ss with a 10 ns rise, inside the 20 mV row, against at most 6 mV before the hold. At ss the hold engages at the lower levels and lets go within a pulse, which leaves a slow settling in the window. The other corners stay under 2.2 mV.
+- The pad voltage at 1.3 A is held at 4.75 V or less by a row of the project's own, so that the overshoot of a 1 ns edge stays under the specification's 6 V. ML's fourth row brought it down from 4.61 V (ff) to 4.30 V (ss_rclow).
+- Below about 0.2 A the hold keeps the clamp on harder once it has fired, so a higher level can leave the rail lower. The model is fitted only to the levels above the last such fall (9 of 10 at tt and ss_rclow).
 
 ## Model
 
@@ -316,18 +262,19 @@ The tlp bench drives ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A into a s
 - The standby current is I = A (T/300 K)^n exp(-Ea/kT), fitted to the macro's operating point at 0, 27, 55 and 85 C at the corner's own supply.
 - A supply ramp gives VRC a lag of RC dV/dt (RC from the detector cell), the driver's DC transfer at that lag gives DRV, plus the rail's coupling into DRV, and the clamp's DC table gives the current. The device voltage is not modelled. It comes from a line in ramp slope through the 10 us and 5 us transistor ramps of the macro at the same corner.
 
-The model bench (`model` in signoff/gomrail.toml, a command that lists the four cells) runs every block simulation at the corner being judged, through signoff's header and netlists, writes the parameters to `build/model/CORNER.json`, and runs a transistor HBM at 2 and 4 kV. `python3 -m gomrail.model sweep`, `ramp` and `leak` then run the long sweeps from those files. `gomrail/fits.py` holds the fits, `gomrail/tlp.py` the TLP measurement, `gomrail/parameters.py` the parameter files and `gomrail/model_bench.py` the bench. One model bench took about 212 s at tt.
+The model bench (`model` in signoff/gomrail.toml, a command that lists the four cells) runs every block simulation at the corner being judged, through signoff's header and netlists, writes the parameters to `build/model/CORNER.json`, and runs a transistor HBM at 2 and 4 kV. `python3 -m gomrail.model sweep`, `ramp` and `leak` then run the long sweeps from those files. `gomrail/fits.py` holds the fits, `gomrail/tlp.py` the TLP measurement, `gomrail/parameters.py` the parameter files and `gomrail/model_bench.py` the bench.
 
-| Corner | Model, 2 kV (V) | Transistors, 2 kV (V) | Error (%) | Model, 4 kV (V) | Transistors, 4 kV (V) | Error (%) |
-|---|---|---|---|---|---|---|
-| tt | 4.133 | 4.072 | 1.50 | 6.448 | 6.394 | 0.85 |
-| ss | 4.248 | 4.150 | 2.36 | 6.111 | 6.056 | 0.91 |
-| ff | 4.056 | 4.140 | 2.04 | 7.166 | 7.443 | 3.72 |
-| ss_rclow | 4.249 | 4.163 | 2.07 | 6.102 | 6.071 | 0.51 |
-| ff_rchigh | 4.040 | 4.103 | 1.53 | 7.139 | 7.324 | 2.53 |
+| Corner | Model, 2 kV (V) | Transistors, 2 kV (V) | Error (%) | TLP levels fitted |
+|---|---|---|---|---|
+| tt | 4.132 | 3.963 | 4.27 | 9 |
+| ss | 4.239 | 4.056 | 4.50 | 10 |
+| ff | 4.026 | 3.936 | 2.28 | 10 |
+| ff_rchigh | 3.977 | 3.917 | 1.52 | 10 |
+| ss_rclow | 4.282 | 4.072 | 5.14 | 9 |
 
-- At every corner and both levels the peak falls at the current crest. The locked row holds the 2 kV error within 10% at every corner in CI, and the project's row model_hbm_peak holds the model's own 2 kV peak at 4.6 V or less (4.25 V at ss_rclow), which the half-ML fault fails.
-- At ff and ff_rchigh the trigger fit puts ML's gate capacitance at its 100 pF bound, with 0.47 to 0.53 V rms error over the 1 ns pulse (0.08 to 0.16 V at the other corners), because the limiter and the 4.4 pF coupling hold DRV where the fit's single capacitance cannot follow. The peak still agrees within 2.04%, since the crest sets it.
+- At every corner the peak falls at the current crest. The locked row holds the 2 kV error within 10% at every corner (5.14% at ss_rclow), and the project's row model_hbm_peak holds the model's own 2 kV peak at 4.6 V or less (4.28 V at ss_rclow), which the half-ML fault fails (4.76 to 4.98 V).
+- At 4 kV the model agrees within 2.5 to 4.5%, the transistors reach 5.85 to 6.52 V and the largest gate voltage is 3.13 to 3.26 V. No row covers 4 kV.
+- The model leaves out the hold. On a ramp the hold's gate follows DRV, which stays far below the pull-down's threshold before ML draws 1 mA, and at the 2 kV crest the hold has not yet acted, so neither figure moves.
 - A level above the judged 2 kV whose model rail leaves the clamp table prints model_held_KVkv = 0 and no model figures for that level.
 - On revision 0341421, before the limiter, the model gave 9.74 V at 8 kV at ss and 13.78 V at tt, and at ff and ff_rchigh the rail passes the top of the clamp table (15 V) from 5.5 kV on, because the channels alone carry only about 3.6 A there even at 20 V, and the sweep says so rather than extrapolating.
 - The model leaves out snapback and self-heating, which the kit does not model, the tap charge that the stepped TLP leaves, and every device voltage but MU's and ML's drain-source under a ramp. The review table gives the run that bounds each.
@@ -340,14 +287,14 @@ Each drawn cell is one Magic script in `layout/` that places the kit's generator
 |---|---|---|---|
 | gomrail (macro) | 864.25 x 111.825 | 96,645 | 15,390 |
 | gomrail_bias | 586.33 x 110.75 | 64,936 | 9,263 |
-| gomrail_clamp | 104.25 x 55.95 | 5,833 | 3,495 |
+| gomrail_clamp | 104.25 x 62.15 | 6,479 | 3,797 |
 | gomrail_driver | 37.25 x 271.25 | 10,104 | 1,926 |
 | gomrail_detect | 70.05 x 66.75 | 4,676 | 274 |
 
-The areas and wiring are signoff's figures from the drawn configurations, and the sizes are the GDS bounding boxes. The driver, detector and macro rows are from `signoff run` of gomrail_driver, gomrail_detect and gomrail_macro after the hold was drawn, and the bias and clamp rows from the earlier run, whose cells did not change. Every cell and the macro are DRC clean and match their schematics. The macro is 6.4 times the kit clamp's 15,000 um2, and the ladder is two thirds of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver inside the first outline, and the hold then lengthened the driver by 99 um, which widened the macro by 95 um. Each drawn configuration also meets its own row on its extraction: 4.07 V HBM peak on the whole macro, 4.04 V on the driver and 1.22 us on-time on the detector from the hold's runs, and 4.14 V on the clamp (all at ss_rclow) and 0.514 mid-rail on the bias (ff_rchigh) from the earlier run. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The areas and wiring are signoff's figures from the drawn configurations, and the sizes are the GDS bounding boxes. They are from the sign-off run on revision b2dbe90. Every cell and the macro are DRC clean and match their schematics. The macro is 6.4 times the kit clamp's 15,000 um2, and the ladder is two thirds of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver inside the first outline, ML's fourth row made the clamp 6.2 um taller, and the hold lengthened the driver by 99 um, which widened the macro by 95 um. Each drawn configuration also meets its own row on its extraction: 4.07 V HBM peak on the whole macro, 4.05 V on the clamp, 4.04 V on the driver and 1.22 us on-time on the detector (all at ss_rclow), and 0.493 mid-rail on the bias (ss_rclow). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 - MU sits in an isolated p-well on VX over a deep n-well, which an n-well ring with n-taps ties to VDDH. ML has its own p-tap ring on VSS, and an outer p+ ring on VSS surrounds the clamp.
-- The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut. MU's fourth row of 200 fingers sits in the same isolated p-well.
+- The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut. MU's fourth row of 200 fingers sits in the same isolated p-well, and ML's four rows of 180 fingers in the substrate below VX's band.
 - The three pfets of the driver sit in separate n-wells tied to their own sources, and every MIM lies over bare field, which `make capm` checks because neither DRC deck that signoff runs codes capm.10.
 - The kit's nfet card has one body resistance network an instance, so one instance of 600 fingers overstated MU at the HBM peak by 0.22 V (failure log). The schematic and the merged extraction keep 10 fingers a device, and the merged clamp agrees with the finger-by-finger one within 3 mV at tt.
 - The bias is three rows of 16 stacked MIM pairs, one row for each kind, beside a column that holds the diode string, each pfet in its own n-well on its source, inside a VSS p-tap ring. The bands between the rows carry met3 and met4 of one tap and met5 of the next, so the rows join inside the array. V13, V23 and VMID leave the cell's top edge on met3.
