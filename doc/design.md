@@ -132,11 +132,11 @@ Each line was simulated with scratch decks made from signoff's run decks of revi
 | direct, 3.8 pF | NR1 | 404 kOhm | 101 kOhm | 5.61 | 1.857 | 1.31 | 5.8 mA, 2.235 V |
 | direct, 3.8 pF | NR1 | 404 kOhm | 67 kOhm | 5.61 | | 0.93 | 0.048 mA, 1.923 V |
 | direct, 3.8 pF | NR1 | 606 kOhm | 81 kOhm | 5.61 | 1.858 | 1.16 | 0.070 mA, 1.948 V |
-| **direct, 3.8 pF** | **NR1** | **808 kOhm** | **81 kOhm** | | | **1.24** | **0.070 mA, 1.938 V** |
+| **direct, 3.8 pF** | **NR1** | **808 kOhm** | **81 kOhm** | **5.61** | **1.873** | **1.24** | **0.070 mA, 1.939 V** |
 
 - A divider on the pull-down's drain relieves its upper device in the power-down but puts its resistance across the detector's, which shortens the on-time. The midpoint NR1 stands only half the detector diode's drop above the falling rail and adds nothing across the detector.
 - The longer bleeder on HG lengthens the hold, which carries the 7 V step as the detector's RC is cut for the 2 us ramp.
-- The final figures are from the sign-off run, below.
+- The last line is the sign-off run on revision b2dbe90, with the driver and detector drawn and extracted.
 
 ## Powered rail, supply noise and hot plug
 
@@ -194,7 +194,7 @@ The detector's RC is 81 kOhm times 2.9 pF, 0.23 us nominal. The project's own ro
 
 - Every 5 us and 2 us figure is the worse of pwell = 0 and 0.8 pF.
 - ML's drain-source voltage at the operating point sets the DC, 10 us and 5 us figures except at ff_rchigh, where MU's drain-source voltage at the end of the 5 us ramp sets it (1.864 V). MU's drain-source voltage at the end of the 2 us ramp sets that figure at ff_rchigh (1.939 V) and ff (1.890 V).
-- Over the power-down the largest figure is the gate-drain voltage of a driver pfet (1.873 V at ff_rchigh). The hold's devices stay at 1.82 V or less there.
+- Over the power-down the largest figure is the gate-drain voltage of the hold's lower device (1.873 V at ff_rchigh), whose gate the reset diode catches below VSS while NH follows VMID down. The upper device holds 1.82 V at most there.
 - The model's ramp sweep gives 2.11 us as the shortest tolerated ramp at ff_rchigh, a little longer than the transistors' 2 us, and 0.75 to 1.19 us at the other corners (datasheet).
 - Three sigma over ten mismatch samples gives 1.862 V (ff), and the crossings 1.859 V at most (sf). Every 1.90 V row is met, with at least 36 mV to spare.
 
