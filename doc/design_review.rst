@@ -170,8 +170,8 @@ The plan was reviewed before design work by reading it against the specification
    * - F4
      - The shortest supply ramp tolerated is 4 us at ff_rchigh, against 2 us at tt and 1 us at ss_rclow.
      - minor
-     - None. The 4.4 pF coupling adds DRV lift on a ramp, which the 25 kOhm bleeder holds.
-     - The project's rows ramp5_stress (1.948 V at ss_rclow) and ramp5_clamp_current (18 uA at ff_rchigh). No ramp sweep was run on this revision.
+     - None at first. The hold, the 12.6 kOhm bleeder and the 81 kOhm detector later brought the shortest ramp to 2 us at every corner (H4).
+     - The project's rows ramp5_stress (1.864 V at ff_rchigh), ramp5_clamp_current (17 uA at ff_rchigh), ramp2_stress and ramp2_clamp_current (H4).
    * - G1
      - A limiter that lifts the rail's 2 kV peak towards 5 V leaves the I/O pad's up diode no room under 6 V.
      - serious

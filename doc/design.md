@@ -43,7 +43,7 @@ The circuit has four parts:
 
 - **DRV limiter.** One pfet_01v8 of 80 um (four 20 um fingers, L = 0.15 um) from DRV to VSS, with its gate on V13 and its n-well on DRV. It conducts once DRV passes V13 by a threshold, so the limit follows the rail through the ladder, 1.7 to 2.6 V at the 2 kV crest. At DC and through the ramp DRV sits below V13 and the device is off. A stack of diode-connected pfets did not hold (failure log): a stack that starts conducting late at ss and 0 C is too soft at the crest current.
 - **P1 limiter.** Two diode-connected pfet_01v8 of 20 um in series from VDDH to VRC, in the detector, each in its own n-well on its source. They charge the detector capacitor only while P1's source-gate voltage is above about 2 V, and the ramp's 0.3 V lag leaves them far below threshold.
-- **Faster trigger.** The VDDH to DRV coupling grows from 0.6 to 4.4 pF (the 17 x 17 um MIM and a stacked pair of 30 x 30 um cap_mim_m3_1 and cap_mim_m3_2). On the powered rail VRC starts at the supply, so P1 sees only the excursion above it, and the coupling alone starts ML in the turn-on spike. The bleeder's two 101 kOhm segments are put in parallel (25 kOhm), so the coupling current on a 5 us ramp lifts DRV by about 80 mV instead of 0.3 V.
+- **Faster trigger.** The VDDH to DRV coupling grows from 0.6 to 4.4 pF (the 17 x 17 um MIM and a stacked pair of 30 x 30 um cap_mim_m3_1 and cap_mim_m3_2). On the powered rail VRC starts at the supply, so P1 sees only the excursion above it, and the coupling alone starts ML in the turn-on spike. The bleeder's two 50.5 kOhm segments are put in parallel (25 kOhm, later 12.6 kOhm with four), so the coupling current on a 5 us ramp lifts DRV by about 80 mV instead of 0.3 V.
 - **Strength won back.** MU grows from 3000 to 4000 um (a fourth row of 200 fingers). ML's lower gate voltage raises VX, which costs MU gate drive, and MU sets the voltage at the crest. ML kept 3000 um then, because a wider ML pulled VX and VMID down during the ramp. With the bleeder cut to 12.6 kOhm it later grew to 3600 um (failure log).
 
 ### Choosing the level
