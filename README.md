@@ -101,7 +101,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | `make pex` | merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
 | `make pictures` | `doc/CELL.png` for each drawn cell and the macro, with KLayout's Python module (`$PYTHON_EXE`) |
-| `make datasheet` | the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
+| `make datasheet` | the hotplug bench at every corner, the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
 
 The bench targets build the merged extractions first. Every step rebuilds only what is older than its sources, as the table below gives them, so a second `make hbm` extracts nothing. The macro's GDS also depends on the four leaf GDS, and its extraction on the four leaf schematics, which its own schematic includes. A planted fault patches a schematic and a layout script in a copy of the project, so its `make pex` rebuilds that cell and the macro, and a copy without `build/` rebuilds everything.
 
