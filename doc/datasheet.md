@@ -1,6 +1,6 @@
 # Gomrail datasheet
 
-This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision b2dbe90; change the generator, not this file.
+This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision d7714e3; change the generator, not this file.
 
 Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
@@ -71,7 +71,7 @@ Every row of the specification and of the project, worst over its corners, from 
 | Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C, within the budget that leaves room for the I/O pad's up diode (hbm_peak_pad_budget) | at most 4.6 | 4.2622 | V | ss_rclow temp=85 | extracted layout | met |
 | Peak rail voltage over 1 us, 2 kV HBM into the rail held at the corner's supply through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_hbm_peak) | at most 6 | 5.6137 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
 | Largest gate oxide voltage of every MOS over 1 us, 2 kV HBM into the rail held through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_gate_stress) | at most 3 | 2.7977 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
-| Time from the 2 kV HBM into the rail held through 10 Ohm and 10 nH to the rail current's last fall below 10 uA, in a 6 us run that a clamp still on at its end voids, every corner at 0 and 85 C (powered_release) | at most 5 | 4.1817 | us | ss powered=1 release=1 temp=85 | extracted layout | met |
+| Time from the 2 kV HBM into the rail held through 10 Ohm and 10 nH to the rail current's last fall below 10 uA, in a 6 us run, where a clamp still on at its end is given the run's length, every corner at 0 and 85 C (powered_release) | at most 5 | 4.1817 | us | ss powered=1 release=1 temp=85 | extracted layout | met |
 | Largest DRV over 10 us of a 3.0 to 3.6 V square supply at 50 MHz with 1 ns edges through 1 Ohm, every corner: the clamp's gate stays off (noise_drv) | at most 0.5 | 0.37442 | V | ss | extracted layout | met |
 | Average rail current over the last 50 cycles of the 10 us square supply, every corner: supply noise does not turn the clamp on (noise_rail_current) | at most 10 | 3.7574 | uA | ff_rchigh | extracted layout | met |
 | Largest device voltage at DC and through the 10 us supply ramp, every corner, with 80 mV of margin (stress_margin) | at most 1.9 | 1.8516 | V | ff | extracted layout | met |
