@@ -11,7 +11,8 @@ JOBS ?=
 
 DRAWN := gomrail_clamp gomrail_detect gomrail_driver gomrail_bias
 MACRO := gomrail
-CELLS := $(DRAWN) $(MACRO)
+PAD := gomrail_pad
+CELLS := $(DRAWN) $(MACRO) $(PAD)
 # Magic's kit startup file falls back to a folder under HOME when PDK_ROOT is not in its environment.
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -79,7 +80,7 @@ build/layout/%.gds: layout/%.tcl | $(CHECK)
 # EXTRACTION
 # The match runs inside signoff extract, which writes build/extracted/CELL.spice.
 lvs: $(CELLS:%=build/extracted/%.spice)
-	@$(PYTHON) -m gomrail.lvs $(foreach cell,$(DRAWN),build/signoff/$(cell).extract.$(cell)) \
+	@$(PYTHON) -m gomrail.lvs $(foreach cell,$(DRAWN) $(PAD),build/signoff/$(cell).extract.$(cell)) \
 		build/signoff/$(MACRO)_macro.extract.$(MACRO)
 
 build/extracted/%.spice: build/layout/%.gds cells/%.spice
@@ -97,10 +98,10 @@ build/pex/%.spice: build/extracted/%.spice gomrail/extracted.py
 
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout
-	$(PYTHON) -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
+	$(PYTHON) -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds build/layout/$(PAD).gds
 
 pictures: layout
-	$(PYTHON_EXE) doc/pictures.py $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds
+	$(PYTHON_EXE) doc/pictures.py $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds build/layout/$(PAD).gds
 
 # TESTS
 test: unit capm signoff

@@ -7,7 +7,7 @@ from collections import Counter
 from gomrail import MeasureError
 from gomrail.netlist import KIT_MOS, _join
 
-KIT_PD2NW = "sky130_fd_pr__diode_pd2nw_05v5"
+KIT_DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # The kit's MOS cards carry one body resistance network an instance, so an instance of
@@ -83,7 +83,7 @@ def merge_fingers(text, path="netlist"):
                     raise MeasureError(f"{where}: a MOS needs four nets, not {len(nets)}")
                 _add_finger(groups, order, name, nets, model, parameters, where)
                 continue
-            if model.lower() == KIT_PD2NW and "rs_int" not in parameters:
+            if model.lower() in KIT_DIODES and "rs_int" not in parameters:
                 line += " rs_int=0"
         out.append(line)
     if inside:

@@ -61,6 +61,14 @@ def test_detector_diode_gets_rs_int_zero_once(cases):
     assert merged["X1"][2]["rs_int"] == "5"
 
 
+def test_pad_diodes_get_rs_int_zero(cases):
+    merged = devices(merge_fingers((cases / "extracted_diode.spice").read_text()))
+    assert merged["X2"][2]["rs_int"] == "0"
+    assert merged["X2"][2]["area"] == "36"
+    assert merged["X3"][2]["rs_int"] == "0"
+    assert "rs_int" not in merged["X4"][2]
+
+
 # ORDER OF THE FINGERS
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (1, 0, 2), (1, 2, 0), (2, 1, 0)])

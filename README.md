@@ -29,6 +29,7 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 | gomrail_driver | VDDH VRC NR1 V23 VMID V13 DRV VSS | P1, P2, P3 (200, 2000, 1200 um at L = 0.25 um) in series from VDDH to DRV, gates on VRC, V23 and V13, N1 and N2 tied to V23 and V13 through 101 kOhm, a 12.6 kOhm bleeder on DRV, 4.4 pF from VDDH to DRV, an 80 um pfet_01v8 from DRV to VSS with its gate on V13 that limits ML's gate, and the hold: two nfet_01v8 (8/0.25 um) from NR1 to VSS, the upper gated by VMID, the lower by HG, which follows DRV through 3.8 pF and decays through 808 kOhm |
 | gomrail_clamp | VDDH VMID DRV VSS | MU (4000 um, isolated p-well on VX, deep n-well on VDDH) over ML (3600 um), and 101 kOhm from VX to VMID that keeps VX at the mid-rail through the ramp |
 | gomrail | VDDH VSS | the four cells above, drawn as one top cell |
+| gomrail_pad | PAD VDDH VSS | the I/O-pad diode pair, one a pad and apart from the macro: DUP (39 p+ stripes of 0.85 x 40 um in an n-well) from PAD to VDDH and DDN (52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, in their guard rings with a VDDH n-well bar between them |
 
 ## Results
 
@@ -96,11 +97,11 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 | Target | Does |
 |---|---|
-| `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells and then the macro |
+| `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells, the macro and the pad cell |
 | `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice`, then a line a cell with netgen's verdict, which fails when a cell did not match or its verdict cannot be read |
 | `make pex` | merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
-| `make pictures` | `doc/CELL.png` for each drawn cell and the macro, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make pictures` | `doc/CELL.png` for each drawn cell, the macro and the pad cell, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make datasheet` | the hotplug bench at every corner, the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
 
 The bench targets build the merged extractions first. Every step rebuilds only what is older than its sources, as the table below gives them, so a second `make hbm` extracts nothing. The macro's GDS also depends on the four leaf GDS, and its extraction on the four leaf schematics, which its own schematic includes. A planted fault patches a schematic and a layout script in a copy of the project, so its `make pex` rebuilds that cell and the macro, and a copy without `build/` rebuilds everything.
@@ -167,7 +168,7 @@ The powered HBM's supply network stands for a board regulator behind package, bo
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell, the macro, and `ladder.py`, which types out the MIM ladder in gomrail_bias |
 | benches/ | ngspice decks |
-| gomrail/ | the model's equations and sweeps (`model/`, whose `__main__.py` adds the bench to its command line), its bench, fits, parameter files and block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the match verdicts, the finger merge of extracted netlists, the MIM check and the datasheet writer |
+| gomrail/ | the model's equations and sweeps (`model/`, whose `__main__.py` adds the bench to its command line), its bench, fits, parameter files and block decks, the stress, on-time and TLP measurements, the raw-file and netlist readers, the make argument check, the match verdicts, the finger merge of extracted netlists, the MIM check, the pad diodes' resistance estimate (`padres.py`) and the datasheet writer |
 | layout/ | one Magic script a drawn cell |
 | signoff/ | the locked limits, one configuration each for the macro's rows, the crossings and each block, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |

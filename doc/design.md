@@ -279,9 +279,72 @@ The model bench (`model` in signoff/gomrail.toml, a command that lists the four 
 - On revision 0341421, before the limiter, the model gave 9.74 V at 8 kV at ss and 13.78 V at tt, and at ff and ff_rchigh the rail passes the top of the clamp table (15 V) from 5.5 kV on, because the channels alone carry only about 3.6 A there even at 20 V, and the sweep says so rather than extrapolating.
 - The model leaves out snapback and self-heating, which the kit does not model, the tap charge that the stepped TLP leaves, and every device voltage but MU's and ML's drain-source under a ramp. The review table gives the run that bounds each.
 
+## I/O-pad diode pair
+
+gomrail_pad holds the up diode DUP (sky130_fd_pr__diode_pd2nw_05v5, PAD to VDDH) and the down diode DDN (sky130_fd_pr__diode_pw2nd_05v5, VSS to PAD). Each pad of the rail holds one, and the rail's own gomrail carries the current of PS and ND.
+
+| Port | Net | Pin |
+|---|---|---|
+| PAD | DUP's p+ stripes and DDN's n+ stripes | met4, the left bus, 109 um long |
+| VDDH | DUP's n+ bars and n-well, the latch-up bar | met4, the upper right bus, 48 um long |
+| VSS | DDN's p+ bars and ring, DUP's p+ guard ring | met4, the lower right bus, 60 um long |
+
+The cell is 79.77 x 109 um (8,695 um2), as wide as an 80 um pad, so it fits beside one inside the 80 x 200 um outline of the kit's GPIO pad cell. With the 0.3 V margin chosen below it cannot fit 80 x 80 um, because DDN alone takes about 68 x 59 um.
+
+- Both diodes are the kit's generators tiled with shared rings (`doverlap 1`), so every stripe has a tap bar of the other terminal 0.34 um away on each side. DDN has 52 n+ stripes of 0.45 x 58 um in the substrate, with its p+ bars and ring on VSS. DUP has 39 p+ stripes of 0.85 x 40 um in an n-well whose n+ bars and ring are on VDDH, and a p+ guard ring on VSS outside the well.
+- An n-well bar with an n+ tap on VDDH lies between the two diodes, 2 um from DDN's ring and 1.3 um from DUP's guard ring. It collects the electrons that DDN injects during NS before they reach DUP's well.
+- Every stripe and bar is contacted along its whole length (licon, li, mcon and met1). The generators leave the bars on li, so the script paints their mcon and met1. DUP's stripes are 0.85 um wide to hold two licon columns, because its p+ contacts are 585 Ohm each.
+- Straps of met2, met3 and met4, 4 um wide with 0.6 um gaps, cross the stripes and alternate between PAD and the other net. A strap takes its own net's stripes or bars on via1 and joins met4 on via3 along its lower 1.6 um, and joins met3 on via2 along the rest. PAD's straps run to the left bus and the others to the right buses, each bus 5 um of met2, met3 and met4. The chip's wiring must land along the buses.
+- Where the straps meet a bus, DDN's six straps of each net give 24 um of each metal and DUP's four give 16 um. At 1.3 A that is 18 mA per um of metal on DDN and 27 mA per um on DUP, which is above the 20 mA per um that sized the clamp's straps.
+- The script paints over a flat copy of the generated cells, because the tiled generators give their cells a boundary layer far off the device that would set the outline.
+
+### On-resistance
+
+In ngspice the kit's cards divide rs_int by the area in um2, with rs_int in picoohms, so the cards have no series resistance to speak of. An operating point at tt and 27 C with 1.3 A into 100 um2 and 220 um of perimeter gives 1.060 V on pd2nw and 0.975 V on pw2nd, with the default rs_int and with rs_int=0 alike. The schematic and the merged extraction write rs_int=0 on both diodes (`make pex` restores it), and `python -m gomrail.padres` estimates the on-resistance from the drawn stripes, reading the `set` lines of layout/gomrail_pad.tcl. Its sheet and contact resistances are those of the extraction section of the kit's Magic technology file.
+
+| Term (mOhm) | DDN | DUP | Arithmetic |
+|---|---|---|---|
+| Well or substrate | 248.0 | 103.5 | Rsh x 0.34 um / (2 N L), two edges of every stripe, 4400 and 950 Ohm/sq |
+| Stripe diffusion | 2.8 | 16.1 | Rsh x (w - columns x 0.17 um) / 2 / (2 N L), 120 and 197 Ohm/sq |
+| Stripe licon | 20.9 | 64.1 | 185 or 585 Ohm / (N x columns x L / 0.34 um) |
+| Bar licon | 64.9 | 39.5 | 585 or 185 Ohm / ((N + 1) x L / 0.34 um) |
+| li | 1.8 | 2.7 | 12.8 Ohm/sq over half a contact pitch, every contact in parallel |
+| mcon | 2.1 | 3.0 | 9.3 Ohm a cut, stripes and bars |
+| met1 | 2.1 | 3.4 | 0.125 Ohm/sq x 9.2 um / 12 between via bands, fed from both ends |
+| via1 | 7.1 | 10.6 | 4.5 Ohm a cut, the cuts that fit each via band |
+| Straps | 43.5 | 64.2 | met2, met3 and met4 in parallel (0.020 Ohm/sq) over a third of the strap's length, both nets, with via2 and via3 at 3.41 Ohm a cut |
+| Buses | 1.6 | 2.4 | across half of each 5 um bus |
+| Total | 394.9 | 309.5 | |
+
+N is the stripe count, L the stripe length and w the stripe width. The substrate's sheet resistance is 4.6 times the n-well's, so DDN carries 52 stripes against DUP's 39 and still has the larger resistance. The estimate takes the current from each stripe's edge under the trench to the next bar. It leaves out the spreading below the stripes, the rings' top and bottom sides and the crowding at the strap ends.
+
+### Capacitance and sizing
+
+The junction capacitance at 1.65 V reverse bias uses the cards' cj, mj, pb, cjsw, mjsw and php at tt, on the area and perimeter as the extraction reports them. DDN (1357.2 um2, 6078.8 um) gives 1.31 pF and DUP (1326 um2, 3186.3 um) 0.86 pF.
+
+ND, not NS, sizes DDN. PS is estimated as the rail's 4.26 V (the worst unpowered 2 kV peak, ss_rclow at 85 C, hbm bench of the sign-off run on b2dbe90), plus DUP's junction drop at 1.3 A from the card with rs_int=0, plus 1.3 A times the estimated resistance. The drop is the larger of 0 and 85 C, which is the one at 0 C. ND is the same with DDN. The table keeps the drawn stripe lengths and scales both stripe counts. It is an estimate, not a simulation of the pad, and it leaves out the wiring outside the cell.
+
+Generated by `python -m gomrail.padres --table`:
+
+| DDN stripes | DDN (Ohm) | ND (V) | DDN (fF) | DUP stripes | DUP (Ohm) | PS (V) | DUP (fF) | Pad (pF) |
+|---|---|---|---|---|---|---|---|---|
+| 52 | 0.395 | 5.68 | 1307 | 39 | 0.310 | 5.68 | 859 | 2.17 |
+| 39 | 0.503 | 5.83 | 980 | 29 | 0.381 | 5.79 | 639 | 1.62 |
+| 26 | 0.727 | 6.13 | 654 | 20 | 0.517 | 5.98 | 441 | 1.09 |
+| 13 | 1.412 | 7.05 | 327 | 10 | 0.975 | 6.59 | 220 | 0.55 |
+| 10 | 1.821 | 7.59 | 251 | 8 | 1.206 | 6.90 | 176 | 0.43 |
+
+- We chose 52 DDN stripes and 39 DUP stripes, which hold ND and PS at 5.68 V by estimate, 0.32 V under the 6 V limit. By the same arithmetic NS is 1.42 V and PD 1.43 V (0.909 and 1.023 V of junction at 0 C).
+- The junctions alone then hold 2.17 pF, and the extraction (`make pex`) adds 0.76 pF of wiring from PAD to VDDH and 1.38 pF from PAD to VSS. On an earlier cut with 62 and 46 um stripes, doubling the strap gaps to 1.2 um removed only 5% of its wiring capacitance.
+- The junctions alone come under 0.5 pF only below 13 DDN and 10 DUP stripes (0.55 pF). At 10 and 8 stripes they hold 0.43 pF, where ND is 7.59 V and PS 6.90 V by estimate. With these sizes the capacitance row cannot be met.
+
+What was run: `python -m gomrail.padres` and `--table` (one ngspice operating point at tt for each temperature, for the junction drops), `make layout`, `make pex`, `make lvs` (gomrail_pad matched) and `signoff run signoff/gomrail_pad.toml --only drc,lvs`, which passed DRC and LVS. The pad benches were not run on this cell.
+
+![gomrail_pad](gomrail_pad.png)
+
 ## Layout and extraction
 
-Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode.
+Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode and on the two pad diodes.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|

@@ -242,3 +242,10 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Seen.** The first `.ci/run` on revision 23cfc9d stopped at the faults check of gomrail: the half-ML patch no longer applied to the clamp's schematic and layout script.
 - **Cause.** The patches were regenerated for ML's fourth row in a separate worktree and never carried over, so the project still held the patches for three rows of 200 fingers.
 - **Fix.** Both clamp patches were regenerated against the 3600 um ML and checked with `patch --dry-run`. Half of ML (360 fingers) lifts the model's 2 kV peak to 4.76 V at tt and 4.82 V at ss_rclow, against the 4.6 V row.
+
+## Pad diodes drawn from tiled generators
+
+- **Seen.** The first gomrail_pad GDS had an outline of 107 x 172 um around an 80 x 119 um drawing. Once that was mended, signoff's DRC reported met1.4 and met1.5 (m1 around mcon) 2 and 324 times in Magic and 8 and 81 times in KLayout, at the ends of the bar contacts and on the latch-up bar.
+- **Cause.** The diode generators tiled with `nx` and `doverlap 1` give their cells a boundary shape (235/4) far off the device. Magic cuts mcon up to the edge of a painted mcon area, so met1 drawn to the same edge has no enclosure.
+- **Fix.** The diodes are placed in a parts cell and the wiring is painted over a flat copy, as in the detector, which leaves the boundary behind. Every mcon area of the script is painted with met1 grown by 0.06 um around it.
+
