@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := hbm leak wake step devices noise hotplug
+BENCHES := hbm leak wake step devices noise hotplug pad padcap padleak padmodel
 
 CORNER ?= tt
 SAMPLES ?= 0
@@ -7,6 +7,11 @@ TEMP ?=
 VDD ?=
 KV ?=
 RAMP ?=
+PADPATH ?=
+EST ?=
+PADS ?=
+VPAD ?=
+BIAS ?=
 JOBS ?=
 
 DRAWN := gomrail_clamp gomrail_detect gomrail_driver gomrail_bias
@@ -16,7 +21,8 @@ CELLS := $(DRAWN) $(MACRO)
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-ARGUMENTS := --samples "$(SAMPLES)" --temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)" --jobs "$(JOBS)"
+ARGUMENTS := --samples "$(SAMPLES)" --temp "$(TEMP)" --vdd "$(VDD)" --kv "$(KV)" --ramp "$(RAMP)" --jobs "$(JOBS)" \
+	--path "$(PADPATH)" --est "$(EST)" --pads "$(PADS)" --vpad "$(VPAD)" --bias "$(BIAS)"
 
 # PYTHON ENVIRONMENT
 # Every recipe runs the environment that .ci/install makes in .venv, and signoff's post

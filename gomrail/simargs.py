@@ -18,6 +18,9 @@ LIMITS = ROOT / "signoff" / "gomrail.limits.toml"
 CONFIGS = (CONFIG, "signoff/gomrail_crossings.toml", "signoff/extra/crossings_more.toml")
 RESULTS = ROOT / "build" / "signoff"
 BENCHES = ("hbm", "leak", "wake", "step", "devices", "noise", "hotplug", "model")
+# The I/O pad's benches run only through its own configuration.
+PAD_CONFIG = "signoff/gomrail_pad.toml"
+PAD_BENCHES = ("pad", "padcap", "padleak", "padmodel")
 
 # ACCEPTED RANGES
 # name: lowest, highest, whether the lowest itself is accepted, unit
@@ -26,7 +29,14 @@ RANGES = {
     "vdd": (3.0, 3.6, True, "V"),  # the specification's supply range
     "kv": (0.0, 4.0, False, "kV"),  # 5 kV stops with 'timestep too small' at ff_rchigh
     "ramp": (0.0, math.inf, False, "s"),
+    "path": (1.0, 4.0, True, ""),  # PS, NS, PD, ND
+    "est": (0.0, 1.0, True, ""),
+    "pads": (1.0, 2.0, True, ""),
+    "vpad": (0.0, 3.6, True, "V"),
+    "bias": (0.0, 2.0, True, ""),
 }
+WHOLE = ("path", "est", "pads", "bias")
+VARIABLES = {"path": "PADPATH"}  # make's own PATH is the search path
 
 
 class ArgumentError(Exception):
@@ -82,30 +92,40 @@ def config_of_corners(corner):
 def accepted(name):
     low, high, low_included, unit = RANGES[name]
     if math.isinf(high):
-        return f"above {low:g} {unit}"
+        return f"above {low:g} {unit}".rstrip()
     if low_included:
-        return f"{low:g} to {high:g} {unit}"
-    return f"above {low:g} and at most {high:g} {unit}"
+        return f"{low:g} to {high:g} {unit}".rstrip()
+    return f"above {low:g} and at most {high:g} {unit}".rstrip()
 
 
 def check_value(name, value):
     low, high, low_included, _ = RANGES[name]
+    variable = VARIABLES.get(name, name.upper())
     for part in value.split(","):
         number = spice_number(part)
         if number is None:
-            raise ArgumentError(f"{name.upper()}={value!r} is not a number")
+            raise ArgumentError(f"{variable}={value!r} is not a number")
         if not (low <= number if low_included else low < number) or number > high:
-            raise ArgumentError(f"{name.upper()}={part} is outside the accepted range, {accepted(name)}")
+            raise ArgumentError(f"{variable}={part} is outside the accepted range, {accepted(name)}")
+        if name in WHOLE and number != int(number):
+            raise ArgumentError(f"{variable}={part} is not a whole number, expected {accepted(name)}")
 
 
 def command(bench, corner="", samples="0", jobs="", **values):
     """The signoff command for one bench, or ArgumentError naming the bad value."""
-    if bench not in BENCHES:
-        raise ArgumentError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
+    if bench not in BENCHES + PAD_BENCHES:
+        raise ArgumentError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES + PAD_BENCHES)}")
     # The model bench fits every corner unless one is named.
     if not corner:
         corner = ",".join(corners()) if bench == "model" else "tt"
-    config, benches = config_of_corners(corner)
+    if bench in PAD_BENCHES:
+        config = PAD_CONFIG
+        names, benches = read_config(config)
+        unknown = [name for name in corner.split(",") if name not in names]
+        if unknown:
+            raise ArgumentError(f"unknown corner {unknown[0]!r} for {bench}, expected one of {', '.join(names)}")
+    else:
+        config, benches = config_of_corners(corner)
     if bench not in benches:
         raise ArgumentError(f"{config}, which holds {corner}, has no bench {bench}")
     if not re.fullmatch(r"\d+", samples):

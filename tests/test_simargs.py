@@ -200,3 +200,29 @@ def test_failed_run_replaces_an_older_failure(last_run):
     simargs.run_keeping(fake_signoff(last_run, 2), last_run)
     assert (last_run / "run.log").read_text() == "good run"
     assert (last_run.with_name("gomrail.sim.hbm.failed") / "run.log").read_text() == "new run"
+
+
+# PAD BENCHES
+
+def test_pad_bench_runs_through_the_pad_configuration():
+    words = simargs.command("pad", "ss_rclow", temp="85", path="4", est="1")
+    assert words[2:4] == ["signoff/gomrail_pad.toml", "pad"]
+    assert words[words.index("--out") + 1] == "build/signoff/gomrail_pad.sim.pad"
+    assert words[-6:] == ["--at", "temp=85", "--at", "path=4", "--at", "est=1"]
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("path", "2.5", "PADPATH=2.5 is not a whole number"),
+    ("path", "0", "PADPATH=0 is outside"),
+    ("est", "2", "EST=2 is outside"),
+    ("vpad", "3.7", "VPAD=3.7 is outside"),
+    ("bias", "x", "BIAS='x' is not a number"),
+])
+def test_pad_values_refused(name, value, message):
+    with pytest.raises(simargs.ArgumentError, match=message):
+        simargs.command("pad", "tt", **{name: value})
+
+
+def test_pad_bench_at_a_crossing_fails():
+    with pytest.raises(simargs.ArgumentError, match="unknown corner 'fs_cold' for padleak"):
+        simargs.command("padleak", "fs_cold")

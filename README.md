@@ -140,6 +140,10 @@ The datasheet's Integration section gives the pin and outline coordinates, read 
 | `make devices` | nfet_01v8 and pfet_01v8 at W/L = 5/0.15 | threshold, off and saturation currents |
 | `signoff sim signoff/gomrail.toml tlp` | ten 100 ns pulses from a 50 Ohm line, 0.1 to 2.6 A, through the 0.5 Ohm bus into the unpowered rail, 10 ns rise (`--at rise=1n` for 1 ns) | tlp.v_1p3a_v, ring_max_mv, overshoot_max_v, and each level's voltage, current, overshoot and ripple |
 | `make model` | the model bench at every corner, or at CORNER when it is given: block runs at the corner, the fit, transistor HBM at 2 and 4 kV, and the parameters in `build/model/CORNER.json` | model.hbm_error_pct, model and transistor peaks, transistor_gate_stress_v and transistor_gate_stress_4kv_v, fit figures |
+| `make pad PADPATH=1` | 2 kV HBM from an I/O pad through gomrail_pad, the bus and the macro, PADPATH 1 to 4 for PS, NS, PD and ND, the other rail floating, EST=0 for the kit's diode cards without the series resistance estimate, PADS=2 for pad to pad | pad.peak_v, peak_current_a, gate_stress_v |
+| `make padcap VPAD=1.65` | AC at 1 MHz on gomrail_pad with its wiring, VDDH at the supply | padcap.cap_pf |
+| `make padleak BIAS=0` | DC pad current, BIAS 0, 1 or 2 for the pad at 0 V, at VDDH, or at 3.3 V over a 3.0 V VDDH | padleak.leak_na |
+| `make padmodel` | the pad model bench: DC sweeps of DUP and DDN to 1.5 A, the rail's stepped TLP, the PS and ND model, and the transistor PS run | padmodel.ps_error_pct, model and transistor peaks |
 
 Each target runs `signoff sim` on one bench. The variables below pass through, for example `make hbm KV=2 CORNER=ss TEMP=85` or `make wake RAMP=10u`, and TEMP, VDD, KV and RAMP take a SPICE number or a list with commas (`VDD=3.0,3.6`).
 
@@ -152,6 +156,8 @@ Each target runs `signoff sim` on one bench. The variables below pass through, f
 | RAMP | above 0 s | each row's own, else the deck's 10 us |
 | SAMPLES | a whole number | 0 |
 | JOBS | signoff's `-j`, a whole number above 0, also for `make signoff`, `make test` and `make datasheet` | signoff's own |
+| PADPATH, EST, PADS, BIAS | whole numbers, 1 to 4, 0 or 1, 1 or 2, 0 to 2 | each row's own |
+| VPAD | 0 to 3.6 V | each row's own |
 
 A crossing corner runs through the configuration that holds it: ff_hot_lowv, ss_hot_lowv and sf_hot through `signoff/gomrail_crossings.toml` (hbm and wake), and fs_cold, tt_cold_lowv, tt_cold_highv, tt_hot_lowv and tt_hot_highv through `signoff/extra/crossings_more.toml` (hbm, wake and leak). A bench that the configuration lacks, or a list whose corners sit in two configurations, is refused.
 
