@@ -96,11 +96,16 @@ build/extracted/%.spice: build/layout/%.gds cells/%.spice
 build/extracted/$(MACRO).spice: build/layout/$(MACRO).gds cells/$(MACRO).spice $(DRAWN:%=cells/%.spice)
 	signoff extract -D pex= signoff/$(MACRO)_macro.toml $(MACRO)
 
-pex: $(CELLS:%=build/pex/%.spice)
+pex: $(CELLS:%=build/pex/%.spice) build/pex/$(PAD).series.spice
 
-build/pex/%.spice: build/extracted/%.spice gomrail/extracted.py
+# The pad benches take each diode's series resistance from its drawn stripes.
+build/pex/$(PAD).series.spice: layout/$(PAD).tcl gomrail/padres.py
 	@mkdir -p build/pex
-	$(PYTHON) -m gomrail.extracted $< -o $@
+	$(PYTHON) -m gomrail.padres --spice $@
+
+build/pex/%.spice: build/extracted/%.spice cells/%.spice gomrail/extracted.py
+	@mkdir -p build/pex
+	$(PYTHON) -m gomrail.extracted $< --schematic cells/$*.spice -o $@
 
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout

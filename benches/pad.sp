@@ -14,9 +14,9 @@
 
 * DIODE SERIES RESISTANCE
 * Each diode of gomrail_pad reaches only its own pin, so r_dup and r_ddn are exactly
-* the diodes' series resistance. The values hold until the cell's estimate from its
-* drawn stripes replaces them. est=0 runs the kit's cards as they are.
-.param r_dup=0.35 r_ddn=0.45
+* the diodes' series resistance. make pex writes them from the drawn stripes
+* (gomrail.padres). est=0 runs the kit's cards as they are.
+.include build/pex/gomrail_pad.series.spice
 
 * WIRING
 * Pad to the cell's PAD pin and each pin to its rail bus: a met3 strap 20 um long and
@@ -71,12 +71,14 @@ rreturn_vddh bus 0 {r_return_vddh}
 .control
 set num_threads=1
 
-* The pw2nd card's sidewall charge breaks at its forward knee (fcs times php, 0.1 V),
-* and a negative discharge stops there with 'Timestep too small' at any reltol under
-* 1e-2. fcs=0.9 keeps the depletion form to 0.18 V. In a 5 ns run of DDN alone the
-* pad reached -1.16456 V with it and -1.16457 V with no sidewall capacitance at all.
-altermod xpad.xddn:ndiode fcs=0.9
-altermod xpad_b.xddn:ndiode fcs=0.9
+* ngspice 45 writes a junction's sidewall charge above fcs*php with the bottom
+* junction's F1, so the pw2nd card (php 0.2 V against pb 0.729 V) steps its charge
+* by a third of cjsw times a volt at 0.1 V forward, and a discharge that forward-
+* biases DDN stops there with 'Timestep too small'. DDN's sidewall capacitance
+* (0.22 pF at 0 V) is left out of these runs; padcap keeps it.
+altermod xpad.xddn:ndiode cjsw=0
+altermod xpad_b.xddn:ndiode cjsw=0
+
 run
 write pad_tran.raw
 

@@ -9,6 +9,7 @@ from gomrail.netlist import KIT_MOS, _join
 
 KIT_DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+DIODE_SUMMED = ("area", "perim", "pj")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # The kit's MOS cards carry one body resistance network an instance, so an instance of
 # hundreds of fingers sends all their impact-ionisation current through it. At Vds = 3.2 V
@@ -44,7 +45,7 @@ def split_instance(text, where):
 
 # MERGING
 
-def merge_fingers(text, path="netlist"):
+def merge_fingers(text, path="netlist", names=None):
     """The netlist with every set of parallel kit MOS fingers written as one device.
 
     Fingers are parallel when they share model, gate, bulk, length and the pair of
@@ -52,7 +53,9 @@ def merge_fingers(text, path="netlist"):
     most of its fingers have, the sum of their widths and junctions, and nf equal to
     the number of fingers, with the junctions of reversed fingers moved to the
     other side. A group of more than MAX_FINGERS fingers is written as several equal
-    devices in parallel. Every other line, parasitic capacitors included, is kept.
+    devices in parallel. Parallel stripes of one kit diode become one diode with their
+    areas and perimeters added, named as `names` gives it for its model and nets, or
+    after its first stripe. Every other line, parasitic capacitors included, is kept.
     """
     lines = _join((f"{path} line {index}", raw.strip()) for index, raw in enumerate(text.splitlines(), 1))
     if not any(line.lower().startswith(".subckt") for _, line in lines):
@@ -60,6 +63,7 @@ def merge_fingers(text, path="netlist"):
     out = []
     groups = {}
     order = []
+    diodes = {}
     inside = False
     for where, line in lines:
         lower = line.lower()
@@ -71,8 +75,10 @@ def merge_fingers(text, path="netlist"):
             if not inside:
                 raise MeasureError(f"{where}: .ends without .subckt")
             out.extend(_write_groups(groups, order))
+            out.extend(_write_diodes(diodes, names or {}))
             groups.clear()
             order.clear()
+            diodes.clear()
             inside = False
             out.append(line)
             continue
@@ -83,8 +89,9 @@ def merge_fingers(text, path="netlist"):
                     raise MeasureError(f"{where}: a MOS needs four nets, not {len(nets)}")
                 _add_finger(groups, order, name, nets, model, parameters, where)
                 continue
-            if model.lower() in KIT_DIODES and "rs_int" not in parameters:
-                line += " rs_int=0"
+            if model.lower() in KIT_DIODES:
+                _add_stripe(diodes, name, nets, model, parameters, where)
+                continue
         out.append(line)
     if inside:
         raise MeasureError(f"{path} ends inside a .subckt")
@@ -140,6 +147,52 @@ def _write_groups(groups, order):
     return lines
 
 
+def _add_stripe(diodes, name, nets, model, parameters, where):
+    if len(nets) != 2:
+        raise MeasureError(f"{where}: a diode needs two nets, not {len(nets)}")
+    for key in ("m", "mult"):
+        if key in parameters and number(parameters[key], where) != 1:
+            raise MeasureError(f"{where}: a diode with {key}={parameters[key]} is not merged")
+    unknown = set(parameters) - set(DIODE_SUMMED) - {"rs_int", "m", "mult"}
+    if unknown:
+        raise MeasureError(f"{where}: a diode with {', '.join(sorted(unknown))} is not merged")
+    if "area" not in parameters:
+        raise MeasureError(f"{where}: the diode has no area")
+    series = parameters.get("rs_int", "0")
+    key = (model.lower(), nets[0].lower(), nets[1].lower(), number(series, where))
+    if key not in diodes:
+        diodes[key] = {"name": name, "nets": nets, "model": model, "rs_int": series,
+                       "sums": dict.fromkeys(DIODE_SUMMED, 0.0), "given": []}
+    diode = diodes[key]
+    for item in DIODE_SUMMED:
+        if item in parameters:
+            diode["sums"][item] += number(parameters[item], where)
+            if item not in diode["given"]:
+                diode["given"].append(item)
+
+
+def _write_diodes(diodes, names):
+    lines = []
+    for key, diode in diodes.items():
+        name = names.get(key[:3], diode["name"])
+        values = " ".join(f"{item}={diode['sums'][item]:.6g}" for item in diode["given"])
+        lines.append(f"{name} {' '.join(diode['nets'])} {diode['model']} {values} rs_int={diode['rs_int']}")
+    return lines
+
+
+def schematic_names(text, path="schematic"):
+    """Names of the schematic's kit diodes by (model, anode, cathode), where one instance has them."""
+    found = {}
+    for where, line in _join((f"{path} line {index}", raw.strip()) for index, raw in enumerate(text.splitlines(), 1)):
+        if line[:1].lower() != "x":
+            continue
+        name, nets, model, _ = split_instance(line, where)
+        if model.lower() in KIT_DIODES and len(nets) == 2:
+            key = (model.lower(), nets[0].lower(), nets[1].lower())
+            found.setdefault(key, []).append(name)
+    return {key: names[0] for key, names in found.items() if len(names) == 1}
+
+
 def _chunks(fingers):
     """Finger counts of the devices that carry a merged group, none over MAX_FINGERS."""
     devices = -(-fingers // MAX_FINGERS)
@@ -152,18 +205,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge the fingers of an extracted netlist into devices")
     parser.add_argument("netlist", type=pathlib.Path)
     parser.add_argument("-o", "--output", type=pathlib.Path, required=True)
+    parser.add_argument("--schematic", type=pathlib.Path, help="name merged diodes as this netlist does")
     options = parser.parse_args(argv)
     try:
-        try:
-            text = options.netlist.read_text()
-        except OSError as error:
-            raise MeasureError(f"cannot read {options.netlist}: {error.strerror}") from None
-        merged = merge_fingers(text, options.netlist)
+        names = {}
+        for path in filter(None, (options.netlist, options.schematic)):
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+            if path == options.schematic:
+                names = schematic_names(text, path)
+            else:
+                netlist = text
+        merged = merge_fingers(netlist, options.netlist, names)
     except MeasureError as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     options.output.parent.mkdir(parents=True, exist_ok=True)
-    header = f"* Written by gomrail/extracted.py from {options.netlist}: parallel MOS fingers merged\n"
+    header = f"* Written by gomrail/extracted.py from {options.netlist}: parallel MOS fingers and diode stripes merged\n"
     options.output.write_text(header + merged)
     return 0
 

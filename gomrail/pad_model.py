@@ -12,6 +12,7 @@ from gomrail.model import HBM_END
 from gomrail.netlist import deck_parameters
 
 PAD_DECK = blocks.ROOT / "benches" / "pad.sp"
+SERIES = "build/pex/gomrail_pad.series.spice"  # the pad deck's include, from the project's root
 PAD_INCLUDE = re.compile(r"^\.include\s+\S*gomrail_pad\.spice\s*$", re.IGNORECASE | re.MULTILINE)
 DIODE_TOP = 1.5  # A, top of each diode's sweep
 DIODE_STEP = 0.005  # A
@@ -123,6 +124,10 @@ def pad_bench_deck(header, netlist, output):
     body, count = PAD_INCLUDE.subn(lambda _: f".include {header}\n.include {netlist}", body)
     if count != 1:
         raise blocks.SimulationError(f"{PAD_DECK} does not include gomrail_pad exactly once")
+    body, count = re.subn(rf"^\.include\s+{re.escape(SERIES)}\s*$", lambda _: f".include {blocks.ROOT / SERIES}", body,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise blocks.SimulationError(f"{PAD_DECK} does not include {SERIES} exactly once")
     body, count = re.subn(r"^write pad_tran\.raw\s*$", "", body, flags=re.MULTILINE)
     if count != 1:
         raise blocks.SimulationError(f"{PAD_DECK} does not write its raw file exactly once")
@@ -153,7 +158,7 @@ def bench():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     run = lambda name, text, output: blocks.run_ngspice(folder, name, text, output)
-    wiring = deck_parameters(PAD_DECK, ("r_dup", "r_ddn", "r_wire"))
+    wiring = deck_parameters(PAD_DECK, ("r_wire",)) | deck_parameters(blocks.ROOT / SERIES, ("r_dup", "r_ddn"))
     figures = {}
 
     # DIODES

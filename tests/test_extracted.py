@@ -1,7 +1,7 @@
 import pytest
 
 from gomrail import MeasureError
-from gomrail.extracted import main, merge_fingers
+from gomrail.extracted import main, merge_fingers, schematic_names
 
 
 def devices(text):
@@ -132,3 +132,62 @@ def test_large_group_splits_into_devices_of_ten_fingers_or_fewer():
     assert sum(float(values["w"]) for _, _, values in merged.values()) == pytest.approx(125)
     assert sum(float(values["ad"]) for _, _, values in merged.values()) == pytest.approx(20)
     assert set(merged) == {"X0", "X0_1", "X0_2"}
+
+
+# DIODE STRIPES
+
+def test_diode_stripes_sum_under_the_schematic_names(cases):
+    names = schematic_names((cases / "extracted_stripes_schematic.spice").read_text())
+    merged = devices(merge_fingers((cases / "extracted_stripes.spice").read_text(), names=names))
+    nets, model, values = merged["xddn"]
+    assert nets == ["VSS", "PAD"] and model == "sky130_fd_pr__diode_pw2nd_05v5"
+    assert float(values["area"]) == pytest.approx(72.2)
+    assert float(values["perim"]) == pytest.approx(333.8)
+    assert values["rs_int"] == "0"
+    nets, _, values = merged["xdup"]
+    assert nets == ["PAD", "VDDH"]
+    assert float(values["area"]) == pytest.approx(68)
+    assert not {"X0", "X1", "X2", "X3", "X4"} & set(merged)
+    assert "C0" in merged
+
+
+def test_diode_stripes_without_names_keep_the_first(cases):
+    merged = devices(merge_fingers((cases / "extracted_stripes.spice").read_text()))
+    assert set(merged) == {"X0", "X1", "C0"}
+    assert float(merged["X1"][2]["perim"]) == pytest.approx(333.8)
+
+
+def test_reversed_diode_stays_apart():
+    text = (".subckt pad PAD VSS\nX0 VSS PAD sky130_fd_pr__diode_pw2nd_05v5 perim=4 area=1\n"
+            "X1 PAD VSS sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=3\n.ends\n")
+    merged = devices(merge_fingers(text))
+    assert merged["X0"][0] == ["VSS", "PAD"] and merged["X1"][0] == ["PAD", "VSS"]
+    assert float(merged["X1"][2]["area"]) == pytest.approx(3)
+
+
+def test_two_schematic_diodes_on_one_pair_name_nothing(cases):
+    text = (cases / "extracted_stripes_schematic.spice").read_text().replace(
+        ".ends", "xddn2 VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n.ends")
+    names = schematic_names(text)
+    assert ("sky130_fd_pr__diode_pw2nd_05v5", "vss", "pad") not in names
+    assert names[("sky130_fd_pr__diode_pd2nw_05v5", "pad", "vddh")] == "xdup"
+
+
+@pytest.mark.parametrize("change", ["area=26.1 m=2", "perim=116.9", "area=2x6"])
+def test_unmergeable_diode_fails(cases, change):
+    text = (cases / "extracted_stripes.spice").read_text().replace("perim=116.9 area=26.1", change, 1)
+    with pytest.raises(MeasureError):
+        merge_fingers(text)
+
+
+def test_command_names_diodes_from_the_schematic(cases, tmp_path):
+    output = tmp_path / "pad.spice"
+    assert main([str(cases / "extracted_stripes.spice"), "-o", str(output),
+                 "--schematic", str(cases / "extracted_stripes_schematic.spice")]) == 0
+    assert "xddn VSS PAD" in output.read_text()
+
+
+def test_command_with_missing_schematic_fails(cases, tmp_path, capsys):
+    assert main([str(cases / "extracted_stripes.spice"), "-o", str(tmp_path / "pad.spice"),
+                 "--schematic", str(tmp_path / "none.spice")]) == 1
+    assert "cannot read" in capsys.readouterr().err
