@@ -31,8 +31,8 @@ proc pin {name layer x0 y0 x1 y1} {
 set ddn_stripes 52
 set ddn_length 58.0
 set ddn_width 0.45                    ;# one licon column
-set dup_stripes 39
-set dup_length 40.0
+set dup_stripes 27
+set dup_length 58.0
 set dup_width 0.85                    ;# two licon columns against the p+ contacts' 585 Ohm
 set spacing 0.34                      ;# stripe to bar, the generator's own
 set bar 0.17                          ;# tap bar between stripes, one licon wide
@@ -141,13 +141,16 @@ rect via1 [expr {$right + 0.3}] [expr {$latch_y0 + 0.7}] [expr {$tap_x1 - 0.6}] 
 
 # DUP GUARD TO VSS
 # The p+ ring's left side drops on met1 to DDN's top ring side, crossing the
-# latch-up bar's li where it has no contacts.
+# latch-up bar's li where it has no contacts. Its contacts on the ring start over
+# DDN's second bar, so that their li ends where a bar's does (li.3).
 set guard_x [expr {$center - $dup_half - 0.605}]
+set land_x [expr {$center - ($ddn_stripes / 2.0 - 1) * $ddn_pitch}]
 set ring_y [expr {$ddn_y + $ddn_length / 2.0 + $spacing + $bar / 2.0}]
 mcon [expr {$guard_x - 0.115}] [expr {$dup_y - $dup_length / 2.0}] \
     [expr {$guard_x + 0.115}] [expr {$dup_y + $dup_length / 2.0}]
 rect m1 [expr {$guard_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$guard_x + 0.2}] [expr {$dup_y - $dup_length / 2.0}]
-mcon [expr {$guard_x - 0.115}] [expr {$ring_y - 0.115}] [expr {$guard_x + 4.0}] [expr {$ring_y + 0.115}]
+rect m1 [expr {$land_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$guard_x + 0.2}] [expr {$ring_y + 0.2}]
+mcon [expr {$land_x - 0.115}] [expr {$ring_y - 0.115}] [expr {$land_x + 4.0}] [expr {$ring_y + 0.115}]
 
 # BUSES
 # via2 and via3 share no area, so that no cut is stacked on another.
