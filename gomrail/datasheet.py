@@ -10,7 +10,7 @@ import tomllib
 
 import numpy as np
 
-from gomrail import blocks
+from gomrail import MeasureError, blocks, padres
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CLAMP_UM2 = 15000
@@ -215,8 +215,11 @@ proc port {what} {
     global labels
     lset labels end end 1
 }
-foreach command {gds load paint getcell identify select quit} {
+foreach command {gds load paint getcell identify select quit flatten move} {
     proc $command {args} {}
+}
+namespace eval magic {
+    proc gencell_makecell {args} {}
 }
 """
 LAYERS = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
@@ -293,7 +296,7 @@ def netlist_source(row, used, drawn):
 
 
 def source(row, figure, used, drawn):
-    if figure.startswith("model."):
+    if figure.startswith(("model.", "padmodel.")):
         return "model"
     return netlist_source(row, used, drawn)
 
@@ -595,6 +598,13 @@ PINS = [
 
 DRAWN = [("gomrail_macro", "gomrail"), ("gomrail_bias", "gomrail_bias"), ("gomrail_clamp", "gomrail_clamp"),
          ("gomrail_detect", "gomrail_detect"), ("gomrail_driver", "gomrail_driver")]
+PAD_PATHS = (
+    ("PS", "pad_ps_peak", "pad_ps_peak_card", "PAD positive to VSS", "DUP, the VDDH bus, the rail clamp"),
+    ("NS", "pad_ns_peak", "pad_ns_peak_card", "PAD negative to VSS", "DDN"),
+    ("PD", "pad_pd_peak", "pad_pd_peak_card", "PAD positive to VDDH", "DUP"),
+    ("ND", "pad_nd_peak", "pad_nd_peak_card", "PAD negative to VDDH", "the rail clamp, DDN"),
+)
+PAD_BIAS = {"0": "0 V", "1": "VDDH (3.6 V)", "2": "VDDH + 0.3 V (3.3 V on a 3.0 V rail)"}
 PLOTS = {
     "tlp": "datasheet_tlp.png",
     "hbm_wave": "datasheet_hbm.png",
@@ -695,6 +705,45 @@ def powered_table(runs, kind, default_supply):
 
 
 HOTPLUG_FIGURES = ("peak_ma", "conduction_us", "charge_nc", "mu_vds_max_v")
+
+
+def worst_value(records):
+    """The (where, value) of the largest value."""
+    if not records:
+        raise Missing("no value to take the worst of")
+    return max(records, key=lambda record: record[1])
+
+
+def pad_paths_table(values_csv, specs):
+    lines = ["| Path | Discharge | Route | Limit (V) | Worst (V) | Run | Card alone (V) | Run |",
+             "|---|---|---|---|---|---|---|---|"]
+    for path, row, card, discharge, route in PAD_PATHS:
+        where, value = worst_value(row_values(values_csv, row))
+        card_where, card_value = worst_value(row_values(values_csv, card))
+        lines.append(f"| {path} | {discharge} | {route} | {limit_of(specs, row):g} | {value:.2f} | {where} | "
+                     f"{card_value:.2f} | {card_where} |")
+    return lines
+
+
+def pad_bias_table(values_csv):
+    """Pad capacitance and leakage at each pad voltage that the rows ran."""
+    capacitance = {place(where)[1].get("vpad"): value for where, value in
+                   row_values(values_csv, "pad_cap") + row_values(values_csv, "pad_cap_ends")}
+    leakage = {place(where)[1].get("bias"): value for where, value in
+               row_values(values_csv, "pad_leak") + row_values(values_csv, "pad_leak_above_rail")}
+    lines = ["| Pad voltage | Capacitance, tt, 27 C (pF) | Leakage, ff, 85 C (nA) |", "|---|---|---|"]
+    for label, vpad, bias in (("0 V", "0", "0"), ("1.65 V", "1.65", None), ("3.3 V", "3.3", None),
+                              (PAD_BIAS["1"], None, "1"), (PAD_BIAS["2"], None, "2")):
+        cells = []
+        for table, key, name, digits in ((capacitance, vpad, "vpad", 2), (leakage, bias, "bias", 1)):
+            if key is None:
+                cells.append("")
+            elif key not in table:
+                raise Missing(f"{values_csv}: no value at {name}={key}")
+            else:
+                cells.append(f"{table[key]:.{digits}f}")
+        lines.append(f"| {label} | {cells[0]} | {cells[1]} |")
+    return lines
 
 
 def hotplug_runs(folder):
@@ -810,6 +859,17 @@ def write(doc, model):
     model_points = netlist_source("model_agreement", used, drawn)
     ramp_source = netlist_source("wake_clamp_current", used, drawn)
     run_name = "`signoff run signoff/gomrail.toml`"
+    pad_values = existing(ROOT / "build/signoff/gomrail_pad/spec/values.csv", "no pad run; run `make signoff` first")
+    pad_specs = config_specs(ROOT / "signoff/gomrail_pad.toml")
+    pad_pins = layout_pins(ROOT / "layout/gomrail_pad.tcl")
+    pad_geometry = padres.read_geometry(ROOT / "layout/gomrail_pad.tcl")
+    pad_figures = report("gomrail_pad")["figures"]
+    if "gomrail_pad.area_um2" not in pad_figures:
+        raise Missing("build/signoff/gomrail_pad/report.json: no gomrail_pad.area_um2")
+    pad_area = float(pad_figures["gomrail_pad.area_um2"])
+    px1, py1, px2, py2 = outline(ROOT / "build/layout/gomrail_pad.gds", "gomrail_pad", pad_area)
+    series = deck_params(existing(ROOT / "build/pex/gomrail_pad.series.spice", "no series estimate; run `make pex`"))
+    pad_series = f"{float(series['r_dup']):.3f} Ohm for DUP and {float(series['r_ddn']):.3f} Ohm for DDN"
 
     plot_tlp(spec_folder, limits, doc / PLOTS["tlp"])
     plot_hbm_wave(spec_folder / "hbm" / "tt" / "hbm_wave.dat", limits, "2 kV HBM into the unpowered rail, tt, 27 C",
@@ -873,7 +933,37 @@ def write(doc, model):
              "`python3 -m gomrail.model sweep` on the parameters that the model bench wrote in "
              f"{run_name}:", "",
              *agreement_table(levels), "",
-             "## Area", "", *area_table(DRAWN), "",
+             "## I/O-pad diode pair", "",
+             "gomrail_pad (PAD, VDDH, VSS) is the diode pair of one I/O pad: DUP (sky130_fd_pr__diode_pd2nw_05v5, "
+             f"{pad_geometry['dup_stripes']:.0f} p+ stripes of {pad_geometry['dup_width']:g} x "
+             f"{pad_geometry['dup_length']:g} um in an n-well on VDDH) from PAD to VDDH, and DDN "
+             f"(sky130_fd_pr__diode_pw2nd_05v5, {pad_geometry['ddn_stripes']:.0f} n+ stripes of "
+             f"{pad_geometry['ddn_width']:g} x {pad_geometry['ddn_length']:g} um in the substrate) from VSS to PAD, "
+             "each in its guard rings, with an n-well bar on VDDH between them. One gomrail serves the pads of its "
+             "rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice and "
+             "build/layout/gomrail_pad.gds (top cell gomrail_pad). The pins, placed by layout/gomrail_pad.tcl:", "",
+             *pin_table(pad_pins), "",
+             f"The outline is {px2 - px1:.2f} x {py2 - py1:.2f} um ({pad_area:,.0f} um2), so the cell fits beside "
+             "one pad inside the kit's 80 x 200 um GPIO pad outline. The chip's PAD, VDDH and VSS wiring must land "
+             "along the met4 buses, which carry the whole discharge.", "",
+             "Each path is a 2 kV HBM from the pad with the fourth terminal floating, every corner at 0 and 85 C, "
+             "from the pad bench of `signoff run signoff/gomrail_pad.toml` on the extracted pad cell and the "
+             "extracted macro, with the 0.5 Ohm rail bus and a wiring estimate of 0.04 Ohm a connection. In "
+             "ngspice the kit's diode cards carry no series resistance to speak of (rs_int over the area in um2), "
+             f"so the bench adds each diode's on-resistance as estimated from its drawn stripes ({pad_series}, "
+             "`python -m gomrail.padres`). The cards alone, at ss_rclow and 85 C, are printed beside.", "",
+             *pad_paths_table(pad_values, pad_specs), "",
+             "Every row of the pad's configuration:", "",
+             *spec_table("gomrail_pad"), "",
+             "The pad voltage must stay between VSS - 0.3 V and VDDH + 0.3 V. At VDDH + 0.3 V DUP is forward-biased "
+             "by 0.3 V, and at 85 C it then conducts microamps, far above the 10 nA of the leakage row, which stays "
+             "open (signoff/pending). Capacitance and leakage from the padcap and padleak benches of the same run:", "",
+             *pad_bias_table(pad_values), "",
+             "Not modelled: DUP's vertical PNP to the substrate, which carries part of a PS discharge straight to "
+             "VSS in silicon, and the n-well to substrate junctions, which have no kit model. Both would only add "
+             "paths beside the simulated ones, so leaving them out errs on the safe side for PS and ND. Pad to pad "
+             "(row pad_to_pad_peak) stacks DUP, the rail clamp and the other pad's DDN, and is printed only.", "",
+             "## Area", "", *area_table(DRAWN + [("gomrail_pad", "gomrail_pad")]), "",
              "## Integration", "",
              "The macro is one top cell between VDDH and VSS. Its views are:", "",
              *views_table(ROOT / "cells/gomrail.spice"), "",
@@ -932,7 +1022,7 @@ def main(argv=None):
         return ready()
     try:
         write(pathlib.Path(args.doc), pathlib.Path(args.model))
-    except (Missing, OSError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (Missing, MeasureError, OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: wrote {pathlib.Path(args.doc) / 'datasheet.md'}")

@@ -345,3 +345,74 @@ def test_plot_limits_take_the_rows_and_the_deck_current():
 def test_run_title_names_corner_and_temperature():
     assert datasheet.run_title("tt powered=1 temp=0") == "tt, 0 C"
     assert datasheet.run_title("ss_rclow") == "ss_rclow"
+
+
+# PAD
+PAD_VALUES = """row,where,value,unit,netlist
+pad_ps_peak,tt est=1 path=1 temp=0,5.1,V,layout
+pad_ps_peak,ss_rclow est=1 path=1 temp=85,5.6,V,layout
+pad_ns_peak,tt est=1 path=2 temp=0,1.5,V,layout
+pad_pd_peak,tt est=1 path=3 temp=0,1.4,V,layout
+pad_nd_peak,ss_rclow est=1 path=4 temp=85,5.7,V,layout
+pad_ps_peak_card,ss_rclow est=0 path=1 temp=85,5.2,V,layout
+pad_ns_peak_card,ss_rclow est=0 path=2 temp=85,0.9,V,layout
+pad_pd_peak_card,ss_rclow est=0 path=3 temp=85,0.94,V,layout
+pad_nd_peak_card,ss_rclow est=0 path=4 temp=85,5.16,V,layout
+pad_cap,tt vpad=1.65,4.4,pF,layout
+pad_cap_ends,tt vpad=0,5.0,pF,layout
+pad_cap_ends,tt vpad=3.3,4.6,pF,layout
+pad_leak,ff bias=0,2.9,nA,layout
+pad_leak,ff bias=1,3.0,nA,layout
+pad_leak_above_rail,ff bias=2,3648,nA,layout
+"""
+PAD_SPECS = [{"name": name, "max": limit} for name, limit in
+             (("pad_ps_peak", 6), ("pad_ns_peak", 2.5), ("pad_pd_peak", 2.5), ("pad_nd_peak", 6))]
+
+
+@pytest.mark.parametrize("records", [[("tt", 5.1), ("ss_rclow", 5.6)], [("ss_rclow", 5.6), ("tt", 5.1)]])
+def test_worst_value_takes_the_larger_in_either_order(records):
+    assert datasheet.worst_value(records) == ("ss_rclow", 5.6)
+
+
+def test_worst_value_fails_on_nothing():
+    with pytest.raises(datasheet.Missing):
+        datasheet.worst_value([])
+
+
+def test_pad_paths_table_gives_each_path_its_worst_and_the_card(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(PAD_VALUES)
+    lines = datasheet.pad_paths_table(values, PAD_SPECS)
+    assert lines[2].startswith("| PS | PAD positive to VSS |")
+    assert "| 6 | 5.60 | ss_rclow est=1 path=1 temp=85 | 5.20 |" in lines[2]
+    assert "| 2.5 | 1.50 |" in lines[3] and "| 0.90 |" in lines[3]
+    assert lines[5].startswith("| ND |") and "| 5.70 |" in lines[5]
+
+
+def test_pad_paths_table_fails_without_a_card_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(line for line in PAD_VALUES.splitlines() if "nd_peak_card" not in line) + "\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.pad_paths_table(values, PAD_SPECS)
+
+
+def test_pad_bias_table_places_capacitance_and_leakage(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(PAD_VALUES)
+    lines = datasheet.pad_bias_table(values)
+    assert lines[2] == "| 0 V | 5.00 | 2.9 |"
+    assert lines[3] == "| 1.65 V | 4.40 |  |"
+    assert lines[6].endswith("|  | 3648.0 |")
+
+
+def test_pad_bias_table_fails_without_the_highest_pad_voltage(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(PAD_VALUES.replace("ff bias=2", "ff bias=3"))
+    with pytest.raises(datasheet.Missing):
+        datasheet.pad_bias_table(values)
+
+
+def test_pad_script_places_its_three_pins_on_met4():
+    pins = datasheet.layout_pins(datasheet.ROOT / "layout/gomrail_pad.tcl")
+    assert sorted(pin["name"] for pin in pins) == ["PAD", "VDDH", "VSS"]
+    assert {pin["layer"] for pin in pins} == {"met4"}
