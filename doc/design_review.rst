@@ -1,7 +1,7 @@
 Gomrail design review
 =====================
 
-The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. A review of the limiter, with runs beyond the project's benches, added H1 to H11, which the retriggered hold and the stress margins answer. The figures of rows 11, R5, F1 to F4, G1, L2 and H1 to H11 are from the sign-off run in ``.ci/run`` on revision 23cfc9d, after the hold, unless they name another run. The other rows keep the figures of the run on revision 0341421, before it, unless they name another run. Every run had all four leaf cells and the macro drawn and extracted.
+The plan was reviewed before design work by reading it against the specification and the kit's model parameters. A second reading added three cases (B1 to B3). A review of the first complete schematic ran it where the five corners do not reach and read its waveforms, and added eight cases (R1 to R8). The model, the ladder's sizing and the TLP bench added six more (L1, T1 and M1 to M4), each from the runs named in its row. A review of the finished circuit against the following work added F1 to F4 and G1, which the gate-voltage limiter and the powered HBM answer, and the limiter itself added L2. A review of the limiter, with runs beyond the project's benches, added H1 to H11, which the retriggered hold and the stress margins answer. The I/O-pad diode pair answers G2 and G5, and its runs added P1 and P2, with the figures of the pad runs on revision 05956e5. The figures of rows 11, R5, F1 to F4, G1, L2 and H1 to H11 are from the sign-off run in ``.ci/run`` on revision 23cfc9d, after the hold, unless they name another run. The other rows keep the figures of the run on revision 0341421, before it, unless they name another run. Every run had all four leaf cells and the macro drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,27 @@ The plan was reviewed before design work by reading it against the specification
      - A limiter that lifts the rail's 2 kV peak towards 5 V leaves the I/O pad's up diode no room under 6 V.
      - serious
      - MU grows from 3000 to 4000 um to win back the drive that the limited ML gate takes from it. ML later grew to 3600 um for the DC stress margin (H2, H9).
-     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: 4.26 V at ss_rclow, 85 C. tlp_clamp_v: 4.30 V at ss_rclow.
+     - The project's row hbm_peak_pad_budget, at most 4.6 V at every corner at 0 and 85 C: 4.26 V at ss_rclow, 85 C. tlp_clamp_v: 4.30 V at ss_rclow. The pad bench's PS path, with DUP drawn and extracted: 5.56 V at ss_rclow, 85 C (row pad_ps_peak, run on revision 05956e5).
+   * - G2
+     - DDN sized for NS alone leaves ND at about 6.9 V at ss, 85 C, and the substrate's sheet resistance is several times the n-well's.
+     - serious
+     - DDN is sized for ND: 52 stripes of 0.45 x 58 um, 0.395 Ohm by the estimate from its drawn stripes, against DUP's 27 stripes and 0.276 Ohm. The design notes give the stripe table, DDN first.
+     - Rows pad_nd_peak (5.67 V at ss_rclow, 85 C) and pad_ns_peak (1.53 V), run on revision 05956e5.
+   * - G5
+     - A pad at 3.6 V on a rail at 3.0 V forward-biases DUP.
+     - minor
+     - The datasheet limits the pad to VDDH + 0.3 V and gives the current there. At 85 C even that 0.3 V draws 3.65 uA through DUP, so the 10 nA row stays open with three recorded sizes (design notes).
+     - Rows pad_leak (3.0 nA at most at 0 V and at VDDH) and pad_leak_above_rail (3,648 nA, pending), run on revision 05956e5.
+   * - P1
+     - The plan takes the kit's diode cards to carry about 600 / area and 981 / area Ohm of series resistance. In ngspice they divide rs_int, given in picoohms, by the area in um2.
+     - serious
+     - The pad's diodes are written with rs_int=0, and their on-resistance is estimated from the drawn stripes and placed in the bench as two stated resistors, r_dup and r_ddn, which ``make pex`` writes from the layout script.
+     - Operating points of the cards at 1.3 A (design notes), and the card rows pad_ps_peak_card to pad_nd_peak_card beside the estimate's.
+   * - P2
+     - ngspice 45 steps a junction's sidewall charge at fcs x php, where it uses the bottom junction's F1. Every discharge that forward-biases the pw2nd card stops there.
+     - serious
+     - The pad bench sets DDN's cjsw to 0 in its HBM runs (0.22 pF at 0 V), and keeps it in the capacitance run (failure log).
+     - Every NS and ND run of the pad bench finishes. The rows pad_ns_peak and pad_nd_peak, and the planted fault pad_ddn_quarter (NS at 2.79 V).
    * - L2
      - MU at 4000 um puts 5.0 pF of gate on VMID, which the ladder's 38.8 pF holds only 7.8 times, against the ten-to-one rule that sized it.
      - minor

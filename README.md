@@ -29,7 +29,7 @@ The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-
 | gomrail_driver | VDDH VRC NR1 V23 VMID V13 DRV VSS | P1, P2, P3 (200, 2000, 1200 um at L = 0.25 um) in series from VDDH to DRV, gates on VRC, V23 and V13, N1 and N2 tied to V23 and V13 through 101 kOhm, a 12.6 kOhm bleeder on DRV, 4.4 pF from VDDH to DRV, an 80 um pfet_01v8 from DRV to VSS with its gate on V13 that limits ML's gate, and the hold: two nfet_01v8 (8/0.25 um) from NR1 to VSS, the upper gated by VMID, the lower by HG, which follows DRV through 3.8 pF and decays through 808 kOhm |
 | gomrail_clamp | VDDH VMID DRV VSS | MU (4000 um, isolated p-well on VX, deep n-well on VDDH) over ML (3600 um), and 101 kOhm from VX to VMID that keeps VX at the mid-rail through the ramp |
 | gomrail | VDDH VSS | the four cells above, drawn as one top cell |
-| gomrail_pad | PAD VDDH VSS | the I/O-pad diode pair, one a pad and apart from the macro: DUP (39 p+ stripes of 0.85 x 40 um in an n-well) from PAD to VDDH and DDN (52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, in their guard rings with a VDDH n-well bar between them |
+| gomrail_pad | PAD VDDH VSS | the I/O-pad diode pair, one a pad and apart from the macro: DUP (27 p+ stripes of 0.85 x 58 um in an n-well) from PAD to VDDH and DDN (52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, in their guard rings with a VDDH n-well bar between them |
 
 ## Results
 
@@ -68,6 +68,22 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 
 The power-down, 5 us and 2 us ramp, 1.90 V margin, HBM bench current, gate-oxide, pad budget, powered, release, noise, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, MU is 4000 um to win back the drive that the limited ML gate takes, and ML is 3600 um so that the two leak alike at DC. On a powered rail the retriggered hold resets the detector once DRV has risen, so the clamp stays on for about 3 us whatever the supply can sink, and lets go afterwards (design notes). While it holds, the clamp pulls the rail down to 1.5 to 2.3 V. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.859 V of device stress at sf and a 4.24 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.05 V HBM peak for the clamp and 4.04 V for the driver (ss_rclow), 1.22 us on-time for the detector and a 0.493 mid-rail ratio for the bias.
 
+The I/O-pad diode pair gomrail_pad has its own configuration, `signoff/gomrail_pad.toml`, whose rows are the project's own and run on the extracted pad cell and the extracted macro. The figures below are from `signoff sim signoff/gomrail_pad.toml pad padcap padleak padmodel` on revision 05956e5. Each path is a 2 kV HBM from the pad with the fourth terminal floating, every corner at 0 and 85 C, with each diode's on-resistance estimated from its drawn stripes (0.276 Ohm for DUP and 0.395 Ohm for DDN), because the kit's diode cards carry none in ngspice.
+
+| Row | Limit | Figure | At |
+|---|---|---|---|
+| PS, pad positive to VSS | at most 6 V | 5.56 V (cards alone 5.21 V) | ss_rclow, 85 C |
+| NS, pad negative to VSS | at most 2.5 V | 1.53 V (0.90 V) | every corner, 0 C |
+| PD, pad positive to VDDH | at most 2.5 V | 1.49 V (0.94 V) | every corner, 0 C |
+| ND, pad negative to VDDH | at most 6 V | 5.67 V (5.16 V) | ss_rclow, 85 C |
+| Gate-oxide stress in PS and ND | at most 3.0 V | 2.49 V | ss, 85 C |
+| Pad capacitance at 1.65 V | at most 0.5 pF | 4.41 pF, pending | tt |
+| Pad leakage at 0 V and at VDDH | at most 10 nA | 3.0 nA | ff, 85 C |
+| Pad leakage at 3.3 V on a 3.0 V VDDH | at most 10 nA | 3,648 nA, pending | ff, 85 C |
+| Model PS peak against the transistors | within 10% | 4.1% | ss_rclow |
+
+The capacitance and the leakage above the rail cannot be met with PS and ND at 6 V, and stay open with three recorded sizes each (design notes). Pad to pad through two cells reaches 7.08 V and is printed only. The cell is 79.77 x 127 um (10,131 um2).
+
 A supply edge faster than 2 us to 3.6 V fires the clamp, and the hold then keeps it on: a hot plug from 0 to 3.6 V in 100 ns conducts for 2.5 to 4.8 us, 0.76 to 0.85 A at its peak, 1.4 to 2.5 uC, with 3.0 to 3.2 V across MU (`make datasheet`, which runs the hotplug bench). The model's ramp sweep gives 2.11 us as the shortest ramp at ff_rchigh, against the transistors' pass at 2 us. The model agrees with the transistors within 1.5 to 5.1% at 2 kV at every corner. `python -m gomrail.model sweep --kv 4` prints the model's and the transistors' 4 kV figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
 
 ## Getting started
@@ -91,7 +107,7 @@ Then `make model` fits the model at every corner (about 4 minutes of CPU time a 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pending list `signoff/pending`, which CI prints, holds four rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The fourth is the I/O-pad diode pair, which the specification names as following work and which is not built yet. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pad pair's configuration gomrail_pad ends in SIGNOFF OPEN on its two pending rows. The pending list `signoff/pending`, which CI prints, holds five rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The fourth and fifth are the pad's capacitance (4.41 pF against 0.5 pF) and its leakage with the pad 0.3 V above its rail (3.65 uA against 10 nA at 85 C), each out of reach with PS and ND at 6 V, with three recorded sizes in `signoff/gomrail_pad.limits.toml`. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 
@@ -99,7 +115,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 |---|---|
 | `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells, the macro and the pad cell |
 | `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice`, then a line a cell with netgen's verdict, which fails when a cell did not match or its verdict cannot be read |
-| `make pex` | merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate |
+| `make pex` | merges the extracted fingers into devices of at most 10 fingers and each diode's stripes into one diode named as in the schematic, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate, and writes the pad diodes' estimated series resistance from layout/gomrail_pad.tcl into `build/pex/gomrail_pad.series.spice` |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
 | `make pictures` | `doc/CELL.png` for each drawn cell, the macro and the pad cell, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make datasheet` | the hotplug bench at every corner, the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
@@ -114,7 +130,7 @@ The bench targets build the merged extractions first. Every step rebuilds only w
 
 ## Integration
 
-The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet.
+The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet. The pad cell gomrail_pad (PAD VDDH VSS) has the SPICE view cells/gomrail_pad.spice and the layout view build/layout/gomrail_pad.gds, with its three pins on met4 buses along its sides; it is placed once a pad, apart from the macro, and the datasheet gives its pins and outline.
 
 - Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
 - The outline is 864.25 x 111.825 um (96,645 um2).

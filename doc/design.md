@@ -285,42 +285,45 @@ gomrail_pad holds the up diode DUP (sky130_fd_pr__diode_pd2nw_05v5, PAD to VDDH)
 
 | Port | Net | Pin |
 |---|---|---|
-| PAD | DUP's p+ stripes and DDN's n+ stripes | met4, the left bus, 109 um long |
-| VDDH | DUP's n+ bars and n-well, the latch-up bar | met4, the upper right bus, 48 um long |
-| VSS | DDN's p+ bars and ring, DUP's p+ guard ring | met4, the lower right bus, 60 um long |
+| PAD | DUP's p+ stripes and DDN's n+ stripes | met4, the left bus, 125 um long |
+| VDDH | DUP's n+ bars and n-well, the latch-up bar | met4, the upper right bus, 64.75 um long |
+| VSS | DDN's p+ bars and ring, DUP's p+ guard ring | met4, the lower right bus, 58.25 um long |
 
-The cell is 79.77 x 109 um (8,695 um2), as wide as an 80 um pad, so it fits beside one inside the 80 x 200 um outline of the kit's GPIO pad cell. With the 0.3 V margin chosen below it cannot fit 80 x 80 um, because DDN alone takes about 68 x 59 um.
+The cell is 79.77 x 127 um (10,131 um2), as wide as an 80 um pad, so it fits beside one inside the 80 x 200 um outline of the kit's GPIO pad cell.
 
-- Both diodes are the kit's generators tiled with shared rings (`doverlap 1`), so every stripe has a tap bar of the other terminal 0.34 um away on each side. DDN has 52 n+ stripes of 0.45 x 58 um in the substrate, with its p+ bars and ring on VSS. DUP has 39 p+ stripes of 0.85 x 40 um in an n-well whose n+ bars and ring are on VDDH, and a p+ guard ring on VSS outside the well.
+- Both diodes are the kit's generators tiled with shared rings (`doverlap 1`), so every stripe has a tap bar of the other terminal 0.34 um away on each side. DDN has 52 n+ stripes of 0.45 x 58 um in the substrate, with its p+ bars and ring on VSS. DUP has 27 p+ stripes of 0.85 x 58 um in an n-well whose n+ bars and ring are on VDDH, and a p+ guard ring on VSS outside the well.
 - An n-well bar with an n+ tap on VDDH lies between the two diodes, 2 um from DDN's ring and 1.3 um from DUP's guard ring. It collects the electrons that DDN injects during NS before they reach DUP's well.
 - Every stripe and bar is contacted along its whole length (licon, li, mcon and met1). The generators leave the bars on li, so the script paints their mcon and met1. DUP's stripes are 0.85 um wide to hold two licon columns, because its p+ contacts are 585 Ohm each.
-- Straps of met2, met3 and met4, 4 um wide with 0.6 um gaps, cross the stripes and alternate between PAD and the other net. A strap takes its own net's stripes or bars on via1 and joins met4 on via3 along its lower 1.6 um, and joins met3 on via2 along the rest. PAD's straps run to the left bus and the others to the right buses, each bus 5 um of met2, met3 and met4. The chip's wiring must land along the buses.
-- Where the straps meet a bus, DDN's six straps of each net give 24 um of each metal and DUP's four give 16 um. At 1.3 A that is 18 mA per um of metal on DDN and 27 mA per um on DUP, which is above the 20 mA per um that sized the clamp's straps.
+- Straps of met2, met3 and met4, 4 um wide with 0.6 um gaps, cross the stripes and alternate between PAD and the other net. A strap takes its own net's stripes or bars on via1 and joins met4 on via3 along its lower 1.6 um, and joins met3 on via2 along the rest. PAD's straps run to the left bus and the others to the right buses, each bus 5 um of met2, met3 and met4.
+- Both diodes have 58 um stripes, so six straps of each net meet each bus, 24 um of each metal, and 1.3 A leaves at 18 mA per um of metal. The first cut had DUP as 39 stripes of 40 um, whose four straps a net ran at 27 mA per um, above the 20 mA per um that sized the clamp's straps.
 - The script paints over a flat copy of the generated cells, because the tiled generators give their cells a boundary layer far off the device that would set the outline.
 
 ### On-resistance
 
-In ngspice the kit's cards divide rs_int by the area in um2, with rs_int in picoohms, so the cards have no series resistance to speak of. An operating point at tt and 27 C with 1.3 A into 100 um2 and 220 um of perimeter gives 1.060 V on pd2nw and 0.975 V on pw2nd, with the default rs_int and with rs_int=0 alike. The schematic and the merged extraction write rs_int=0 on both diodes (`make pex` restores it), and `python -m gomrail.padres` estimates the on-resistance from the drawn stripes, reading the `set` lines of layout/gomrail_pad.tcl. Its sheet and contact resistances are those of the extraction section of the kit's Magic technology file.
+In ngspice the kit's cards divide rs_int by the area in um2, with rs_int in picoohms, so the cards have no series resistance to speak of. An operating point at tt and 27 C with 1.3 A into 100 um2 and 220 um of perimeter gives 1.060 V on pd2nw and 0.975 V on pw2nd, with the default rs_int and with rs_int=0 alike, and rs_int=600 gives 8.86 V. The default's picoohm resistor also quantizes the current through the diode to steps of 2^-14 A at a 0.3 V forward bias, which is why every kit diode of the project is written with rs_int=0.
+
+The on-resistance is estimated from the drawn stripes by `python -m gomrail.padres`, which reads the `set` lines of layout/gomrail_pad.tcl. Its sheet and contact resistances are those of the extraction section of the kit's Magic technology file. `make pex` writes the two totals as the pad bench's r_dup and r_ddn (build/pex/gomrail_pad.series.spice), so a change to the stripes reaches the bench.
 
 | Term (mOhm) | DDN | DUP | Arithmetic |
 |---|---|---|---|
-| Well or substrate | 248.0 | 103.5 | Rsh x 0.34 um / (2 N L), two edges of every stripe, 4400 and 950 Ohm/sq |
-| Stripe diffusion | 2.8 | 16.1 | Rsh x (w - columns x 0.17 um) / 2 / (2 N L), 120 and 197 Ohm/sq |
-| Stripe licon | 20.9 | 64.1 | 185 or 585 Ohm / (N x columns x L / 0.34 um) |
-| Bar licon | 64.9 | 39.5 | 585 or 185 Ohm / ((N + 1) x L / 0.34 um) |
-| li | 1.8 | 2.7 | 12.8 Ohm/sq over half a contact pitch, every contact in parallel |
+| Well or substrate | 248.0 | 103.1 | Rsh x 0.34 um / (2 N L), two edges of every stripe, 4400 and 950 Ohm/sq |
+| Stripe diffusion | 2.8 | 16.0 | Rsh x (w - columns x 0.17 um) / 2 / (2 N L), 120 and 197 Ohm/sq |
+| Stripe licon | 20.9 | 63.7 | 185 or 585 Ohm / (N x columns x L / 0.34 um) |
+| Bar licon | 64.9 | 38.9 | 585 or 185 Ohm / ((N + 1) x L / 0.34 um) |
+| li | 1.8 | 2.6 | 12.8 Ohm/sq over half a contact pitch, every contact in parallel |
 | mcon | 2.1 | 3.0 | 9.3 Ohm a cut, stripes and bars |
-| met1 | 2.1 | 3.4 | 0.125 Ohm/sq x 9.2 um / 12 between via bands, fed from both ends |
-| via1 | 7.1 | 10.6 | 4.5 Ohm a cut, the cuts that fit each via band |
-| Straps | 43.5 | 64.2 | met2, met3 and met4 in parallel (0.020 Ohm/sq) over a third of the strap's length, both nets, with via2 and via3 at 3.41 Ohm a cut |
-| Buses | 1.6 | 2.4 | across half of each 5 um bus |
-| Total | 394.9 | 309.5 | |
+| met1 | 2.1 | 3.2 | 0.125 Ohm/sq x 9.2 um / 12 between via bands, fed from both ends |
+| via1 | 7.1 | 10.2 | 4.5 Ohm a cut, the cuts that fit each via band |
+| Straps | 43.5 | 33.2 | met2, met3 and met4 in parallel (0.020 Ohm/sq) over a third of the strap's length, both nets, with via2 and via3 at 3.41 Ohm a cut |
+| Buses | 1.6 | 1.6 | across half of each 5 um bus |
+| Total | 394.9 | 275.6 | |
 
-N is the stripe count, L the stripe length and w the stripe width. The substrate's sheet resistance is 4.6 times the n-well's, so DDN carries 52 stripes against DUP's 39 and still has the larger resistance. The estimate takes the current from each stripe's edge under the trench to the next bar. It leaves out the spreading below the stripes, the rings' top and bottom sides and the crowding at the strap ends.
+N is the stripe count, L the stripe length and w the stripe width. The substrate's sheet resistance is 4.6 times the n-well's, so DDN carries 52 stripes against DUP's 27 and still has the larger resistance.
 
-### Capacitance and sizing
+- The estimate takes the current from each stripe's edge to the next bar over the 0.34 um spacing. The path runs under the isolation trench, so it is longer than the spacing, and the spreading below the stripes, the rings' top and bottom sides and the crowding at the strap ends are left out. These make the estimate low.
+- At 1.3 A each junction carries about 1 mA per um2, far into high injection, where the injected carriers lower the well's and the substrate's resistance well below their sheet figure. That makes the estimate high. Neither effect is in the kit's cards, and the two are not weighed against each other here.
 
-The junction capacitance at 1.65 V reverse bias uses the cards' cj, mj, pb, cjsw, mjsw and php at tt, on the area and perimeter as the extraction reports them. DDN (1357.2 um2, 6078.8 um) gives 1.31 pF and DUP (1326 um2, 3186.3 um) 0.86 pF.
+### Sizing
 
 ND, not NS, sizes DDN. PS is estimated as the rail's 4.26 V (the worst unpowered 2 kV peak, ss_rclow at 85 C, hbm bench of the sign-off run on b2dbe90), plus DUP's junction drop at 1.3 A from the card with rs_int=0, plus 1.3 A times the estimated resistance. The drop is the larger of 0 and 85 C, which is the one at 0 C. ND is the same with DDN. The table keeps the drawn stripe lengths and scales both stripe counts. It is an estimate, not a simulation of the pad, and it leaves out the wiring outside the cell.
 
@@ -328,23 +331,62 @@ Generated by `python -m gomrail.padres --table`:
 
 | DDN stripes | DDN (Ohm) | ND (V) | DDN (fF) | DUP stripes | DUP (Ohm) | PS (V) | DUP (fF) | Pad (pF) |
 |---|---|---|---|---|---|---|---|---|
-| 52 | 0.395 | 5.68 | 1307 | 39 | 0.310 | 5.68 | 859 | 2.17 |
-| 39 | 0.503 | 5.83 | 980 | 29 | 0.381 | 5.79 | 639 | 1.62 |
-| 26 | 0.727 | 6.13 | 654 | 20 | 0.517 | 5.98 | 441 | 1.09 |
-| 13 | 1.412 | 7.05 | 327 | 10 | 0.975 | 6.59 | 220 | 0.55 |
-| 10 | 1.821 | 7.59 | 251 | 8 | 1.206 | 6.90 | 176 | 0.43 |
+| 52 | 0.395 | 5.68 | 1307 | 27 | 0.276 | 5.64 | 861 | 2.17 |
+| 39 | 0.503 | 5.83 | 980 | 20 | 0.354 | 5.75 | 638 | 1.62 |
+| 26 | 0.727 | 6.13 | 654 | 14 | 0.489 | 5.94 | 446 | 1.10 |
+| 13 | 1.412 | 7.05 | 327 | 7 | 0.941 | 6.55 | 223 | 0.55 |
+| 10 | 1.821 | 7.59 | 251 | 5 | 1.300 | 7.03 | 159 | 0.41 |
 
-- We chose 52 DDN stripes and 39 DUP stripes, which hold ND and PS at 5.68 V by estimate, 0.32 V under the 6 V limit. By the same arithmetic NS is 1.42 V and PD 1.43 V (0.909 and 1.023 V of junction at 0 C).
-- The junctions alone then hold 2.17 pF, and the extraction (`make pex`) adds 0.76 pF of wiring from PAD to VDDH and 1.38 pF from PAD to VSS. On an earlier cut with 62 and 46 um stripes, doubling the strap gaps to 1.2 um removed only 5% of its wiring capacitance.
-- The junctions alone come under 0.5 pF only below 13 DDN and 10 DUP stripes (0.55 pF). At 10 and 8 stripes they hold 0.43 pF, where ND is 7.59 V and PS 6.90 V by estimate. With these sizes the capacitance row cannot be met.
+We chose 52 DDN stripes and 27 DUP stripes, which hold ND at 5.68 V and PS at 5.64 V by estimate, about 0.3 V under the 6 V limit. The junctions then hold 2.17 pF at 1.65 V by the cards' figures at tt.
 
-What was run: `python -m gomrail.padres` and `--table` (one ngspice operating point at tt for each temperature, for the junction drops), `make layout`, `make pex`, `make lvs` (gomrail_pad matched) and `signoff run signoff/gomrail_pad.toml --only drc,lvs`, which passed DRC and LVS. The pad benches were not run on this cell.
+### The four paths
+
+The pad bench (`benches/pad.sp`) holds the extracted macro, one extracted gomrail_pad, the 0.5 Ohm rail bus between the pad cell's VDDH and the macro, 0.04 Ohm of met3 strap and via2 for each of the pad's three connections with 15 fF on the pad, and r_dup and r_ddn in series with the pad cell's VDDH and VSS pins. Each diode reaches only its own pin, so those two resistors are exactly its series resistance. The tester is the hbm bench's, its return on the named terminal, and the fourth terminal floats. With est=0 the cards run as they are.
+
+Figures from `signoff sim signoff/gomrail_pad.toml pad padcap padleak padmodel` on revision 05956e5, worst over 0 and 85 C at each corner:
+
+| Path | Limit (V) | tt | ss | ff | ff_rchigh | ss_rclow | Cards alone, ss_rclow, 85 C |
+|---|---|---|---|---|---|---|---|
+| PS | 6 | 5.42 | 5.55 | 5.24 | 5.22 | 5.56 | 5.21 |
+| NS | 2.5 | 1.53 | 1.53 | 1.53 | 1.53 | 1.53 | 0.90 |
+| PD | 2.5 | 1.49 | 1.49 | 1.49 | 1.49 | 1.49 | 0.94 |
+| ND | 6 | 5.53 | 5.66 | 5.35 | 5.33 | 5.67 | 5.16 |
+
+- PS and ND peak at the current's crest, where the rail stands at about 4.3 V behind its bus. NS and PD are one diode and do not depend on the process corner.
+- The largest gate voltage of any MOS in PS and ND is 2.49 V (ss, 85 C), the same as the rail's own HBM, because the macro sees the same discharge.
+- Pad to pad (two gomrail_pad cells, pad A positive, both rails floating) reaches 7.08 V at ss_rclow and 0 C, since it stacks DUP, the rail clamp and the other pad's DDN. It is printed (pad_to_pad_peak, a stretch row).
+
+ngspice 45 writes a junction's sidewall charge above fcs x php with the bottom junction's coefficient F1 (dioload.c), so the charge steps where the two junctions' potentials differ. On the pw2nd card (php 0.2 V against pb 0.729 V) the step is a third of cjsw times a volt at 0.1 V forward, and every discharge that forward-biased DDN stopped there with 'Timestep too small', with fcs raised to 0.9 too. The pad bench therefore sets DDN's cjsw to 0 (`altermod`) in its HBM runs, which removes 0.22 pF at 0 V against a 1.5 kOhm source. The capacitance bench keeps the card whole. On pd2nw the step is about a twentieth as large, and DUP's runs finish. The altermod names the instance xddn, which `make pex` keeps, because it merges the 91 extracted stripes into one diode each and names it as the schematic does.
+
+### Capacitance and leakage
+
+| Pad voltage | Capacitance, tt, 27 C (pF) | Leakage, ff, 85 C (nA) |
+|---|---|---|
+| 0 V | 5.01 | 2.9 (VDDH at 3.6 V) |
+| 1.65 V | 4.41 | |
+| 3.3 V | 4.62 | |
+| VDDH (3.6 V) | | 3.0 |
+| 3.3 V over a 3.0 V VDDH | | 3648 |
+
+- Of the 4.41 pF, the junctions hold about 2.2 pF and the extracted wiring 2.2 pF (1.40 pF from PAD to VSS, 0.83 pF from PAD to VDDH). Most of the wiring is the facing li and met1 of stripes and bars 0.34 um apart, which grows with the same junction edge that sets the resistance. Doubling the strap gaps to 1.2 um on an earlier cut removed only 5% of it.
+- The 0.5 pF row cannot be met with PS and ND at 6 V. The junctions alone come near it only at a quarter of the stripes, which on the schematic gave 0.565 pF, PS 6.45 V and ND 7.02 V at ss_rclow and 85 C. The row stays open with these records, and the datasheet gives 4.41 pF.
+- At VDDH + 0.3 V DUP is forward-biased by 0.3 V. At 85 C its saturation current is about 0.9 pA per um of perimeter and the bias multiplies it by about 1,250, so 10 nA needs under about 9 um of perimeter. 27 stripes gave 3,648 nA, 7 stripes 946 nA and one stripe 136 nA. That row stays open with these records. A pad held 0.3 V above its rail is a fault condition of the board, and the datasheet gives the current.
+
+### Model
+
+The pad model bench (`padmodel`, gomrail/pad_model.py) sweeps each diode of the extracted pad cell in DC to 1.5 A at the corner, takes the rail's voltage against current from the stepped TLP of the extracted macro, and drives the HBM tester into their sum with the bench's series resistance and wiring, quasi-statically. Its PS peak reads 3.3 to 4.1% above the transistors' at every corner (5.79 against 5.56 V at ss_rclow), and its ND peak is 5.83 V at ss_rclow. It leaves out the turn-on spike and the rail's tap charge, as the rail's own model does.
+
+### Planted fault
+
+tests/faults/pad_ddn_quarter.patch leaves DDN with 13 of its 52 stripes in the schematic and the layout script alike. The estimate rises to 1.41 Ohm and NS reached 2.79 V at ss_rclow and 85 C in a patched copy, against 2.5 V, so the row pad_ns_peak fails.
+
+What was run: `python -m gomrail.padres` and `--table`, `make pex`, `signoff run signoff/gomrail_pad.toml --only drc,lvs` (DRC and LVS pass), and the `signoff sim` above. The variant records ran on the schematic in a scratch copy.
 
 ![gomrail_pad](gomrail_pad.png)
 
 ## Layout and extraction
 
-Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and restores `rs_int=0` on the detector diode and on the two pad diodes.
+Each drawn cell is one Magic script in `layout/` that places the kit's generators and paints its own wiring, and the macro's script places the four leaf GDS files as they passed their own checks. `make layout` writes the GDS, `make lvs` runs the match through `signoff extract`, and `make pex` merges the extracted fingers into devices of at most 10 fingers, keeping every capacitor, and merges the parallel stripes of each kit diode into one diode named as the schematic names it, with `rs_int=0`.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|
@@ -353,8 +395,9 @@ Each drawn cell is one Magic script in `layout/` that places the kit's generator
 | gomrail_clamp | 104.25 x 62.15 | 6,479 | 3,797 |
 | gomrail_driver | 37.25 x 271.25 | 10,104 | 1,926 |
 | gomrail_detect | 70.05 x 66.75 | 4,676 | 274 |
+| gomrail_pad | 79.77 x 127 | 10,131 | 2,634 |
 
-The areas and wiring are signoff's figures from the drawn configurations, and the sizes are the GDS bounding boxes. They are from the sign-off run on revision b2dbe90. Every cell and the macro are DRC clean and match their schematics. The macro is 6.4 times the kit clamp's 15,000 um2, and the ladder is two thirds of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver inside the first outline, ML's fourth row made the clamp 6.2 um taller, and the hold lengthened the driver by 99 um, which widened the macro by 95 um. Each drawn configuration also meets its own row on its extraction: 4.07 V HBM peak on the whole macro, 4.05 V on the clamp, 4.04 V on the driver and 1.22 us on-time on the detector (all at ss_rclow), and 0.493 mid-rail on the bias (ss_rclow). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The areas and wiring are signoff's figures from the drawn configurations, and the sizes are the GDS bounding boxes. They are from the sign-off run on revision b2dbe90, except the pad cell's, which are from `signoff run signoff/gomrail_pad.toml --only drc,lvs` and the sum of the capacitors that `make pex` wrote on revision 05956e5. Every cell and the macro are DRC clean and match their schematics. The macro is 6.4 times the kit clamp's 15,000 um2, and the ladder is two thirds of it. The limiter's devices, the wider MU and the larger coupling MIMs grew the clamp and the driver inside the first outline, ML's fourth row made the clamp 6.2 um taller, and the hold lengthened the driver by 99 um, which widened the macro by 95 um. Each drawn configuration also meets its own row on its extraction: 4.07 V HBM peak on the whole macro, 4.05 V on the clamp, 4.04 V on the driver and 1.22 us on-time on the detector (all at ss_rclow), and 0.493 mid-rail on the bias (ss_rclow). signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 - MU sits in an isolated p-well on VX over a deep n-well, which an n-well ring with n-taps ties to VDDH. ML has its own p-tap ring on VSS, and an outer p+ ring on VSS surrounds the clamp.
 - The clamp's VDDH, VSS and VX straps are sized for 2.6 A (4 kV) at 20 mA per um of metal width, at least 136 um at every cut. MU's fourth row of 200 fingers sits in the same isolated p-well, and ML's four rows of 180 fingers in the substrate below VX's band.

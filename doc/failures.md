@@ -249,3 +249,15 @@ Each entry is a failure met while bringing the circuit up, with its cause and th
 - **Cause.** The diode generators tiled with `nx` and `doverlap 1` give their cells a boundary shape (235/4) far off the device. Magic cuts mcon up to the edge of a painted mcon area, so met1 drawn to the same edge has no enclosure.
 - **Fix.** The diodes are placed in a parts cell and the wiring is painted over a flat copy, as in the detector, which leaves the boundary behind. Every mcon area of the script is painted with met1 grown by 0.06 um around it.
 
+
+## Negative pad discharges stopped at 0.1 V
+
+- **Seen.** Every NS and ND run of the pad bench, and pad to pad, ended in 'Timestep too small' about 70 ps into the discharge, with DDN forward-biased by 0.106 V. Raising the pw2nd card's fcs to 0.9 by `altermod` moved the stop to 0.188 V. The first fix named the schematic's instance (xddn) and failed on the extraction, whose 52 stripes Magic names X3 to X88.
+- **Cause.** ngspice 45 writes the sidewall charge above fcs x php with the bottom junction's F1 (dioload.c), so the charge steps where the two junctions' potentials differ. On pw2nd (php 0.2 V, pb 0.729 V) the step is a third of cjsw times a volt.
+- **Fix.** The pad bench sets DDN's cjsw to 0 in its HBM runs, 0.22 pF at 0 V against the tester's 1.5 kOhm, and every path finishes. `make pex` merges each kit diode's parallel stripes into one diode named as the schematic names it, so the bench's `altermod xpad.xddn:ndiode` reaches the extraction too.
+
+## Pad straps over the current rule
+
+- **Seen.** The first drawn gomrail_pad had DUP as 39 stripes of 40 um. Its four straps of each net met the buses with 16 um of each metal, 27 mA per um at 1.3 A, above the 20 mA per um that sized the clamp's straps.
+- **Cause.** A strap is 4 um on a 4.6 um pitch, so the stripe length sets how many straps of each net a diode has.
+- **Fix.** DUP became 27 stripes of 58 um, as long as DDN's, with the same junction edge. Six straps of each net give 18 mA per um, and the strap term of the estimate fell from 64 to 33 mOhm. Moving DUP's guard ring with the narrower diode put its landing contacts on DDN's top ring next to the stripes' li ends (li.3, 3 in Magic and 1 in KLayout), so the landing now starts over DDN's second bar, where its li ends with a bar's.
