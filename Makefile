@@ -47,7 +47,7 @@ $(error JOBS=$(JOBS) is not a whole number above 0)
 endif
 endif
 
-.PHONY: $(BENCHES) model arguments test unit signoff ladder clean layout lvs pex capm pictures datasheet
+.PHONY: $(BENCHES) model arguments test unit signoff ladder clean layout lvs pex capm pictures datasheet lef
 .DELETE_ON_ERROR:
 
 # BENCHES
@@ -107,6 +107,14 @@ build/pex/%.spice: build/extracted/%.spice cells/%.spice gomrail/extracted.py
 	@mkdir -p build/pex
 	$(PYTHON) -m gomrail.extracted $< --schematic cells/$*.spice -o $@
 
+# ABSTRACTS
+# Magic writes each LEF from the GDS, pins as drawn and every other shape as obstruction.
+lef: build/lef/$(MACRO).lef build/lef/$(PAD).lef
+
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	CELL=$* $(MAGIC) layout/lef.tcl > build/layout/$*.lef.log 2>&1 || { tail -5 build/layout/$*.lef.log; exit 1; }
+	@grep -q "^  PIN " $@ || { echo "lef: $@ has no pin"; exit 1; }
+
 # The kit's capm.10 is coded in neither DRC deck that signoff runs.
 capm: layout
 	$(PYTHON) -m gomrail.capm $(DRAWN:%=build/layout/%.gds) build/layout/$(MACRO).gds build/layout/$(PAD).gds
@@ -120,7 +128,7 @@ test: unit capm signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pex
+signoff: pex lef
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
