@@ -784,7 +784,9 @@ def views_table(netlist):
             f"| SPICE | {netlist.relative_to(ROOT)} | subcircuit gomrail (VDDH VSS), which includes {leaves} from its own folder |",
             "| Extracted SPICE | build/pex/gomrail.spice, from `make pex` | the whole macro as Magic extracts it, "
             "parallel fingers merged, capacitance kept |",
-            "| GDS | build/layout/gomrail.gds, from `make layout` | top cell gomrail, with the four leaf cells placed in it |"]
+            "| GDS | build/layout/gomrail.gds, from `make layout` | top cell gomrail, with the four leaf cells placed in it |",
+            "| LEF | build/lef/gomrail.lef, from `make lef` | the abstract that Magic writes from the GDS: the outline, "
+            "VDDH and VSS as power and ground pins, and every other shape as obstruction |"]
 
 
 def pin_table(pins):
@@ -940,8 +942,9 @@ def write(doc, model):
              f"(sky130_fd_pr__diode_pw2nd_05v5, {pad_geometry['ddn_stripes']:.0f} n+ stripes of "
              f"{pad_geometry['ddn_width']:g} x {pad_geometry['ddn_length']:g} um in the substrate) from VSS to PAD, "
              "each in its guard rings, with an n-well bar on VDDH between them. One gomrail serves the pads of its "
-             "rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice and "
-             "build/layout/gomrail_pad.gds (top cell gomrail_pad). The pins, placed by layout/gomrail_pad.tcl:", "",
+             "rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice, "
+             "build/layout/gomrail_pad.gds (top cell gomrail_pad) and build/lef/gomrail_pad.lef (`make lef`). "
+             "The pins, placed by layout/gomrail_pad.tcl:", "",
              *pin_table(pad_pins), "",
              f"The outline is {px2 - px1:.2f} x {py2 - py1:.2f} um ({pad_area:,.0f} um2), so the cell fits beside "
              "one pad inside the kit's 80 x 200 um GPIO pad outline. The chip's PAD, VDDH and VSS wiring must land "

@@ -116,6 +116,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 | `make layout` | runs each script in `layout/` through Magic, writing `build/layout/CELL.gds` for the four cells, the macro and the pad cell |
 | `make lvs` | `signoff extract` on each drawn cell and the macro: the match against its schematic, and `build/extracted/CELL.spice`, then a line a cell with netgen's verdict, which fails when a cell did not match or its verdict cannot be read |
 | `make pex` | merges the extracted fingers into devices of at most 10 fingers and each diode's stripes into one diode named as in the schematic, keeping every capacitor, into `build/pex/CELL.spice`, which the configurations simulate, and writes the pad diodes' estimated series resistance from layout/gomrail_pad.tcl into `build/pex/gomrail_pad.series.spice` |
+| `make lef` | `build/lef/gomrail.lef` and `build/lef/gomrail_pad.lef`, which Magic writes from each GDS (layout/lef.tcl): the outline, the pins with their roles and every other shape as obstruction. signoff's lef check reads them in the macro's and the pad's configurations |
 | `make capm` | no nwell, diff, tap, poly, li or met1 under any MIM |
 | `make pictures` | `doc/CELL.png` for each drawn cell, the macro and the pad cell, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make datasheet` | the hotplug bench at every corner, the model's sweeps to 8 kV, over ramp time and over temperature, then `doc/datasheet.md` and its plots |
@@ -130,7 +131,7 @@ The bench targets build the merged extractions first. Every step rebuilds only w
 
 ## Integration
 
-The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice. There is no LEF view yet. The pad cell gomrail_pad (PAD VDDH VSS) has the SPICE view cells/gomrail_pad.spice and the layout view build/layout/gomrail_pad.gds, with its three pins on met4 buses along its sides; it is placed once a pad, apart from the macro, and the datasheet gives its pins and outline.
+The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit gomrail (VDDH VSS), which includes the four leaf netlists from its own folder, so a testbench includes it and the kit's device models at its corner. The layout view is build/layout/gomrail.gds from `make layout`, with the top cell gomrail. `make pex` also writes the whole macro as extracted, build/pex/gomrail.spice, and `make lef` writes its abstract, build/lef/gomrail.lef. The pad cell gomrail_pad (PAD VDDH VSS) has the SPICE view cells/gomrail_pad.spice, the layout view build/layout/gomrail_pad.gds and the abstract build/lef/gomrail_pad.lef, with its three pins on met4 buses along its sides; it is placed once a pad, apart from the macro, and the datasheet gives its pins and outline.
 
 - Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
 - The outline is 864.25 x 111.825 um (96,645 um2).
