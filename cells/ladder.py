@@ -16,11 +16,18 @@ END = "* END LADDER"
 # Both MIM layers have the same area and perimeter cards in the kit's models (camimc
 # 2.0 fF/um2, cpmimc 0.19 fF/um, 25 nm shrink), so a met4-met5 unit equals a met3-met4
 # unit and the stacked ladder keeps the tap ratios.
-SIDE_UM = 30  # largest unit the kit's generator draws
-LOWER = f"sky130_fd_pr__cap_mim_m3_1 w={SIDE_UM} l={SIDE_UM}"  # met3 to met4
-UPPER = f"sky130_fd_pr__cap_mim_m3_2 w={SIDE_UM} l={SIDE_UM}"  # met4 to met5
-EDGE_UM = SIDE_UM - 0.025
-UNIT_PF = 2.0e-3 * EDGE_UM**2 + 0.19e-3 * 4 * EDGE_UM
+WIDTH_UM = 30  # largest unit the kit's generator draws
+LENGTH_UM = 30
+LOWER = f"sky130_fd_pr__cap_mim_m3_1 w={WIDTH_UM} l={LENGTH_UM}"  # met3 to met4
+UPPER = f"sky130_fd_pr__cap_mim_m3_2 w={WIDTH_UM} l={LENGTH_UM}"  # met4 to met5
+
+
+def unit_pf(width=WIDTH_UM, length=LENGTH_UM):
+    width, length = width - 0.025, length - 0.025
+    return 2.0e-3 * width * length + 0.19e-3 * 2 * (width + length)
+
+
+UNIT_PF = unit_pf()
 
 # STACKS
 # Each footprint carries one unit of each layer on a shared met4 plate, listed as the
@@ -30,7 +37,11 @@ STACKS = [
     ("middle", "V13", "VMID", "V23"),
     ("high", "VMID", "V23", "VDDH"),
 ]
-FOOTPRINTS = 16  # of each kind, the fewest that keep every tap at ten times its gate load
+FOOTPRINTS = 16  # of each kind, set by the 2 us ramp's device stress
+
+# The hold's lower nfet sees VMID's overshoot through a 2 us ramp at ff_rchigh, and the
+# overshoot grows as the ladder shrinks (1.965 V at 16 pairs, 2.212 V at 4, against 1.98 V).
+FEWEST_PAIRS = 14  # of 30 x 30 um units, from those figures
 
 # GATE LOADS
 # Cox of the thin oxide from the kit's nfet_01v8 card (toxe 4.148 nm, epsrox 3.9).

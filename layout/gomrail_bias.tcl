@@ -24,16 +24,23 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # FLOORPLAN
 # Three rows of stacked MIM pairs, VSS at the bottom and VDDH at the top. The
-# diode string and the tap spines sit in a column on the left.
+# diode string and the tap spines sit in a column on the left, and every port
+# leaves the top edge.
 set columns 16                        ;# stacked pairs a row
+set length 30.0                       ;# unit height, its width is 30 um
+set half [expr {$length / 2.0}]
 set pitch 35.65                       ;# met4 plate to the next pair's A strip
-set rise 35.2                         ;# row pitch, set by the met5 band between rows
+set rise [expr {$length + 5.2}]       ;# row pitch, set by the met5 band between rows
 set arrayx 33.0                       ;# centre of the first met3-met4 unit
-set rowy {20.0 55.2 90.4}             ;# low, middle, high
+set low [expr {$half + 5.0}]
+set rowy [list $low [expr {$low + $rise}] [expr {$low + 2 * $rise}]]
 set width [expr {$arrayx + ($columns - 1) * $pitch + 15.93 + 2.4}]
-set height 110.5
+set height [expr {[lindex $rowy 2] + $half + 5.1}]
 set fetx 5.3
-set fety {46 54 62 70 78 86}          ;# xd1 (VSS) to xd6 (VDDH)
+set fety {}                           ;# xd1 (VSS) to xd6 (VDDH)
+for {set index 0} {$index < 6} {incr index} {
+    lappend fety [expr {$low + $half - 5.8 + 8 * $index}]
+}
 set v13x 10.0                         ;# tap spines, met3
 set v23x 12.2
 set vmidx 14.4
@@ -42,8 +49,8 @@ set vmidx 14.4
 # The lower unit's top-plate contact is cut to 90% and pushed west, so that the
 # upper plate covers it whole (cap2m.8) and still clears the lower unit's met4
 # strip by the 1.34 um of cap2m.11.
-set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ccov +90]
-set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 30 l 30]
+set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l $length ccov +90]
+set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 30 l $length]
 set diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1 guard 1]
 
 load gomrail_bias_parts
@@ -69,15 +76,15 @@ load gomrail_bias
 set left [expr {$arrayx - 18.745}]
 set right [expr {$arrayx + ($columns - 1) * $pitch + 15.93}]
 foreach y $rowy name {low middle high} {
-    rect m3 [expr {$arrayx - 15.93}] [expr {$y - 15.2}] $right [expr {$y + 15.2}]
+    rect m3 [expr {$arrayx - 15.93}] [expr {$y - $half - 0.2}] $right [expr {$y + $half + 0.2}]
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$arrayx + $column * $pitch}]
         if {$name ne "high"} {
-            rect m4 [expr {$x - 18.745}] [expr {$y + 15.0}] [expr {$x + 14.745}] [expr {$y + 16.5}]
+            rect m4 [expr {$x - 18.745}] [expr {$y + $half}] [expr {$x + 14.745}] [expr {$y + $half + 1.5}]
         }
-        rect m5 [expr {$x - 18.265}] [expr {$y + 14.5}] [expr {$x + 11.575}] [expr {$y + 17.6}]
+        rect m5 [expr {$x - 18.265}] [expr {$y + $half - 0.5}] [expr {$x + 11.575}] [expr {$y + $half + 2.6}]
         if {$name ne "low"} {
-            rect m5 [expr {$x + 13.255}] [expr {$y - 17.6}] [expr {$x + 14.855}] [expr {$y - 15.0}]
+            rect m5 [expr {$x + 13.255}] [expr {$y - $half - 2.6}] [expr {$x + 14.855}] [expr {$y - $half}]
         }
     }
 }
@@ -87,21 +94,21 @@ foreach y $rowy name {low middle high} {
 # one net with via3, and met5 of the next net up.
 foreach y [lrange $rowy 0 1] {
     set top [expr {$y + $rise}]
-    rect m3 $left [expr {$y + 16.34}] $right [expr {$top - 15.0}]
-    rect m4 $left [expr {$y + 15.54}] $right [expr {$top - 16.6}]
-    rect via3 [expr {$left + 0.5}] [expr {$y + 16.5}] [expr {$right - 0.5}] [expr {$top - 16.8}]
-    rect m5 $left [expr {$y + 17.005}] $right [expr {$top - 16.52}]
+    rect m3 $left [expr {$y + $half + 1.34}] $right [expr {$top - $half}]
+    rect m4 $left [expr {$y + $half + 0.54}] $right [expr {$top - $half - 1.6}]
+    rect via3 [expr {$left + 0.5}] [expr {$y + $half + 1.5}] [expr {$right - 0.5}] [expr {$top - $half - 1.8}]
+    rect m5 $left [expr {$y + $half + 2.005}] $right [expr {$top - $half - 1.52}]
 }
 
 # VSS AND VDDH BANDS
 set low [lindex $rowy 0]
 set high [lindex $rowy 2]
-rect m3 1.5 0.1 $right [expr {$low - 15.0}]
-rect m4 0.1 0.1 [expr {$width - 0.1}] [expr {$low - 16.34}]
-rect via3 1.7 0.4 [expr {$right - 0.5}] [expr {$low - 16.6}]
-rect m4 0.1 [expr {$high + 16.34}] [expr {$width - 0.1}] $height
-rect m5 0.1 [expr {$high + 17.005}] [expr {$width - 0.1}] [expr {$height - 0.1}]
-rect via4 [expr {$left + 0.5}] [expr {$high + 17.4}] [expr {$right - 0.5}] [expr {$height - 0.5}]
+rect m3 1.5 0.1 $right [expr {$low - $half}]
+rect m4 0.1 0.1 [expr {$width - 0.1}] [expr {$low - $half - 1.34}]
+rect via3 1.7 0.4 [expr {$right - 0.5}] [expr {$low - $half - 1.6}]
+rect m4 0.1 [expr {$high + $half + 1.34}] [expr {$width - 0.1}] $height
+rect m5 0.1 [expr {$high + $half + 2.005}] [expr {$width - 0.1}] [expr {$height - 0.1}]
+rect via4 [expr {$left + 0.5}] [expr {$high + $half + 2.4}] [expr {$right - 0.5}] [expr {$height - 0.5}]
 
 # VSS GUARD RING
 ring psd 0 0 $width $height 1.0
@@ -112,6 +119,8 @@ ring mcon 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.4
 rect m2 1.5 0.1 $right 2.0
 rect via1 1.7 0.25 [expr {$right - 0.2}] 0.75
 rect via2 1.7 1.2 [expr {$right - 0.2}] 1.8
+rect m2 1.5 [expr {$height - 0.9}] $right [expr {$height - 0.1}]
+rect via1 1.7 [expr {$height - 0.75}] [expr {$right - 0.2}] [expr {$height - 0.25}]
 
 # DIODE STRING
 # Source and n-well on the west side, gate and drain on the east. Each
@@ -135,9 +144,9 @@ set first [lindex $fety 0]
 set last [lindex $fety end]
 rect m2 [expr {$fetx + 1.9}] 0.1 [expr {$fetx + 2.4}] [expr {$first - 0.95}]
 rect m2 [expr {$fetx - 2.4}] [expr {$last + 0.95}] [expr {$fetx - 1.9}] [expr {$height - 1.4}]
-rect m3 [expr {$fetx - 2.7}] [expr {$high + 16.6}] [expr {$fetx - 0.3}] [expr {$height - 1.2}]
+rect m3 [expr {$fetx - 2.7}] [expr {$high + $half + 1.6}] [expr {$fetx - 0.3}] [expr {$height - 1.2}]
 rect via2 [expr {$fetx - 2.35}] [expr {$height - 2.2}] [expr {$fetx - 1.95}] [expr {$height - 1.5}]
-rect via3 [expr {$fetx - 1.5}] [expr {$high + 16.9}] [expr {$fetx - 0.7}] [expr {$height - 1.6}]
+rect via3 [expr {$fetx - 1.5}] [expr {$high + $half + 1.9}] [expr {$fetx - 0.7}] [expr {$height - 1.6}]
 
 # TAP SPINES
 # V13 taps the band below the middle row. VMID and V23 start at their junctions,
@@ -150,22 +159,22 @@ proc tap {x y} {
     rect via2 [expr {$x + 0.3}] [expr {$y + 1.0}] [expr {$x + 0.9}] [expr {$y + 1.4}]
 }
 set middle [lindex $rowy 1]
-rect m3 $v13x [expr {$low + 16.34}] [expr {$v13x + 1.2}] $height
-rect m3 $v13x [expr {$low + 16.34}] $left [expr {$middle - 15.0}]
+rect m3 $v13x [expr {$low + $half + 1.34}] [expr {$v13x + 1.2}] $height
+rect m3 $v13x [expr {$low + $half + 1.34}] $left [expr {$middle - $half}]
 tap $v13x [lindex $fety 1]
 rect m3 $vmidx [expr {[lindex $fety 2] + 0.95}] [expr {$vmidx + 1.2}] $height
 tap $vmidx [lindex $fety 2]
 rect m3 $v23x [expr {[lindex $fety 3] + 0.95}] [expr {$v23x + 1.2}] $height
 tap $v23x [lindex $fety 3]
-rect m4 [expr {$v13x - 0.6}] [expr {$middle + 16.7}] [expr {$v23x + 1.4}] [expr {$middle + 18.9}]
-rect via3 [expr {$v23x + 0.1}] [expr {$middle + 17.1}] [expr {$v23x + 1.1}] [expr {$middle + 18.5}]
-rect m5 [expr {$v13x - 0.6}] [expr {$middle + 16.8}] [expr {$v13x + 1.4}] [expr {$middle + 18.9}]
-rect m5 [expr {$v13x - 0.6}] [expr {$middle + 17.005}] $left [expr {$high - 16.52}]
-rect via4 [expr {$v13x - 0.2}] [expr {$middle + 17.25}] [expr {$v13x + 1.0}] [expr {$middle + 18.45}]
+rect m4 [expr {$v13x - 0.6}] [expr {$middle + $half + 1.7}] [expr {$v23x + 1.4}] [expr {$middle + $half + 3.9}]
+rect via3 [expr {$v23x + 0.1}] [expr {$middle + $half + 2.1}] [expr {$v23x + 1.1}] [expr {$middle + $half + 3.5}]
+rect m5 [expr {$v13x - 0.6}] [expr {$middle + $half + 1.8}] [expr {$v13x + 1.4}] [expr {$middle + $half + 3.9}]
+rect m5 [expr {$v13x - 0.6}] [expr {$middle + $half + 2.005}] $left [expr {$high - $half - 1.52}]
+rect via4 [expr {$v13x - 0.2}] [expr {$middle + $half + 2.25}] [expr {$v13x + 1.0}] [expr {$middle + $half + 3.45}]
 
 # PORTS
-pin VDDH m4 1.5 [expr {$high + 16.6}] [expr {$width - 1.5}] $height
-pin VSS m4 1.5 0.1 [expr {$width - 1.5}] [expr {$low - 16.6}]
+pin VDDH m4 1.5 [expr {$high + $half + 1.6}] [expr {$width - 1.5}] $height
+pin VSS m2 [expr {$vmidx + 2.0}] [expr {$height - 0.9}] $right [expr {$height - 0.1}]
 pin V13 m3 $v13x [expr {$height - 1.0}] [expr {$v13x + 1.2}] $height
 pin V23 m3 $v23x [expr {$height - 1.0}] [expr {$v23x + 1.2}] $height
 pin VMID m3 $vmidx [expr {$height - 1.0}] [expr {$vmidx + 1.2}] $height

@@ -31,7 +31,8 @@ def test_stacked_pairs_share_their_met4_net():
 
 
 def test_taps_divide_by_three():
-    assert [units for _, _, units in ladder.sections()] == [16, 32, 32, 16]
+    pairs = ladder.FOOTPRINTS
+    assert [units for _, _, units in ladder.sections()] == [pairs, 2 * pairs, 2 * pairs, pairs]
     assert [(top, bottom) for top, bottom, _ in ladder.sections()] == [
         ("V13", "VSS"), ("VMID", "V13"), ("V23", "VMID"), ("VDDH", "V23")]
 
@@ -39,12 +40,14 @@ def test_taps_divide_by_three():
 # CAPACITANCE FIGURES
 
 def test_unit_and_oxide_figures():
-    assert ladder.UNIT_PF == pytest.approx(1.82, abs=0.01)
+    assert ladder.unit_pf(30, 30) == pytest.approx(1.82, abs=0.01)
+    assert ladder.unit_pf(30, 14.8) == pytest.approx(0.903, abs=0.002)
+    assert ladder.unit_pf(14.8, 30) == pytest.approx(ladder.unit_pf(30, 14.8))
     assert ladder.COX_PF_UM2 == pytest.approx(8.32e-3, rel=0.01)
 
 
 def test_tap_capacitance_known_answers():
-    end = 16 * ladder.UNIT_PF
+    end = ladder.FOOTPRINTS * ladder.UNIT_PF
     assert ladder.tap_pf("VMID") == pytest.approx(4 / 3 * end)
     assert ladder.tap_pf("V13") == pytest.approx(1.5 * end)
     assert ladder.tap_pf("V23") == pytest.approx(1.5 * end)
@@ -80,11 +83,17 @@ def test_each_tap_holds_ten_times_its_gate():
         assert ladder.tap_pf(tap) >= 10 * area * ladder.COX_PF_UM2, tap
 
 
-def test_one_pair_fewer_breaks_the_rule(monkeypatch):
-    monkeypatch.setattr(ladder, "FOOTPRINTS", ladder.FOOTPRINTS - 1)
-    short = [tap for tap, area in ladder.gate_um2().items()
-             if ladder.tap_pf(tap) < 10 * area * ladder.COX_PF_UM2]
-    assert short == ["VMID", "V23"]
+# The rows size the ladder, and the 2 us ramp's device stress is the one that binds.
+def test_rows_size_the_ladder():
+    assert ladder.FOOTPRINTS >= ladder.FEWEST_PAIRS
+    fewest = ladder.FEWEST_PAIRS * ladder.unit_pf(30, 30)
+    assert ladder.tap_pf("VMID") >= 4 / 3 * fewest
+    assert ladder.series_pf() >= fewest / 3
+
+
+def test_half_units_miss_the_rows(monkeypatch):
+    monkeypatch.setattr(ladder, "UNIT_PF", ladder.unit_pf(30, 14.8))
+    assert ladder.tap_pf("VMID") < 4 / 3 * ladder.FEWEST_PAIRS * ladder.unit_pf(30, 30)
 
 
 # BROKEN INPUT

@@ -219,17 +219,29 @@ The other crossings were last run outside CI with wake and leak on revision 40c4
 
 The ladder holds VMID at 0.503 to 0.521 of VDDH 100 us after the ramp at every corner, and at 0.522 at three sigma of ten mismatch samples (0.491 to 0.494 before MU grew to 4000 um, whose larger gate loads VMID). The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
 
-The ladder is sized by its taps' gate loads, not by the HBM spike. Each tap must see ten times the gate that it drives, counted as its capacitance to both rails through the ladder, with Cox = 8.3 fF/um2 from the kit's nfet_01v8 card. VMID drives MU's 450 um2 (3.7 pF) and has 38.8 pF, V23 drives P2's 500 um2 (4.2 pF) and V13 drives P3's 300 um2 (2.5 pF), and both have 43.7 pF. One stacked pair fewer of each kind leaves VMID and V23 short of that, so the ladder is 16 pairs of each kind: 96 units of 30 x 30 um, 9.7 pF in series from VDDH to VSS, against 102 units and 10.3 pF before. MU's growth to 4000 um put 600 um2 (5.0 pF) on VMID, which the ladder now holds only 7.8 times. The rows are met with the ladder as drawn, and the unit test of the rule is kept as a listed miss (signoff/pending).
+The ladder is sized by its rows. The ten-to-one rule on the taps' gate loads (Cox = 8.3 fF/um2 from the kit's nfet_01v8 card) set the 16 pairs of each kind, 96 units of 30 x 30 um and 9.7 pF in series from VDDH to VSS. VMID drives MU's 600 um2 (5.0 pF) and has 38.8 pF, so it holds only 7.8 times its gate, and the unit test of the rule is kept as a listed miss (signoff/pending).
 
-On revision 9cd2836 we sized it with the bias as its schematic and the other cells extracted, on a copy of the sign-off configuration with the bias netlist as a variable.
+On revision 56f2032 we ran the rows that judge the ladder on ladders of 16, 4 and 3 pairs of 30 x 30 um units, and on 4 pairs of 30 x 14.8 um units (the capacitance of two pairs, the most that three rows hold in a 65 um tall cell). The bias was simulated as its schematic and the other cells as their extractions, on a copy of the sign-off configuration whose bias cell has no layout. Each figure is the worst at the row's worst corner.
 
-| Pairs of each kind | HBM peak, ss_rclow, 0 C (V) | DRV = 1 V (ns) | 5 us ramp at ff_rchigh, stress with pwell 0 / 0.8 pF (V) |
-|---|---|---|---|
-| 17 (the old capacitance) | 4.264 | 0.784 | |
-| 9 (half) | 4.241 | 0.740 | 1.966 / 1.937 |
-| 16 | 4.262 | 0.777 | 1.941 / 1.921 |
+| Row (corner) | Limit | 16 pairs | 4 pairs | 3 pairs | 4 half pairs |
+|---|---|---|---|---|---|
+| mid_rail (ff) | 0.45 to 0.55 | 0.509 | 0.514 | 0.514 | 0.515 |
+| stress, stress_margin (ff) | 1.90 V | 1.852 | 1.852 | 1.852 | 1.853 |
+| wake_down_stress (ff_rchigh) | 1.98 V | 1.882 | 1.887 | 1.886 | 1.885 |
+| ramp5_stress_margin (ff, pwell 0.8 pF) | 1.90 V | 1.857 | 1.905 | 1.917 | 1.933 |
+| ramp2_stress (ff_rchigh) | 1.98 V | 1.965 | 2.212 | 2.292 | 2.414 |
+| ramp2_clamp_current (ff_rchigh) | 1 mA | 0.069 | 0.052 | 0.049 | 0.046 |
+| crossing_stress_margin (sf_hot) | 1.90 V | 1.859 | 1.859 | 1.859 | 1.859 |
+| hbm_peak_pad_budget (ss_rclow, 85 C) | 4.6 V | 4.229 | 4.312 | 4.343 | 4.400 |
+| hbm_gate_stress (ss_rclow, 85 C) | 3.0 V | 2.464 | 2.523 | 2.545 | 2.583 |
+| DRV at 1 V (ss_rclow, 0 C, ns) | | 0.542 | 0.411 | 0.386 | 0.364 |
+| powered_hbm_peak (ss_rclow, 0 C, 1 kOhm) | 6 V | 5.608 | 5.558 | 5.548 | 5.535 |
+| powered_gate_stress (ss_rclow, 0 C, 1 kOhm) | 3.0 V | 2.812 | 2.830 | 2.839 | 2.854 |
+| powered_release (ss, 85 C) | 5 us | 4.21 | 3.19 | 2.64 | not run |
 
-Halving the ladder does not raise the HBM peak, against the 6.6 V of the plan's estimate, because the DRV coupling MIM starts ML before the rail has charged the ladder, and the peak now falls at the current crest. The rail capacitance that the ladder gives is therefore not worth area of its own, and a separate rail capacitor was not added. The half ladder would still hold the 5 us ramp at 1.966 V, but it leaves the taps at about half the ten-to-one rule.
+The 2 us ramp sets the size. VMID overshoots while the rail rises, because MU's 4000 um couple it to VDDH, and the hold's inner node follows VMID through its resistor, so the hold's lower nfet takes the overshoot from drain to gate. VMID peaked at 1.913 V with 16 pairs, 2.164 V with 4 and 2.374 V with the half pairs. The stress grows about as the inverse of the ladder (about 1.88 V plus 1.3 V divided by the pairs), so about 14 pairs are the fewest that stay under 1.98 V and the ladder stays at 16. The 5 us ramp's 1.90 V margin is lost below about 5 pairs. Every other row holds with 3 pairs. On a small ladder DRV reaches 1 V sooner, but the HBM peak still climbs by 0.1 to 0.2 V. The mismatch rows were not run on the smaller ladders. P2 was not changed, because V23 does not limit.
+
+The bias cell's layout is drawn from the unit's height, the number of pairs a row and the diode string's place, so the 4 half pairs come out as a 158.3 x 64.9 um cell (10,328 um2) in which every port leaves the top edge. That cell was DRC and LVS clean against its own netlist, but it misses ramp2_stress by 0.43 V and ramp5_stress_margin by 33 mV, so the drawn cell keeps 16 pairs in a row and 30 um units (586.1 x 110.5 um). A 65 um tall bias needs the overshoot removed at its source, for example by capacitance from VMID to VSS that balances MU's coupling to VDDH, or by varactors beside the MIM.
 
 cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's models, so each stacked pair (met3, met4 and met5 on three successive taps) keeps the tap ratios exactly and halves the ladder's footprint.
 
