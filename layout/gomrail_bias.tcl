@@ -23,19 +23,39 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # FLOORPLAN
-# Three rows of stacked MIM pairs, VSS at the bottom and VDDH at the top. The
-# diode string and the tap spines sit in a column on the left, and every port
-# leaves the top edge.
+# Three rows of stacked MIM pairs, VSS at the bottom and VDDH at the top, and
+# a trim column on the right when there is a trim. The diode string and the tap
+# spines (met3, x 10.0 to 15.6) sit in a column on the left. The taps leave the
+# top edge for today's macro. For the macro's 160 x 200 um floorplan they leave
+# the bottom edge with VSS (met4), and VDDH is the met5 band along the top edge.
 set columns 16                        ;# stacked pairs a row
 set length 30.0                       ;# unit height, its width is 30 um
+set trimunits 0                       ;# none, or two stacked in a column
+set trimlength 18.0                   ;# trim unit height, its width is 30 um
+set portedge top                      ;# top, or bottom for the 160 x 200 um floorplan
 set half [expr {$length / 2.0}]
 set pitch 35.65                       ;# met4 plate to the next pair's A strip
 set rise [expr {$length + 5.2}]       ;# row pitch, set by the met5 band between rows
 set arrayx 33.0                       ;# centre of the first met3-met4 unit
 set low [expr {$half + 5.0}]
 set rowy [list $low [expr {$low + $rise}] [expr {$low + 2 * $rise}]]
-set width [expr {$arrayx + ($columns - 1) * $pitch + 15.93 + 2.4}]
 set height [expr {[lindex $rowy 2] + $half + 5.1}]
+if {$trimunits ni {0 2}} {
+    error "trimunits must be 0 or 2, not $trimunits"
+}
+if {$portedge ni {top bottom}} {
+    error "portedge must be top or bottom, not $portedge"
+}
+
+# The upper trim unit is centred on the VMID band, whose met4 joins its plate.
+set trimx [expr {$arrayx + ($columns - 1) * $pitch + 15.93 + 1.3 + 15.93}]
+set bandy [expr {([lindex $rowy 1] + [lindex $rowy 2]) / 2.0 - 0.53}]
+set trimy [list [expr {$bandy - $trimlength - 2.5}] $bandy]
+if {$trimunits} {
+    set width [expr {$trimx + 15.93 + 2.4}]
+} else {
+    set width [expr {$arrayx + ($columns - 1) * $pitch + 15.93 + 2.4}]
+}
 set fetx 5.3
 set fety {}                           ;# xd1 (VSS) to xd6 (VDDH)
 for {set index 0} {$index < 6} {incr index} {
@@ -52,6 +72,7 @@ set vmidx 14.4
 set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l $length ccov +90]
 set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 w 30 l $length]
 set diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1 guard 1]
+set trim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l $trimlength ccov +90]
 
 load gomrail_bias_parts
 foreach row {low middle high} y $rowy {
@@ -63,6 +84,11 @@ foreach row {low middle high} y $rowy {
 }
 foreach index {1 2 3 4 5 6} y $fety {
     place $diode xd$index $fetx $y
+}
+if {$trimunits} {
+    foreach index {1 2} y $trimy {
+        place $trim xctrim$index $trimx $y
+    }
 }
 
 # Paint over the flat copy so that the added metal merges with the generator's own.
@@ -92,20 +118,20 @@ foreach y $rowy name {low middle high} {
 # BANDS BETWEEN ROWS
 # V13 between low and middle, VMID between middle and high: met3 and met4 of
 # one net with via3, and met5 of the next net up.
-foreach y [lrange $rowy 0 1] {
+foreach y [lrange $rowy 0 1] start [list 16.6 $left] {
     set top [expr {$y + $rise}]
-    rect m3 $left [expr {$y + $half + 1.34}] $right [expr {$top - $half}]
+    rect m3 $start [expr {$y + $half + 1.34}] $right [expr {$top - $half}]
     rect m4 $left [expr {$y + $half + 0.54}] $right [expr {$top - $half - 1.6}]
-    rect via3 [expr {$left + 0.5}] [expr {$y + $half + 1.5}] [expr {$right - 0.5}] [expr {$top - $half - 1.8}]
+    rect via3 [expr {$start + 0.5}] [expr {$y + $half + 1.5}] [expr {$right - 0.5}] [expr {$top - $half - 1.8}]
     rect m5 $left [expr {$y + $half + 2.005}] $right [expr {$top - $half - 1.52}]
 }
 
 # VSS AND VDDH BANDS
 set low [lindex $rowy 0]
 set high [lindex $rowy 2]
-rect m3 1.5 0.1 $right [expr {$low - $half}]
+rect m3 16.6 0.1 [expr {$width - 2.4}] [expr {$low - $half}]
 rect m4 0.1 0.1 [expr {$width - 0.1}] [expr {$low - $half - 1.34}]
-rect via3 1.7 0.4 [expr {$right - 0.5}] [expr {$low - $half - 1.6}]
+rect via3 16.8 0.4 [expr {$right - 0.5}] [expr {$low - $half - 1.6}]
 rect m4 0.1 [expr {$high + $half + 1.34}] [expr {$width - 0.1}] $height
 rect m5 0.1 [expr {$high + $half + 2.005}] [expr {$width - 0.1}] [expr {$height - 0.1}]
 rect via4 [expr {$left + 0.5}] [expr {$high + $half + 2.4}] [expr {$right - 0.5}] [expr {$height - 0.5}]
@@ -118,7 +144,7 @@ ring psc 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.4
 ring mcon 0.3 0.3 [expr {$width - 0.3}] [expr {$height - 0.3}] 0.4
 rect m2 1.5 0.1 $right 2.0
 rect via1 1.7 0.25 [expr {$right - 0.2}] 0.75
-rect via2 1.7 1.2 [expr {$right - 0.2}] 1.8
+rect via2 16.8 1.2 [expr {$right - 0.2}] 1.8
 rect m2 1.5 [expr {$height - 0.9}] $right [expr {$height - 0.1}]
 rect via1 1.7 [expr {$height - 0.75}] [expr {$right - 0.2}] [expr {$height - 0.25}]
 
@@ -149,22 +175,33 @@ rect via2 [expr {$fetx - 2.35}] [expr {$height - 2.2}] [expr {$fetx - 1.95}] [ex
 rect via3 [expr {$fetx - 1.5}] [expr {$high + $half + 1.9}] [expr {$fetx - 0.7}] [expr {$height - 1.6}]
 
 # TAP SPINES
-# V13 taps the band below the middle row. VMID and V23 start at their junctions,
-# so that no spine crosses the V13 band. V23 drops from the met5 band through a
-# met4 island that stays clear of the VMID met4. Stacked via3 and via4 gave no
-# cuts, so the two sit side by side on the island.
+# The spines run down to the bottom edge on met3. V13 reaches its band on met4,
+# under the V23 and VMID spines, and the V13 band's met3 starts east of the
+# VMID spine. V23 drops from the met5 band through a met4 island that stays
+# clear of the VMID met4. Stacked via3 and via4 gave no cuts, so the two sit
+# side by side on the island.
 proc tap {x y} {
     global fetx
     rect m2 [expr {$fetx + 2.4}] [expr {$y + 0.95}] [expr {$x + 1.2}] [expr {$y + 1.45}]
     rect via2 [expr {$x + 0.3}] [expr {$y + 1.0}] [expr {$x + 0.9}] [expr {$y + 1.4}]
 }
 set middle [lindex $rowy 1]
-rect m3 $v13x [expr {$low + $half + 1.34}] [expr {$v13x + 1.2}] $height
-rect m3 $v13x [expr {$low + $half + 1.34}] $left [expr {$middle - $half}]
+if {$portedge eq "bottom"} {
+    set v13span [list 0 [expr {$low + $half + 3.84}]]
+    set vmidspan [list 0 [expr {$high - $half}]]
+    set v23span [list 0 [expr {$middle + $half + 3.9}]]
+} else {
+    set v13span [list [expr {$low + $half + 0.54}] $height]
+    set vmidspan [list [expr {[lindex $fety 2] + 0.95}] $height]
+    set v23span [list [expr {[lindex $fety 3] + 0.95}] $height]
+}
+rect m3 $v13x [lindex $v13span 0] [expr {$v13x + 1.2}] [lindex $v13span 1]
+rect m4 [expr {$v13x - 0.1}] [expr {$low + $half + 0.54}] $left [expr {$middle - $half - 1.6}]
+rect via3 [expr {$v13x + 0.2}] [expr {$low + $half + 0.84}] [expr {$v13x + 1.0}] [expr {$middle - $half - 1.9}]
 tap $v13x [lindex $fety 1]
-rect m3 $vmidx [expr {[lindex $fety 2] + 0.95}] [expr {$vmidx + 1.2}] $height
+rect m3 $vmidx [lindex $vmidspan 0] [expr {$vmidx + 1.2}] [lindex $vmidspan 1]
 tap $vmidx [lindex $fety 2]
-rect m3 $v23x [expr {[lindex $fety 3] + 0.95}] [expr {$v23x + 1.2}] $height
+rect m3 $v23x [lindex $v23span 0] [expr {$v23x + 1.2}] [lindex $v23span 1]
 tap $v23x [lindex $fety 3]
 rect m4 [expr {$v13x - 0.6}] [expr {$middle + $half + 1.7}] [expr {$v23x + 1.4}] [expr {$middle + $half + 3.9}]
 rect via3 [expr {$v23x + 0.1}] [expr {$middle + $half + 2.1}] [expr {$v23x + 1.1}] [expr {$middle + $half + 3.5}]
@@ -172,12 +209,29 @@ rect m5 [expr {$v13x - 0.6}] [expr {$middle + $half + 1.8}] [expr {$v13x + 1.4}]
 rect m5 [expr {$v13x - 0.6}] [expr {$middle + $half + 2.005}] $left [expr {$high - $half - 1.52}]
 rect via4 [expr {$v13x - 0.2}] [expr {$middle + $half + 2.25}] [expr {$v13x + 1.0}] [expr {$middle + $half + 3.45}]
 
+# TRIM
+# Both units share one VSS met3 plate that reaches the VSS band. Their met4
+# plates join on the west and meet the VMID band, and no met5 crosses them.
+if {$trimunits} {
+    set trimtop [expr {[lindex $trimy 1] + $trimlength / 2.0 + 0.2}]
+    rect m3 [expr {$trimx - 15.93}] 0.1 [expr {$trimx + 15.93}] $trimtop
+    rect m4 [expr {$trimx - 15.535}] [expr {[lindex $trimy 0] - $trimlength / 2.0 + 0.2}] [expr {$trimx - 13.5}] [expr {[lindex $trimy 1] + $trimlength / 2.0 - 0.2}]
+    rect m4 $right [expr {$middle + $half + 0.54}] [expr {$trimx + 11.115}] [expr {$high - $half - 1.6}]
+}
+
 # PORTS
-pin VDDH m4 1.5 [expr {$high + $half + 1.6}] [expr {$width - 1.5}] $height
-pin VSS m2 [expr {$vmidx + 2.0}] [expr {$height - 0.9}] $right [expr {$height - 0.1}]
-pin V13 m3 $v13x [expr {$height - 1.0}] [expr {$v13x + 1.2}] $height
-pin V23 m3 $v23x [expr {$height - 1.0}] [expr {$v23x + 1.2}] $height
-pin VMID m3 $vmidx [expr {$height - 1.0}] [expr {$vmidx + 1.2}] $height
+if {$portedge eq "bottom"} {
+    pin VDDH m5 1.5 [expr {$high + $half + 2.4}] [expr {$width - 1.5}] [expr {$height - 0.1}]
+    pin VSS m4 16.6 0.1 [expr {$width - 0.1}] 1.1
+    set piny [list 0 1.0]
+} else {
+    pin VDDH m4 1.5 [expr {$high + $half + 1.6}] [expr {$width - 1.5}] $height
+    pin VSS m2 [expr {$vmidx + 2.0}] [expr {$height - 0.9}] $right [expr {$height - 0.1}]
+    set piny [list [expr {$height - 1.0}] $height]
+}
+pin V13 m3 $v13x [lindex $piny 0] [expr {$v13x + 1.2}] [lindex $piny 1]
+pin V23 m3 $v23x [lindex $piny 0] [expr {$v23x + 1.2}] [lindex $piny 1]
+pin VMID m3 $vmidx [lindex $piny 0] [expr {$vmidx + 1.2}] [lindex $piny 1]
 
 select top cell
 gds write build/layout/gomrail_bias.gds

@@ -30,6 +30,20 @@ def test_stacked_pairs_share_their_met4_net():
         assert upper[2] == lower[1]  # upper unit's bottom plate is the lower unit's top plate
 
 
+def test_trim_units_go_from_vmid_to_vss(monkeypatch):
+    monkeypatch.setattr(ladder, "TRIM_UNITS", 2)
+    trims = [tokens for tokens in (line.split() for line in ladder.block().splitlines())
+             if tokens[0].startswith("xctrim")]
+    assert trims == [[f"xctrim{index}", "VMID", "VSS", "sky130_fd_pr__cap_mim_m3_1",
+                      f"w={ladder.TRIM_WIDTH_UM:g}", f"l={ladder.TRIM_LENGTH_UM:g}"] for index in (1, 2)]
+
+
+def test_no_trim_lines_without_units(monkeypatch):
+    monkeypatch.setattr(ladder, "TRIM_UNITS", 0)
+    assert "trim" not in ladder.block()
+    assert ladder.trim_pf() == 0
+
+
 def test_taps_divide_by_three():
     pairs = ladder.FOOTPRINTS
     assert [units for _, _, units in ladder.sections()] == [pairs, 2 * pairs, 2 * pairs, pairs]
@@ -44,6 +58,14 @@ def test_unit_and_oxide_figures():
     assert ladder.unit_pf(30, 14.8) == pytest.approx(0.903, abs=0.002)
     assert ladder.unit_pf(14.8, 30) == pytest.approx(ladder.unit_pf(30, 14.8))
     assert ladder.COX_PF_UM2 == pytest.approx(8.32e-3, rel=0.01)
+
+
+def test_trim_known_answer(monkeypatch):
+    monkeypatch.setattr(ladder, "TRIM_UNITS", 2)
+    monkeypatch.setattr(ladder, "TRIM_LENGTH_UM", 17)
+    assert ladder.trim_pf() == pytest.approx(2.07, abs=0.01)
+    monkeypatch.setattr(ladder, "TRIM_LENGTH_UM", 18)
+    assert ladder.trim_pf() == pytest.approx(2.19, abs=0.01)
 
 
 def test_tap_capacitance_known_answers():
@@ -94,6 +116,39 @@ def test_rows_size_the_ladder():
 def test_half_units_miss_the_rows(monkeypatch):
     monkeypatch.setattr(ladder, "UNIT_PF", ladder.unit_pf(30, 14.8))
     assert ladder.tap_pf("VMID") < 4 / 3 * ladder.FEWEST_PAIRS * ladder.unit_pf(30, 30)
+
+
+# LAYOUT SCRIPT
+
+def test_layout_draws_the_ladder_of_the_cell():
+    assert ladder.layout_differences() == []
+    numbers = ladder.layout_numbers()
+    assert numbers["FOOTPRINTS"] == ladder.FOOTPRINTS
+    assert numbers["TRIM_UNITS"] == ladder.TRIM_UNITS
+
+
+def test_layout_difference_is_named(tmp_path, monkeypatch):
+    script = tmp_path / "bias.tcl"
+    script.write_text(ladder.LAYOUT.read_text().replace("set columns 16 ", "set columns 3 "))
+    monkeypatch.setattr(ladder, "FOOTPRINTS", 16)
+    assert ladder.layout_differences(script) == ["FOOTPRINTS is 16 here and 3 in bias.tcl"]
+    monkeypatch.setattr(ladder, "FOOTPRINTS", 3)
+    monkeypatch.setattr(ladder, "LENGTH_UM", 14.8)
+    assert ladder.layout_differences(script) == ["LENGTH_UM is 14.8 here and 30 in bias.tcl"]
+
+
+def test_layout_without_a_number_fails(tmp_path):
+    script = tmp_path / "bias.tcl"
+    script.write_text(ladder.LAYOUT.read_text().replace("set trimunits", "set trim_units"))
+    with pytest.raises(SystemExit, match="sets trimunits 0 times"):
+        ladder.layout_numbers(script)
+
+
+def test_layout_with_a_number_twice_fails(tmp_path):
+    script = tmp_path / "bias.tcl"
+    script.write_text(ladder.LAYOUT.read_text() + "set columns 4\n")
+    with pytest.raises(SystemExit, match="sets columns 2 times"):
+        ladder.layout_numbers(script)
 
 
 # BROKEN INPUT

@@ -239,9 +239,53 @@ On revision 56f2032 we ran the rows that judge the ladder on ladders of 16, 4 an
 | powered_gate_stress (ss_rclow, 0 C, 1 kOhm) | 3.0 V | 2.812 | 2.830 | 2.839 | 2.854 |
 | powered_release (ss, 85 C) | 5 us | 4.21 | 3.19 | 2.64 | not run |
 
-The 2 us ramp sets the size. VMID overshoots while the rail rises, because MU's 4000 um couple it to VDDH, and the hold's inner node follows VMID through its resistor, so the hold's lower nfet takes the overshoot from drain to gate. VMID peaked at 1.913 V with 16 pairs, 2.164 V with 4 and 2.374 V with the half pairs. The stress grows about as the inverse of the ladder (about 1.88 V plus 1.3 V divided by the pairs), so about 14 pairs are the fewest that stay under 1.98 V and the ladder stays at 16. The 5 us ramp's 1.90 V margin is lost below about 5 pairs. Every other row holds with 3 pairs. On a small ladder DRV reaches 1 V sooner, but the HBM peak still climbs by 0.1 to 0.2 V. The mismatch rows were not run on the smaller ladders. P2 was not changed, because V23 does not limit.
+The 2 us ramp sets the size. VMID overshoots while the rail rises, because MU's 4000 um couple it to VDDH, and the hold's inner node follows VMID through its resistor, so the hold's lower nfet takes the overshoot from drain to gate. VMID peaked at 1.913 V with 16 pairs, 2.164 V with 4 and 2.374 V with the half pairs. The stress grows about as the inverse of the ladder (about 1.88 V plus 1.3 V divided by the pairs), so about 14 pairs are the fewest that stay under 1.98 V and the ladder stays at 16. The 5 us ramp's 1.90 V margin is lost below about 5 pairs. That table ran no ss_rclow, where 3 pairs give 1.953 V on the 5 us ramp and 1.969 V on the 2 us ramp (run below). Every other row holds with 3 pairs. On a small ladder DRV reaches 1 V sooner, but the HBM peak still climbs by 0.1 to 0.2 V. The mismatch rows were not run on the smaller ladders. P2 was not changed, because V23 does not limit.
 
-The bias cell's layout is drawn from the unit's height, the number of pairs a row and the diode string's place, so the 4 half pairs come out as a 158.3 x 64.9 um cell (10,328 um2) in which every port leaves the top edge. That cell was DRC and LVS clean against its own netlist, but it misses ramp2_stress by 0.43 V and ramp5_stress_margin by 33 mV, so the drawn cell keeps 16 pairs in a row and 30 um units (586.1 x 110.5 um). A 65 um tall bias needs the overshoot removed at its source, for example by capacitance from VMID to VSS that balances MU's coupling to VDDH, or by varactors beside the MIM.
+### Trim from VMID to VSS
+
+We tried to cancel the overshoot with a trim capacitor from VMID to VSS, so that a ladder small enough for the top band of the macro's 160 x 200 um floorplan (160 x 69.5 um) would hold the 2 us ramp. The trim is made of met3-met4 units with VSS on met3 and VMID on met4, drawn with no met5 over them. The runs used the same set-up as the table above on revision dcb3ce5, with each bias netlist typed out by cells/ladder.py. Each figure is the worst of the two p-well cases.
+
+The first sweep ran ramp2_stress alone at ff_rchigh (2 us to 3.6 V), in V.
+
+| Trim (pF) | 3 pairs | 4 pairs | 3 half pairs |
+|---|---|---|---|
+| 0 | 2.292 | 2.212 | |
+| 1.11 | 2.089 | | |
+| 1.81 to 1.83 | 1.976 | 1.956 | 2.029 |
+| 2.07 | 1.952 | | 1.977 |
+| 2.19 | | 1.977 | 1.954 |
+| 2.31 | 1.984 | | 1.968 |
+| 2.55 to 2.67 | 2.030 | | 2.010 |
+| 3.64 | 2.141 | | |
+
+About 2 pF brings the 2 us ramp at ff_rchigh to 1.95 V, and a larger ladder does not lower that floor. Past the balance point MU's drain-source voltage sets the figure instead of the hold, because VMID is then held below mid-rail. The effective coupling is therefore about 2 pF, not the 1.0 to 1.2 pF that the fit of the first study gave.
+
+The wake rows at three corners then showed that the trim cannot stay fixed. The stress column is the 10 us ramp with its DC point, and mid_rail is the ratio 100 us after that ramp.
+
+| Ladder and trim | Corner | mid_rail | stress | wake_down_stress | 5 us ramp | 2 us ramp |
+|---|---|---|---|---|---|---|
+| 3 pairs, none | ff | 0.514 | 1.852 | 1.868 | 1.917 | 1.923 |
+| 3 pairs, none | ff_rchigh | 0.513 | 1.851 | 1.886 | 1.887 | 2.292 |
+| 3 pairs, none | ss_rclow | 0.508 | 1.851 | 1.848 | 1.953 | 1.969 |
+| 3 pairs, 1.11 pF | ff | 0.512 | 1.902 | 1.867 | 1.921 | 1.963 |
+| 3 pairs, 1.11 pF | ff_rchigh | 0.509 | 1.939 | 1.894 | 1.972 | 2.089 |
+| 3 pairs, 1.11 pF | ss_rclow | 0.475 | 1.891 | 1.891 | 1.892 | 1.895 |
+| 3 pairs, 2.07 pF | ff | 0.510 | 1.991 | 1.868 | 2.011 | 2.052 |
+| 3 pairs, 2.07 pF | ff_rchigh | 0.504 | 2.034 | 1.902 | 2.068 | 1.952 |
+| 3 pairs, 2.07 pF | ss_rclow | 0.449 | 1.984 | 1.983 | 1.984 | 1.985 |
+| 3 half pairs, 2.19 pF | ff | 0.512 | 2.053 | 1.883 | 2.078 | 2.117 |
+| 3 half pairs, 2.19 pF | ff_rchigh | 0.509 | 2.118 | 1.932 | 2.154 | 1.954 |
+| 3 half pairs, 2.19 pF | ss_rclow | 0.433 | 2.045 | 2.042 | 2.047 | 2.051 |
+
+The coupling that the trim cancels belongs to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. With the 2.19 pF trim on 3 half pairs the HBM rows fail as well, with 4.918 V against the pad's 4.6 V budget and 3.005 V of gate stress, both at ss and 85 C.
+
+No fixed trim holds the rows at every corner, so the ladder keeps 16 pairs and no trim (TRIM_UNITS is 0 in cells/ladder.py). A small ladder needs VMID held by something that follows the rail's DC level, or less coupling from the clamp to VMID, not a larger capacitor.
+
+### Layout of the ladder
+
+The layout script draws the ladder from the number of pairs in a row, the unit height, and the trim's units and height, which `python3 cells/ladder.py --check` compares with the constants of cells/ladder.py. Its ports leave the top edge for today's macro (586.1 x 110.5 um). With the port edge set to bottom, the taps leave the bottom edge on met3 (x 10.0 to 15.6), VSS leaves on met4 along the bottom edge and VDDH is the met5 band along the top edge.
+
+Three pairs of 30 x 30 um units need three rows of 35.2 um, 110.5 um in all, so they cannot fit the 69.5 um band. Without a trim, 4 pairs of 30 x 14.8 um units fill 158.3 x 64.9 um. Drawn with 3 pairs of 30 x 14.8 um units, two 30 x 18 um trim units in a column on the right and the ports on the bottom edge, the cell is 155.8 x 64.9 um. That cell was DRC and LVS clean against its own netlist and passed the capm check. Its taps are not above the driver's pins (x 57 to 61), so the macro's channel would carry them about 45 um. It misses the rows above, so it is not the drawn cell.
 
 cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's models, so each stacked pair (met3, met4 and met5 on three successive taps) keeps the tap ratios exactly and halves the ladder's footprint.
 
