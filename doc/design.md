@@ -277,7 +277,20 @@ The wake rows at three corners then showed that the trim cannot stay fixed. The 
 | 3 half pairs, 2.19 pF | ff_rchigh | 0.509 | 2.118 | 1.932 | 2.154 | 1.954 |
 | 3 half pairs, 2.19 pF | ss_rclow | 0.433 | 2.045 | 2.042 | 2.047 | 2.051 |
 
-The coupling that the trim cancels belongs to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. With the 2.19 pF trim on 3 half pairs the HBM rows fail as well, with 4.918 V against the pad's 4.6 V budget and 3.005 V of gate stress, both at ss and 85 C.
+The coupling that the trim cancels belongs to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. The trim also lifts the HBM peak, because it holds VMID, and with it MU's gate, down through the discharge. The other rows of the first table, at their worst corners:
+
+| Row (corner) | Limit | 3 pairs, none | 3 pairs, 2.07 pF | 3 half pairs, 2.19 pF |
+|---|---|---|---|---|
+| hbm_peak_pad_budget (ss_rclow, 85 C) | 4.6 V | 4.343 | 4.668 | 4.898 |
+| hbm_peak_pad_budget (ss, 85 C) | 4.6 V | 4.305 | 4.670 | 4.918 |
+| hbm_gate_stress (ss_rclow and ss, 85 C) | 3.0 V | 2.545 | 2.805 | 3.005 |
+| DRV at 1 V (ss_rclow, 0 C, ns) | | 0.386 | 0.375 | |
+| powered_hbm_peak (ss_rclow, 0 C, 1 kOhm) | 6 V | 5.548 | 5.580 | not run |
+| powered_gate_stress (ss_rclow, 0 C, 1 kOhm) | 3.0 V | 2.839 | 2.954 | not run |
+| powered_release (ss, 85 C) | 5 us | 2.64 | 3.04 | not run |
+| crossing_stress_margin (sf_hot) | 1.90 V | 1.859 | 2.040 | not run |
+
+The mismatch rows were not run on a trimmed ladder.
 
 No fixed trim holds the rows at every corner, so the ladder keeps 16 pairs and no trim (TRIM_UNITS is 0 in cells/ladder.py). A small ladder needs VMID held by something that follows the rail's DC level, or less coupling from the clamp to VMID, not a larger capacitor.
 
