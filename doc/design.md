@@ -277,7 +277,7 @@ The wake rows at three corners then showed that the trim cannot stay fixed. The 
 | 3 half pairs, 2.19 pF | ff_rchigh | 0.509 | 2.118 | 1.932 | 2.154 | 1.954 |
 | 3 half pairs, 2.19 pF | ss_rclow | 0.433 | 2.045 | 2.042 | 2.047 | 2.051 |
 
-The coupling that the trim cancels belongs to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. The trim also lifts the HBM peak, because it holds VMID, and with it MU's gate, down through the discharge. The other rows of the first table, at their worst corners:
+The coupling that the trim cancels seems to belong to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. The trim also lifts the HBM peak, because it holds VMID, and with it MU's gate, down through the discharge. The other rows of the first table, at their worst corners:
 
 | Row (corner) | Limit | 3 pairs, none | 3 pairs, 2.07 pF | 3 half pairs, 2.19 pF |
 |---|---|---|---|---|
