@@ -219,17 +219,86 @@ The other crossings were last run outside CI with wake and leak on revision 40c4
 
 The ladder holds VMID at 0.503 to 0.521 of VDDH 100 us after the ramp at every corner, and at 0.522 at three sigma of ten mismatch samples (0.491 to 0.494 before MU grew to 4000 um, whose larger gate loads VMID). The diode string (4/4 um pfets) carries 0.1 nA at tt and sets only the DC point. The 101 kOhm from VX pulls VMID only by the leakage difference of MU and ML.
 
-The ladder is sized by its taps' gate loads, not by the HBM spike. Each tap must see ten times the gate that it drives, counted as its capacitance to both rails through the ladder, with Cox = 8.3 fF/um2 from the kit's nfet_01v8 card. VMID drives MU's 450 um2 (3.7 pF) and has 38.8 pF, V23 drives P2's 500 um2 (4.2 pF) and V13 drives P3's 300 um2 (2.5 pF), and both have 43.7 pF. One stacked pair fewer of each kind leaves VMID and V23 short of that, so the ladder is 16 pairs of each kind: 96 units of 30 x 30 um, 9.7 pF in series from VDDH to VSS, against 102 units and 10.3 pF before. MU's growth to 4000 um put 600 um2 (5.0 pF) on VMID, which the ladder now holds only 7.8 times. The rows are met with the ladder as drawn, and the unit test of the rule is kept as a listed miss (signoff/pending).
+The ladder is sized by its rows. The ten-to-one rule on the taps' gate loads (Cox = 8.3 fF/um2 from the kit's nfet_01v8 card) set the 16 pairs of each kind, 96 units of 30 x 30 um and 9.7 pF in series from VDDH to VSS. VMID drives MU's 600 um2 (5.0 pF) and has 38.8 pF, so it holds only 7.8 times its gate, and the unit test of the rule is kept as a listed miss (signoff/pending).
 
-On revision 9cd2836 we sized it with the bias as its schematic and the other cells extracted, on a copy of the sign-off configuration with the bias netlist as a variable.
+On revision 56f2032 we ran the rows that judge the ladder on ladders of 16, 4 and 3 pairs of 30 x 30 um units, and on 4 pairs of 30 x 14.8 um units (the capacitance of two pairs, the most that three rows hold in a 65 um tall cell). The bias was simulated as its schematic and the other cells as their extractions, on a copy of the sign-off configuration whose bias cell has no layout. Each figure is the worst at the row's worst corner.
 
-| Pairs of each kind | HBM peak, ss_rclow, 0 C (V) | DRV = 1 V (ns) | 5 us ramp at ff_rchigh, stress with pwell 0 / 0.8 pF (V) |
+| Row (corner) | Limit | 16 pairs | 4 pairs | 3 pairs | 4 half pairs |
+|---|---|---|---|---|---|
+| mid_rail (ff) | 0.45 to 0.55 | 0.509 | 0.514 | 0.514 | 0.515 |
+| stress, stress_margin (ff) | 1.90 V | 1.852 | 1.852 | 1.852 | 1.853 |
+| wake_down_stress (ff_rchigh) | 1.98 V | 1.882 | 1.887 | 1.886 | 1.885 |
+| ramp5_stress_margin (ff, pwell 0.8 pF) | 1.90 V | 1.857 | 1.905 | 1.917 | 1.933 |
+| ramp2_stress (ff_rchigh) | 1.98 V | 1.965 | 2.212 | 2.292 | 2.414 |
+| ramp2_clamp_current (ff_rchigh) | 1 mA | 0.069 | 0.052 | 0.049 | 0.046 |
+| crossing_stress_margin (sf_hot) | 1.90 V | 1.859 | 1.859 | 1.859 | 1.859 |
+| hbm_peak_pad_budget (ss_rclow, 85 C) | 4.6 V | 4.229 | 4.312 | 4.343 | 4.400 |
+| hbm_gate_stress (ss_rclow, 85 C) | 3.0 V | 2.464 | 2.523 | 2.545 | 2.583 |
+| DRV at 1 V (ss_rclow, 0 C, ns) | | 0.542 | 0.411 | 0.386 | 0.364 |
+| powered_hbm_peak (ss_rclow, 0 C, 1 kOhm) | 6 V | 5.608 | 5.558 | 5.548 | 5.535 |
+| powered_gate_stress (ss_rclow, 0 C, 1 kOhm) | 3.0 V | 2.812 | 2.830 | 2.839 | 2.854 |
+| powered_release (ss, 85 C) | 5 us | 4.21 | 3.19 | 2.64 | not run |
+
+The 2 us ramp sets the size. VMID overshoots while the rail rises, because MU's 4000 um couple it to VDDH, and the hold's inner node follows VMID through its resistor, so the hold's lower nfet takes the overshoot from drain to gate. VMID peaked at 1.913 V with 16 pairs, 2.164 V with 4 and 2.374 V with the half pairs. The stress grows about as the inverse of the ladder (about 1.88 V plus 1.3 V divided by the pairs), so about 14 pairs are the fewest that stay under 1.98 V and the ladder stays at 16. The 5 us ramp's 1.90 V margin is lost below about 5 pairs. That table ran no ss_rclow, where 3 pairs give 1.953 V on the 5 us ramp and 1.969 V on the 2 us ramp (run below). Every other row holds with 3 pairs. On a small ladder DRV reaches 1 V sooner, but the HBM peak still climbs by 0.1 to 0.2 V. The mismatch rows were not run on the smaller ladders. P2 was not changed, because V23 does not limit.
+
+### Trim from VMID to VSS
+
+We tried to cancel the overshoot with a trim capacitor from VMID to VSS, so that a ladder small enough for the top band of the macro's 160 x 200 um floorplan (160 x 69.5 um) would hold the 2 us ramp. The trim is made of met3-met4 units with VSS on met3 and VMID on met4, drawn with no met5 over them. The runs used the same set-up as the table above on revision dcb3ce5, with each bias netlist typed out by cells/ladder.py. Each figure is the worst of the two p-well cases.
+
+The first sweep ran ramp2_stress alone at ff_rchigh (2 us to 3.6 V), in V.
+
+| Trim (pF) | 3 pairs | 4 pairs | 3 half pairs |
 |---|---|---|---|
-| 17 (the old capacitance) | 4.264 | 0.784 | |
-| 9 (half) | 4.241 | 0.740 | 1.966 / 1.937 |
-| 16 | 4.262 | 0.777 | 1.941 / 1.921 |
+| 0 | 2.292 | 2.212 | |
+| 1.11 | 2.089 | | |
+| 1.81 to 1.83 | 1.976 | 1.956 | 2.029 |
+| 2.07 | 1.952 | | 1.977 |
+| 2.19 | | 1.977 | 1.954 |
+| 2.31 | 1.984 | | 1.968 |
+| 2.55 to 2.67 | 2.030 | | 2.010 |
+| 3.64 | 2.141 | | |
 
-Halving the ladder does not raise the HBM peak, against the 6.6 V of the plan's estimate, because the DRV coupling MIM starts ML before the rail has charged the ladder, and the peak now falls at the current crest. The rail capacitance that the ladder gives is therefore not worth area of its own, and a separate rail capacitor was not added. The half ladder would still hold the 5 us ramp at 1.966 V, but it leaves the taps at about half the ten-to-one rule.
+About 2 pF brings the 2 us ramp at ff_rchigh to 1.95 V, and a larger ladder does not lower that floor. Past the balance point MU's drain-source voltage sets the figure instead of the hold, because VMID is then held below mid-rail. The effective coupling is therefore about 2 pF, not the 1.0 to 1.2 pF that the fit of the first study gave.
+
+The wake rows at three corners then showed that the trim cannot stay fixed. The stress column is the 10 us ramp with its DC point, and mid_rail is the ratio 100 us after that ramp.
+
+| Ladder and trim | Corner | mid_rail | stress | wake_down_stress | 5 us ramp | 2 us ramp |
+|---|---|---|---|---|---|---|
+| 3 pairs, none | ff | 0.514 | 1.852 | 1.868 | 1.917 | 1.923 |
+| 3 pairs, none | ff_rchigh | 0.513 | 1.851 | 1.886 | 1.887 | 2.292 |
+| 3 pairs, none | ss_rclow | 0.508 | 1.851 | 1.848 | 1.953 | 1.969 |
+| 3 pairs, 1.11 pF | ff | 0.512 | 1.902 | 1.867 | 1.921 | 1.963 |
+| 3 pairs, 1.11 pF | ff_rchigh | 0.509 | 1.939 | 1.894 | 1.972 | 2.089 |
+| 3 pairs, 1.11 pF | ss_rclow | 0.475 | 1.891 | 1.891 | 1.892 | 1.895 |
+| 3 pairs, 2.07 pF | ff | 0.510 | 1.991 | 1.868 | 2.011 | 2.052 |
+| 3 pairs, 2.07 pF | ff_rchigh | 0.504 | 2.034 | 1.902 | 2.068 | 1.952 |
+| 3 pairs, 2.07 pF | ss_rclow | 0.449 | 1.984 | 1.983 | 1.984 | 1.985 |
+| 3 half pairs, 2.19 pF | ff | 0.512 | 2.053 | 1.883 | 2.078 | 2.117 |
+| 3 half pairs, 2.19 pF | ff_rchigh | 0.509 | 2.118 | 1.932 | 2.154 | 1.954 |
+| 3 half pairs, 2.19 pF | ss_rclow | 0.433 | 2.045 | 2.042 | 2.047 | 2.051 |
+
+The coupling that the trim cancels seems to belong to the 2 us ramp at ff_rchigh, where the clamp conducts most during the ramp (0.05 mA against 0.02 mA at ff). On the 10 us and 5 us ramps, and on the 2 us ramp at ff, the trim only divides VMID down, since the string needs far longer than the ramp to restore it, and MU takes the difference. The trim that meets the 2 us ramp (2.07 pF) raises the 10 us stress to 2.034 V and the 5 us stress to 2.068 V at ff_rchigh, and takes mid_rail to 0.449 at ss_rclow. Half of it (1.11 pF) already costs the 1.90 V margin at ff_rchigh (1.939 V) and leaves the 2 us ramp at 2.089 V. Only ss_rclow gains, where 1.11 pF takes the 5 us ramp from 1.953 to 1.892 V. The trim also lifts the HBM peak, because it holds VMID, and with it MU's gate, down through the discharge. The other rows of the first table, at their worst corners:
+
+| Row (corner) | Limit | 3 pairs, none | 3 pairs, 2.07 pF | 3 half pairs, 2.19 pF |
+|---|---|---|---|---|
+| hbm_peak_pad_budget (ss_rclow, 85 C) | 4.6 V | 4.343 | 4.668 | 4.898 |
+| hbm_peak_pad_budget (ss, 85 C) | 4.6 V | 4.305 | 4.670 | 4.918 |
+| hbm_gate_stress (ss_rclow and ss, 85 C) | 3.0 V | 2.545 | 2.805 | 3.005 |
+| DRV at 1 V (ss_rclow, 0 C, ns) | | 0.386 | 0.375 | |
+| powered_hbm_peak (ss_rclow, 0 C, 1 kOhm) | 6 V | 5.548 | 5.580 | not run |
+| powered_gate_stress (ss_rclow, 0 C, 1 kOhm) | 3.0 V | 2.839 | 2.954 | not run |
+| powered_release (ss, 85 C) | 5 us | 2.64 | 3.04 | not run |
+| crossing_stress_margin (sf_hot) | 1.90 V | 1.859 | 2.040 | not run |
+
+The mismatch rows were not run on a trimmed ladder.
+
+No fixed trim holds the rows at every corner, so the ladder keeps 16 pairs and no trim (TRIM_UNITS is 0 in cells/ladder.py). A small ladder needs VMID held by something that follows the rail's DC level, or less coupling from the clamp to VMID, not a larger capacitor.
+
+### Layout of the ladder
+
+The layout script draws the ladder from the number of pairs in a row, the unit height, and the trim's units and height, which `python3 cells/ladder.py --check` compares with the constants of cells/ladder.py. Its ports leave the top edge for today's macro (586.1 x 110.5 um). With the port edge set to bottom, the taps leave the bottom edge on met3 (x 10.0 to 15.6), VSS leaves on met4 along the bottom edge and VDDH is the met5 band along the top edge.
+
+Three pairs of 30 x 30 um units need three rows of 35.2 um, 110.5 um in all, so they cannot fit the 69.5 um band. Without a trim, 4 pairs of 30 x 14.8 um units fill 158.3 x 64.9 um. Drawn with 3 pairs of 30 x 14.8 um units, two 30 x 18 um trim units in a column on the right and the ports on the bottom edge, the cell is 155.8 x 64.9 um. That cell was DRC and LVS clean against its own netlist and passed the capm check. Its taps are not above the driver's pins (x 57 to 61), so the macro's channel would carry them about 45 um. It misses the rows above, so it is not the drawn cell.
 
 cap_mim_m3_2 has the same area and perimeter cards as cap_mim_m3_1 in the kit's models, so each stacked pair (met3, met4 and met5 on three successive taps) keeps the tap ratios exactly and halves the ladder's footprint.
 
