@@ -202,6 +202,16 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - None in this revision. The rows judge the ladder, and the next sizing of the ladder follows its rows rather than the rule.
      - Rows mid_rail (0.503 to 0.521), mid_rail_mismatch, stress and the HBM rows. The unit test of the rule, with the gate loads read from the cells, stays in as a listed miss, and signoff/pending lists it.
+   * - G3
+     - MOS capacitors under the MIM ladder to reach a 30,000 um2 macro, with the inner branches at VDDH/6.
+     - serious
+     - The ladder was sized by its rows on 16, 4 and 3 pairs, and a trim from VMID to VSS was swept (design notes). The 2 us ramp needs about 14 pairs, because VMID overshoots through the ramp and the hold's lower nfet takes it, so the ladder keeps 16 pairs. MOS capacitors were not tried, because capacitance of any kind does not hold VMID at the rail's DC level.
+     - The ladder tables of the design notes, revisions 56f2032 and dcb3ce5; the row macro_area, pending with three records.
+   * - G4
+     - A long MOS capacitor under a MIM charges in nanoseconds, which the kit's cards hide.
+     - serious
+     - No MOS capacitor was drawn, so the ladder is MIM alone.
+     - None needed while the ladder holds no MOS capacitor.
    * - H1
      - 2 kV into the rail held at 3.3 V through 1 kOhm and 10 nH, a supply that cannot sink. The clamp runs in its slew mode from the start, and the rail reached 6.40 V at tt and 7.62 V at ss_rclow, 0 C within 1 us, with MU's gate-drain at 3.62 V.
      - serious

@@ -84,7 +84,7 @@ The I/O-pad diode pair gomrail_pad has its own configuration, `signoff/gomrail_p
 
 The capacitance and the leakage above the rail cannot be met with PS and ND at 6 V, and stay open with three recorded sizes each (design notes). Pad to pad through two cells reaches 7.08 V and is printed only. The cell is 79.77 x 127 um (10,131 um2).
 
-A supply edge faster than 2 us to 3.6 V fires the clamp, and the hold then keeps it on: a hot plug from 0 to 3.6 V in 100 ns conducts for 2.5 to 4.8 us, 0.76 to 0.85 A at its peak, 1.4 to 2.5 uC, with 3.0 to 3.2 V across MU (`make datasheet`, which runs the hotplug bench). The model's ramp sweep gives 2.11 us as the shortest ramp at ff_rchigh, against the transistors' pass at 2 us. The model agrees with the transistors within 1.5 to 5.1% at 2 kV at every corner. `python -m gomrail.model sweep --kv 4` prints the model's and the transistors' 4 kV figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2.
+A supply edge faster than 2 us to 3.6 V fires the clamp, and the hold then keeps it on: a hot plug from 0 to 3.6 V in 100 ns conducts for 2.5 to 4.8 us, 0.76 to 0.85 A at its peak, 1.4 to 2.5 uC, with 3.0 to 3.2 V across MU (`make datasheet`, which runs the hotplug bench). The model's ramp sweep gives 2.11 us as the shortest ramp at ff_rchigh, against the transistors' pass at 2 us. The model agrees with the transistors within 1.5 to 5.1% at 2 kV at every corner. `python -m gomrail.model sweep --kv 4` prints the model's and the transistors' 4 kV figures at each corner from the parameters that the last model bench wrote. The macro is 864.25 x 111.825 um, 96,645 um2, 6.4 times the kit clamp's 15,000 um2, of which the bias ladder takes 64,936 um2. The project's row macro_area holds it to the 32,000 um2 of two of the kit's 80 x 200 um pad cells, and stays open with three records: the 2 us ramp needs about 14 of the ladder's 16 pairs, and a trim from VMID to VSS that mends the ramp breaks the pad budget and the crossing.
 
 ## Getting started
 
@@ -107,7 +107,7 @@ Then `make model` fits the model at every corner (about 4 minutes of CPU time a 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pad pair's configuration gomrail_pad ends in SIGNOFF OPEN on its two pending rows. The pending list `signoff/pending`, which CI prints, holds five rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The fourth and fifth are the pad's capacitance (4.41 pF against 0.5 pF) and its leakage with the pad 0.3 V above its rail (3.65 uA against 10 nA at 85 C), each out of reach with PS and ND at 6 V, with three recorded sizes in `signoff/records`. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pad pair's configuration gomrail_pad ends in SIGNOFF OPEN on its two pending rows. The pending list `signoff/pending`, which CI prints, holds six rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The sixth is the macro's area, 96,645 um2 against the 32,000 um2 of two of the kit's pad cells, which the ladder cannot reach while the 2 us ramp and the pad budget hold (design notes, "Area and integration"). The fourth and fifth are the pad's capacitance (4.41 pF against 0.5 pF) and its leakage with the pad 0.3 V above its rail (3.65 uA against 10 nA at 85 C), each out of reach with PS and ND at 6 V, with three recorded sizes in `signoff/records`. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 
