@@ -1,6 +1,6 @@
 # Gomrail datasheet
 
-This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision d7714e3; change the generator, not this file.
+This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision 2047046; change the generator, not this file.
 
 Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
@@ -61,7 +61,7 @@ Every row of the specification and of the project, worst over its corners, from 
 | Mid-rail over supply 100 us after the ramp, every corner (transistors) (mid_rail) | at least 0.45, at most 0.55 | 0.50584 |  | ff | extracted layout | met |
 | Mid-rail over supply 100 us after the ramp, with mismatch (transistors) (mid_rail_mismatch) | at least 0.45, at most 0.55 | 0.50749 |  | ff, 3sigma of 10 samples | extracted layout | met |
 | Largest gate-source, gate-drain, gate-bulk or drain-source voltage at DC and during wake-up, every corner (transistors) (stress) | at most 1.98 | 1.8516 | V | ff | extracted layout | met |
-| Largest device voltage at DC and during wake-up, with mismatch (transistors) (stress_mismatch) | at most 1.98 | 1.8616 | V | ff, 3sigma of 10 samples | extracted layout | met |
+| Largest device voltage at DC and during wake-up, with mismatch (transistors) (stress_mismatch) | at most 1.98 | 1.8617 | V | ff, 3sigma of 10 samples | extracted layout | met |
 | Model HBM peak voltage against the transistors, every corner (model_agreement) | at most 10 | 5.1433 | % | ss_rclow | model | met |
 | Largest device voltage over a 0.1 us power-down from the supply, every corner (transistors) (wake_down_stress) | at most 1.98 | 1.8734 | V | ff_rchigh | extracted layout | met |
 | Largest device voltage through a 5 us supply ramp, twice the specification's rate, with and without MU's p-well junction (ramp5_stress) | at most 1.98 | 1.8636 | V | ff_rchigh pwell=0 ramp=5u | extracted layout | met |
@@ -76,7 +76,7 @@ Every row of the specification and of the project, worst over its corners, from 
 | Average rail current over the last 50 cycles of the 10 us square supply, every corner: supply noise does not turn the clamp on (noise_rail_current) | at most 10 | 3.7574 | uA | ff_rchigh | extracted layout | met |
 | Largest device voltage at DC and through the 10 us supply ramp, every corner, with 80 mV of margin (stress_margin) | at most 1.9 | 1.8516 | V | ff | extracted layout | met |
 | Largest device voltage at DC and through a 5 us supply ramp, with and without MU's p-well junction, with 80 mV of margin (ramp5_stress_margin) | at most 1.9 | 1.8636 | V | ff_rchigh pwell=0 ramp=5u | extracted layout | met |
-| Largest device voltage at DC and during wake-up, with mismatch, with 80 mV of margin (stress_margin_mismatch) | at most 1.9 | 1.8616 | V | ff, 3sigma of 10 samples | extracted layout | met |
+| Largest device voltage at DC and during wake-up, with mismatch, with 80 mV of margin (stress_margin_mismatch) | at most 1.9 | 1.8617 | V | ff, 3sigma of 10 samples | extracted layout | met |
 | Peak clamp current through a 2 us supply ramp to 3.6 V, with and without MU's p-well junction, every corner (ramp2_clamp_current) | at most 1 | 0.070085 | mA | ff_rchigh pwell=0 ramp=2u vdd=3.6 | extracted layout | met |
 | Largest device voltage at DC and through a 2 us supply ramp to 3.6 V, with and without MU's p-well junction, every corner (ramp2_stress) | at most 1.98 | 1.9393 | V | ff_rchigh pwell=0 ramp=2u vdd=3.6 | extracted layout | met |
 | Largest rail ripple over 70 to 90% of each 100 ns TLP pulse, 0.1 to 2.6 A, peak to peak about a straight line: the loop through the driver and ML settles without a sustained oscillation (tlp_ringing) | at most 20 | 17.784 | mV | ss | extracted layout | met |
@@ -173,6 +173,60 @@ The powered waveform at tt, from the run `hbm/tt_powered_1_r_supply_1k_temp_0` (
 | ss_rclow | 4.282 | 4.072 | 5.1 |
 | tt | 4.132 | 3.963 | 4.3 |
 
+## I/O-pad diode pair
+
+gomrail_pad (PAD, VDDH, VSS) is the diode pair of one I/O pad: DUP (sky130_fd_pr__diode_pd2nw_05v5, 27 p+ stripes of 0.85 x 58 um in an n-well on VDDH) from PAD to VDDH, and DDN (sky130_fd_pr__diode_pw2nd_05v5, 52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, each in its guard rings, with an n-well bar on VDDH between them. One gomrail serves the pads of its rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice and build/layout/gomrail_pad.gds (top cell gomrail_pad). The pins, placed by layout/gomrail_pad.tcl:
+
+| Pin | Layer | Lower left (um) | Upper right (um) | Size (um) |
+|---|---|---|---|---|
+| PAD | met4 | 0.500, 1.000 | 4.500, 126.000 | 4.000 x 125.000 |
+| VDDH | met4 | 75.270, 61.250 | 79.270, 126.000 | 4.000 x 64.750 |
+| VSS | met4 | 75.270, 1.000 | 79.270, 59.250 | 4.000 x 58.250 |
+
+The outline is 79.77 x 127.00 um (10,131 um2), so the cell fits beside one pad inside the kit's 80 x 200 um GPIO pad outline. The chip's PAD, VDDH and VSS wiring must land along the met4 buses, which carry the whole discharge.
+
+Each path is a 2 kV HBM from the pad with the fourth terminal floating, every corner at 0 and 85 C, from the pad bench of `signoff run signoff/gomrail_pad.toml` on the extracted pad cell and the extracted macro, with the 0.5 Ohm rail bus and a wiring estimate of 0.04 Ohm a connection. In ngspice the kit's diode cards carry no series resistance to speak of (rs_int over the area in um2), so the bench adds each diode's on-resistance as estimated from its drawn stripes (0.276 Ohm for DUP and 0.395 Ohm for DDN, `python -m gomrail.padres`). The cards alone, at ss_rclow and 85 C, are printed beside.
+
+| Path | Discharge | Route | Limit (V) | Worst (V) | Run | Card alone (V) | Run |
+|---|---|---|---|---|---|---|---|
+| PS | PAD positive to VSS | DUP, the VDDH bus, the rail clamp | 6 | 5.56 | ss_rclow est=1 path=1 temp=85 | 5.21 | ss_rclow est=0 path=1 temp=85 |
+| NS | PAD negative to VSS | DDN | 2.5 | 1.53 | tt est=1 path=2 temp=0 | 0.90 | ss_rclow est=0 path=2 temp=85 |
+| PD | PAD positive to VDDH | DUP | 2.5 | 1.49 | tt est=1 path=3 temp=0 | 0.94 | ss_rclow est=0 path=3 temp=85 |
+| ND | PAD negative to VDDH | the rail clamp, DDN | 6 | 5.67 | ss_rclow est=1 path=4 temp=85 | 5.16 | ss_rclow est=0 path=4 temp=85 |
+
+Every row of the pad's configuration:
+
+| Row | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| Pad voltage against VSS, 2 kV HBM with the pad positive, through DUP, the bus and the rail clamp, VDDH floating, every corner at 0 and 85 C (pad_ps_peak) | at most 6 | 5.5627 | V | ss_rclow est=1 path=1 temp=85 | extracted layout | met |
+| Magnitude of the pad voltage against VSS, 2 kV HBM with the pad negative, through DDN alone, VDDH floating, every corner at 0 and 85 C (pad_ns_peak) | at most 2.5 | 1.5285 | V | tt est=1 path=2 temp=0 | extracted layout | met |
+| Pad voltage against VDDH, 2 kV HBM with the pad positive, through DUP alone, VSS floating, every corner at 0 and 85 C (pad_pd_peak) | at most 2.5 | 1.4869 | V | tt est=1 path=3 temp=0 | extracted layout | met |
+| Magnitude of the pad voltage against VDDH, 2 kV HBM with the pad negative, through the bus, the rail clamp and DDN, VSS floating, every corner at 0 and 85 C (pad_nd_peak) | at most 6 | 5.6734 | V | ss_rclow est=1 path=4 temp=85 | extracted layout | met |
+| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the PS discharge, every corner at 0 and 85 C (pad_ps_gate_stress) | at most 3 | 2.4919 | V | ss est=1 path=1 temp=85 | extracted layout | met |
+| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the ND discharge, every corner at 0 and 85 C (pad_nd_gate_stress) | at most 3 | 2.4918 | V | ss est=1 path=4 temp=85 | extracted layout | met |
+| As pad_ps_peak, with the kit's diode cards as they are and no series resistance added (pad_ps_peak_card) | at most 6 | 5.2054 | V | ss_rclow est=0 path=1 temp=85 | extracted layout | met (stretch) |
+| As pad_ns_peak, with the kit's diode cards as they are and no series resistance added (pad_ns_peak_card) | at most 2.5 | 0.89926 | V | ss_rclow est=0 path=2 temp=85 | extracted layout | met (stretch) |
+| As pad_pd_peak, with the kit's diode cards as they are and no series resistance added (pad_pd_peak_card) | at most 2.5 | 0.94376 | V | ss_rclow est=0 path=3 temp=85 | extracted layout | met (stretch) |
+| As pad_nd_peak, with the kit's diode cards as they are and no series resistance added (pad_nd_peak_card) | at most 6 | 5.161 | V | ss_rclow est=0 path=4 temp=85 | extracted layout | met (stretch) |
+| Pad A against pad B, 2 kV HBM through A's DUP, the bus, the rail clamp and B's DDN, both rails floating (pad_to_pad_peak) | at most 6 | 7.0826 | V | ss_rclow est=1 pads=2 temp=0 | extracted layout | missed (stretch) |
+| Pad capacitance at 1.65 V with VDDH at the supply and VSS at 0 V, from the pad's admittance at 1 MHz, the cell with its wiring (pad_cap) | at most 0.5 | 4.409 | pF | tt vpad=1.65 | extracted layout | missed |
+| As pad_cap, with the pad at 0 V and at 3.3 V (pad_cap_ends) | at most 0.5 | 5.0118 | pF | tt vpad=0 | extracted layout | missed (stretch) |
+| Magnitude of the pad current with the pad at 0 V and at VDDH, fast, 85 C, 3.6 V (pad_leak) | at most 10 | 3.016 | nA | ff bias=1 | extracted layout | met |
+| Magnitude of the pad current with the pad at 3.3 V over a 3.0 V VDDH, fast, 85 C (pad_leak_above_rail) | at most 10 | 3648.3 | nA | ff bias=2 | extracted layout | missed |
+| Model's PS pad peak at 2 kV, from the diodes' DC sweeps, the rail's TLP curve and the bench's series resistance, against the transistors' PS peak at the corner (model_pad_ps_error) | at most 10 | 4.1121 | % | ss_rclow | model | met |
+
+The pad voltage must stay between VSS - 0.3 V and VDDH + 0.3 V. At VDDH + 0.3 V DUP is forward-biased by 0.3 V, and at 85 C it then conducts microamps, far above the 10 nA of the leakage row, which stays open (signoff/pending). Capacitance and leakage from the padcap and padleak benches of the same run:
+
+| Pad voltage | Capacitance, tt, 27 C (pF) | Leakage, ff, 85 C (nA) |
+|---|---|---|
+| 0 V | 5.01 | 2.9 |
+| 1.65 V | 4.41 |  |
+| 3.3 V | 4.62 |  |
+| VDDH (3.6 V) |  | 3.0 |
+| VDDH + 0.3 V (3.3 V on a 3.0 V rail) |  | 3648.3 |
+
+Not modelled: DUP's vertical PNP to the substrate, which carries part of a PS discharge straight to VSS in silicon, and the n-well to substrate junctions, which have no kit model. Both would only add paths beside the simulated ones, so leaving them out errs on the safe side for PS and ND. Pad to pad (row pad_to_pad_peak) stacks DUP, the rail clamp and the other pad's DDN, and is printed only.
+
 ## Area
 
 | Cell | Area (um2) | Against the kit clamp's 15,000 um2 | Run |
@@ -182,6 +236,7 @@ The powered waveform at tt, from the run `hbm/tt_powered_1_r_supply_1k_temp_0` (
 | gomrail_clamp | 6,479 | 0.43 x | `signoff run signoff/gomrail_clamp.toml` |
 | gomrail_detect | 4,676 | 0.31 x | `signoff run signoff/gomrail_detect.toml` |
 | gomrail_driver | 10,104 | 0.67 x | `signoff run signoff/gomrail_driver.toml` |
+| gomrail_pad | 10,131 | 0.68 x | `signoff run signoff/gomrail_pad.toml` |
 
 ## Integration
 
