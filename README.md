@@ -128,6 +128,7 @@ The bench targets build the merged extractions first. Every step rebuilds only w
 | `build/layout/CELL.gds` | `layout/CELL.tcl` |
 | `build/extracted/CELL.spice` | `build/layout/CELL.gds` and `cells/CELL.spice` |
 | `build/pex/CELL.spice` | `build/extracted/CELL.spice` and `gomrail/extracted.py` |
+| `build/lef/CELL.lef` (the macro and the pad cell) | `build/layout/CELL.gds` and `layout/lef.tcl` |
 
 ## Integration
 
