@@ -107,7 +107,7 @@ Then `make model` fits the model at every corner (about 4 minutes of CPU time a 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pad pair's configuration gomrail_pad ends in SIGNOFF OPEN on its two pending rows. The pending list `signoff/pending`, which CI prints, holds six rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The sixth is the macro's area, 96,645 um2 against the 32,000 um2 of two of the kit's pad cells, which the ladder cannot reach while the 2 us ramp and the pad budget hold (design notes, "Area and integration"). The fourth and fifth are the pad's capacitance (4.41 pF against 0.5 pF) and its leakage with the pad 0.3 V above its rail (3.65 uA against 10 nA at 85 C), each out of reach with PS and ND at 6 V, with three recorded sizes in `signoff/records`. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification over its corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. On revision b2dbe90 every configuration ends in SIGNOFF PASS: gomrail, gomrail_crossings, gomrail_macro, gomrail_bias, gomrail_clamp, gomrail_detect and gomrail_driver. The pad pair's configuration gomrail_pad, which also holds the macro as drawn, ends in SIGNOFF OPEN on its three pending rows (the pad's capacitance, its leakage above the rail and the macro's area). The pending list `signoff/pending`, which CI prints, holds six rows of the project's own. One is the kit's MIM rule capm.10, which neither DRC deck of signoff codes (a `tool:` row, for which `make capm` stands in). One is MU's p-well junction, which the kit's extraction has no device for, so it is simulated only as its 0.8 pF in the 5 us and 2 us ramp rows and its leakage is not simulated. The third is the ladder's ten-to-one rule on VMID, which MU's growth to 4000 um broke (7.8 to 1) while every row that judges the ladder is met, and whose unit test stays in as a listed miss. The sixth is the macro's area, 96,645 um2 against the 32,000 um2 of two of the kit's pad cells, which the ladder cannot reach while the 2 us ramp and the pad budget hold (design notes, "Area and integration"). The fourth and fifth are the pad's capacitance (4.41 pF against 0.5 pF) and its leakage with the pad 0.3 V above its rail (3.65 uA against 10 nA at 85 C), each out of reach with PS and ND at 6 V, with three recorded sizes in `signoff/records`. signoff's DRC runs no density or antenna rules on these cells, as its own note says.
 
 ## Layout
 

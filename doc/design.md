@@ -455,7 +455,7 @@ What was run: `python -m gomrail.padres` and `--table`, `make pex`, `signoff run
 
 ## Area and integration
 
-The macro stays at 864.25 x 111.825 um (96,645 um2), against 32,000 um2 for the footprint of two of the kit's 80 x 200 um GPIO pad cells. The project's row macro_area in signoff/gomrail_macro.toml holds that target and stays open with three records in signoff/records, because the ladder, two thirds of the macro, cannot shrink while the 2 us ramp and the pad budget hold (section "Mid-rail and the ladder").
+The macro stays at 864.25 x 111.825 um (96,645 um2), against 32,000 um2 for the footprint of two of the kit's 80 x 200 um GPIO pad cells. The project's row macro_area in signoff/gomrail_pad.toml, whose configuration holds the macro as drawn, holds that target and stays open with three records in signoff/records, because the ladder, two thirds of the macro, cannot shrink while the 2 us ramp and the pad budget hold (section "Mid-rail and the ladder").
 
 - A trial of the 160 x 200 um floorplan put the clamp (mirrored) and the detector in a bottom band, the driver across a middle band and the bias in a top band of 160 x 69.5 um. The driver was redrawn at 160 x 62.5 um with VDDH and VSS spines on met5 along its side edges, and the detector at 50.25 x 54.75 um with its two MIM units stacked. Both were DRC and LVS clean in their own configurations, and their rows held on the new extractions (HBM peak 4.041 V on the driver, on-time 1.218 us on the detector, ss_rclow). The macro's script placed and wired the bands, and Magic's DRC of the bottom and middle bands was clean. The trial was not kept, because no ladder that fits the top band holds its rows.
 - A small ladder needs VMID held at mid-rail through a fast ramp by something other than its capacitance: a stage that follows the rail's DC level, or less coupling from the clamp onto VMID. That is a circuit change and is left open.
