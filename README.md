@@ -68,7 +68,7 @@ Every cell and the macro are drawn, and every row below runs the four leaf cells
 
 The power-down, 5 us and 2 us ramp, 1.90 V margin, HBM bench current, gate-oxide, pad budget, powered, release, noise, TLP and model peak rows are the project's own. The gate-voltage limiter holds ML's gate at one pfet threshold above V13 and P1's source-gate voltage at two diode drops, MU is 4000 um to win back the drive that the limited ML gate takes, and ML is 3600 um so that the two leak alike at DC. On a powered rail the retriggered hold resets the detector once DRV has risen, so the clamp stays on for about 3 us whatever the supply can sink, and lets go afterwards (design notes). While it holds, the clamp pulls the rail down to 1.5 to 2.3 V. The crossings of `signoff/gomrail_crossings.toml` (ff and ss at 3.0 V and 85 C, sf at 3.6 V and 85 C) meet every row, with 1.859 V of device stress at sf and a 4.24 V HBM peak at worst. Each drawn cell also meets its own row in its own configuration: 4.05 V HBM peak for the clamp and 4.04 V for the driver (ss_rclow), 1.22 us on-time for the detector and a 0.493 mid-rail ratio for the bias.
 
-The I/O-pad diode pair gomrail_pad has its own configuration, `signoff/gomrail_pad.toml`, whose rows are the project's own and run on the extracted pad cell and the extracted macro. The figures below are from the sign-off run in `.ci/run` on revision 2047046, and the same figures came from `signoff sim signoff/gomrail_pad.toml pad padcap padleak padmodel` on revision 05956e5. Each path is a 2 kV HBM from the pad with the fourth terminal floating, every corner at 0 and 85 C, with each diode's on-resistance estimated from its drawn stripes (0.276 Ohm for DUP and 0.395 Ohm for DDN), because the kit's diode cards carry none in ngspice.
+The I/O-pad diode pair gomrail_pad has its own configuration, `signoff/gomrail_pad.toml`, whose rows are the project's own and run on the extracted pad cell and the extracted macro. The figures below are from the sign-off runs in `.ci/run` on revisions 2047046 and d8bc005, which gave the same figures, as did `signoff sim signoff/gomrail_pad.toml pad padcap padleak padmodel` on revision 05956e5. Each path is a 2 kV HBM from the pad with the fourth terminal floating, every corner at 0 and 85 C, with each diode's on-resistance estimated from its drawn stripes (0.276 Ohm for DUP and 0.395 Ohm for DDN), because the kit's diode cards carry none in ngspice.
 
 | Row | Limit | Figure | At |
 |---|---|---|---|
@@ -101,7 +101,7 @@ bash .ci/install && make test
 . .venv/bin/activate
 python -m gomrail.model sweep --kv 4
 ```
- ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision 2047046, in a fresh clone with a copy of shared beside it, an empty HOME, CI=true and no pyenv python on PATH, took 37.8 minutes of wall time and 153 CPU minutes (8884 s user, 269 s system) on 8 cores, with every configuration ending in SIGNOFF PASS but gomrail_pad, which ends in SIGNOFF OPEN on its two rows that are out of reach, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (about 25 minutes: 10 for its rows and 14 for its three planted faults, which rerun their rows at every corner), whose model bench runs one corner on one core, and then gomrail_pad (about 8 minutes). A 2-core machine was not tried. By CPU time it should need about 80 minutes, inside the 120-minute limit.
+ ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision d8bc005, in a fresh clone with a copy of shared beside it, an empty HOME, CI=true and no pyenv python on PATH, took 30.4 minutes of wall time and 121 CPU minutes (7033 s user, 232 s system) on 8 cores, with every configuration ending in SIGNOFF PASS but gomrail_pad, which ends in SIGNOFF OPEN on its three rows that are out of reach, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (about 25 minutes: 10 for its rows and 14 for its three planted faults, which rerun their rows at every corner), whose model bench runs one corner on one core, and then gomrail_pad (about 8 minutes). A 2-core machine was not tried. By CPU time it should need about 80 minutes, inside the 120-minute limit.
 
 Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run. The sweep, ramp and leak commands take their worst over the five corners of the macro's limits and refuse to run when `build/model` lacks one of them, as it does while `make model` is part done, naming the missing corners. `--corners` names fewer corners to cover (`--corners tt` after `make model CORNER=tt`).
 

@@ -1,6 +1,6 @@
 # Gomrail datasheet
 
-This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision 2047046; change the generator, not this file.
+This file is written by `make datasheet` (gomrail/datasheet.py) from the last `make signoff` and the model's sweeps, here on revision d8bc005; change the generator, not this file.
 
 Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
@@ -56,31 +56,31 @@ Every row of the specification and of the project, worst over its corners, from 
 | Peak rail voltage, 2 kV HBM, typical (transistors) (hbm_peak_typ) | at most 6 | 3.9631 | V | tt | extracted layout | met |
 | Peak rail voltage, 2 kV HBM, every corner (extracted) (hbm_peak) | at most 6 | 4.2622 | V | ss_rclow temp=85 | extracted layout | met |
 | Peak rail voltage, 2 kV HBM, stretch (hbm_peak_stretch) | at most 5 | 4.2622 | V | ss_rclow temp=85 | extracted layout | met (stretch) |
-| Time the clamp current stays above 10% of its peak after the 7 V step, every corner (extracted) (step_on_time) | at least 1 | 1.2407 | us | ss_rclow | extracted layout | met |
-| Peak clamp current during a 10 us ramp from 0 V to the supply, every corner (transistors) (wake_clamp_current) | at most 1 | 0.0085303 | mA | ff_rchigh | extracted layout | met |
+| Time the clamp current stays above 10% of its peak after the 7 V step, every corner (extracted) (step_on_time) | at least 1 | 1.2408 | us | ss_rclow | extracted layout | met |
+| Peak clamp current during a 10 us ramp from 0 V to the supply, every corner (transistors) (wake_clamp_current) | at most 1 | 0.0085348 | mA | ff_rchigh | extracted layout | met |
 | Mid-rail over supply 100 us after the ramp, every corner (transistors) (mid_rail) | at least 0.45, at most 0.55 | 0.50584 |  | ff | extracted layout | met |
-| Mid-rail over supply 100 us after the ramp, with mismatch (transistors) (mid_rail_mismatch) | at least 0.45, at most 0.55 | 0.50749 |  | ff, 3sigma of 10 samples | extracted layout | met |
+| Mid-rail over supply 100 us after the ramp, with mismatch (transistors) (mid_rail_mismatch) | at least 0.45, at most 0.55 | 0.50748 |  | ff, 3sigma of 10 samples | extracted layout | met |
 | Largest gate-source, gate-drain, gate-bulk or drain-source voltage at DC and during wake-up, every corner (transistors) (stress) | at most 1.98 | 1.8516 | V | ff | extracted layout | met |
 | Largest device voltage at DC and during wake-up, with mismatch (transistors) (stress_mismatch) | at most 1.98 | 1.8617 | V | ff, 3sigma of 10 samples | extracted layout | met |
-| Model HBM peak voltage against the transistors, every corner (model_agreement) | at most 10 | 5.1433 | % | ss_rclow | model | met |
+| Model HBM peak voltage against the transistors, every corner (model_agreement) | at most 10 | 5.1422 | % | ss_rclow | model | met |
 | Largest device voltage over a 0.1 us power-down from the supply, every corner (transistors) (wake_down_stress) | at most 1.98 | 1.8734 | V | ff_rchigh | extracted layout | met |
 | Largest device voltage through a 5 us supply ramp, twice the specification's rate, with and without MU's p-well junction (ramp5_stress) | at most 1.98 | 1.8636 | V | ff_rchigh pwell=0 ramp=5u | extracted layout | met |
-| Peak clamp current through a 5 us supply ramp, twice the specification's rate, with and without MU's p-well junction (ramp5_clamp_current) | at most 1 | 0.017033 | mA | ff_rchigh pwell=0.8p ramp=5u | extracted layout | met |
+| Peak clamp current through a 5 us supply ramp, twice the specification's rate, with and without MU's p-well junction (ramp5_clamp_current) | at most 1 | 0.017042 | mA | ff_rchigh pwell=0.8p ramp=5u | extracted layout | met |
 | HBM bench peak current over 0.65 A per kV, so that 2 kV delivers the 1.3 A that the peak rail voltage is held at (hbm_drive) | at least 1 | 1.0026 |  | ss_rclow temp=85 | extracted layout | met |
 | Largest gate-source, gate-drain or gate-bulk voltage of every MOS of the simulated netlist over the 2 kV HBM, every corner at 0 and 85 C (hbm_gate_stress) | at most 3 | 2.4915 | V | ss temp=85 | extracted layout | met |
 | Peak rail voltage, 2 kV HBM, every corner at 0 and 85 C, within the budget that leaves room for the I/O pad's up diode (hbm_peak_pad_budget) | at most 4.6 | 4.2622 | V | ss_rclow temp=85 | extracted layout | met |
-| Peak rail voltage over 1 us, 2 kV HBM into the rail held at the corner's supply through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_hbm_peak) | at most 6 | 5.6137 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
-| Largest gate oxide voltage of every MOS over 1 us, 2 kV HBM into the rail held through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_gate_stress) | at most 3 | 2.7977 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
+| Peak rail voltage over 1 us, 2 kV HBM into the rail held at the corner's supply through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_hbm_peak) | at most 6 | 5.6139 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
+| Largest gate oxide voltage of every MOS over 1 us, 2 kV HBM into the rail held through 10 nH and 10 Ohm or 1 kOhm, every corner at 0 and 85 C (powered_gate_stress) | at most 3 | 2.7978 | V | ss_rclow powered=1 r_supply=1k temp=0 | extracted layout | met |
 | Time from the 2 kV HBM into the rail held through 10 Ohm and 10 nH to the rail current's last fall below 10 uA, in a 6 us run, where a clamp still on at its end is given the run's length, every corner at 0 and 85 C (powered_release) | at most 5 | 4.1817 | us | ss powered=1 release=1 temp=85 | extracted layout | met |
 | Largest DRV over 10 us of a 3.0 to 3.6 V square supply at 50 MHz with 1 ns edges through 1 Ohm, every corner: the clamp's gate stays off (noise_drv) | at most 0.5 | 0.37442 | V | ss | extracted layout | met |
-| Average rail current over the last 50 cycles of the 10 us square supply, every corner: supply noise does not turn the clamp on (noise_rail_current) | at most 10 | 3.7574 | uA | ff_rchigh | extracted layout | met |
+| Average rail current over the last 50 cycles of the 10 us square supply, every corner: supply noise does not turn the clamp on (noise_rail_current) | at most 10 | 3.7291 | uA | ff_rchigh | extracted layout | met |
 | Largest device voltage at DC and through the 10 us supply ramp, every corner, with 80 mV of margin (stress_margin) | at most 1.9 | 1.8516 | V | ff | extracted layout | met |
 | Largest device voltage at DC and through a 5 us supply ramp, with and without MU's p-well junction, with 80 mV of margin (ramp5_stress_margin) | at most 1.9 | 1.8636 | V | ff_rchigh pwell=0 ramp=5u | extracted layout | met |
 | Largest device voltage at DC and during wake-up, with mismatch, with 80 mV of margin (stress_margin_mismatch) | at most 1.9 | 1.8617 | V | ff, 3sigma of 10 samples | extracted layout | met |
-| Peak clamp current through a 2 us supply ramp to 3.6 V, with and without MU's p-well junction, every corner (ramp2_clamp_current) | at most 1 | 0.070085 | mA | ff_rchigh pwell=0 ramp=2u vdd=3.6 | extracted layout | met |
+| Peak clamp current through a 2 us supply ramp to 3.6 V, with and without MU's p-well junction, every corner (ramp2_clamp_current) | at most 1 | 0.070109 | mA | ff_rchigh pwell=0 ramp=2u vdd=3.6 | extracted layout | met |
 | Largest device voltage at DC and through a 2 us supply ramp to 3.6 V, with and without MU's p-well junction, every corner (ramp2_stress) | at most 1.98 | 1.9393 | V | ff_rchigh pwell=0 ramp=2u vdd=3.6 | extracted layout | met |
-| Largest rail ripple over 70 to 90% of each 100 ns TLP pulse, 0.1 to 2.6 A, peak to peak about a straight line: the loop through the driver and ML settles without a sustained oscillation (tlp_ringing) | at most 20 | 17.784 | mV | ss | extracted layout | met |
-| As tlp_ringing, with a 1 ns rise on every pulse (tlp_ringing_fast_edge) | at most 20 | 13.421 | mV | ss rise=1n | extracted layout | met |
+| Largest rail ripple over 70 to 90% of each 100 ns TLP pulse, 0.1 to 2.6 A, peak to peak about a straight line: the loop through the driver and ML settles without a sustained oscillation (tlp_ringing) | at most 20 | 17.785 | mV | ss | extracted layout | met |
+| As tlp_ringing, with a 1 ns rise on every pulse (tlp_ringing_fast_edge) | at most 20 | 13.394 | mV | ss rise=1n | extracted layout | met |
 | Pad voltage at 1.3 A, averaged over 70 to 90% of a 100 ns TLP pulse with a 10 ns rise, every corner (tlp_clamp_v) | at most 4.75 | 4.2964 | V | ss_rclow | extracted layout | met |
 | Model's peak rail voltage under the 2 kV HBM, from the clamp and driver tables and the fitted trigger at the corner, within the pad's budget (model_hbm_peak) | at most 4.6 | 4.2818 | V | ss_rclow | model | met |
 
@@ -90,13 +90,13 @@ The drawn blocks, each from its own `signoff run signoff/NAME.toml` on its extra
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Peak rail voltage under the 2 kV HBM pulse, with the whole macro extracted (macro_hbm_peak) | at most 6 | 4.0731 | V | ss_rclow | extracted layout | met |
+| Peak rail voltage under the 2 kV HBM pulse, with the whole macro extracted (macro_hbm_peak) | at most 6 | 4.0732 | V | ss_rclow | extracted layout | met |
 
 **gomrail_bias**
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Mid-rail over supply 100 us after the 10 us ramp, with this block extracted (bias_mid_rail) | at least 0.45, at most 0.55 | 0.49255 |  | ss_rclow | extracted layout | met |
+| Mid-rail over supply 100 us after the 10 us ramp, with this block extracted (bias_mid_rail) | at least 0.45, at most 0.55 | 0.49253 |  | ss_rclow | extracted layout | met |
 
 **gomrail_clamp**
 
@@ -121,7 +121,7 @@ The supply and temperature crossings, from `signoff run signoff/gomrail_crossing
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
 | Peak rail voltage under the 2 kV HBM pulse, at the crossings (crossing_hbm_peak) | at most 6 | 4.2448 | V | ss_hot_lowv | extracted layout | met |
-| Peak clamp current during a 10 us ramp from 0 V to the supply, at the crossings (transistors) (crossing_wake_clamp_current) | at most 1 | 0.0083895 | mA | sf_hot | extracted layout | met |
+| Peak clamp current during a 10 us ramp from 0 V to the supply, at the crossings (transistors) (crossing_wake_clamp_current) | at most 1 | 0.0083941 | mA | sf_hot | extracted layout | met |
 | Mid-rail over supply 100 us after the ramp, at the crossings (transistors) (crossing_mid_rail) | at least 0.45, at most 0.55 | 0.50367 |  | ff_hot_lowv | extracted layout | met |
 | Largest gate-source, gate-drain, gate-bulk or drain-source voltage at DC and during wake-up, at the crossings (transistors) (crossing_stress) | at most 1.98 | 1.859 | V | sf_hot | extracted layout | met |
 | Largest device voltage at DC and during wake-up, at the crossings, with 80 mV of margin (crossing_stress_margin) | at most 1.9 | 1.859 | V | sf_hot | extracted layout | met |
@@ -132,16 +132,16 @@ The oxide measurement reads every MOS device of the simulated netlist and takes 
 
 | Corner | Rail | Gate voltage (V) | Device | Pair | Nets | Time | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| ff | unpowered | 2.062 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.2634 ns | `hbm/ff_temp_85` | extracted layout |
-| ff | powered | 2.662 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.89216 ns | `hbm/ff_powered_1_r_supply_1k_temp_85` | extracted layout |
-| ff_rchigh | unpowered | 2.074 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.1898 ns | `hbm/ff_rchigh_temp_85` | extracted layout |
-| ff_rchigh | powered | 2.606 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.988734 ns | `hbm/ff_rchigh_powered_1_r_supply_1k_temp_85` | extracted layout |
-| ss | unpowered | 2.491 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.887 ns | `hbm/ss_temp_85` | extracted layout |
-| ss | powered | 2.439 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 1.0513 ns | `hbm/ss_powered_1_r_supply_1k_temp_0` | extracted layout |
+| ff | unpowered | 2.062 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.2534 ns | `hbm/ff_temp_85` | extracted layout |
+| ff | powered | 2.662 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.892816 ns | `hbm/ff_powered_1_r_supply_1k_temp_85` | extracted layout |
+| ff_rchigh | unpowered | 2.075 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.1899 ns | `hbm/ff_rchigh_temp_85` | extracted layout |
+| ff_rchigh | powered | 2.606 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.988974 ns | `hbm/ff_rchigh_powered_1_r_supply_1k_temp_85` | extracted layout |
+| ss | unpowered | 2.492 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.8772 ns | `hbm/ss_temp_85` | extracted layout |
+| ss | powered | 2.439 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 1.05123 ns | `hbm/ss_powered_1_r_supply_1k_temp_0` | extracted layout |
 | ss_rclow | unpowered | 2.487 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 15.041 ns | `hbm/ss_rclow_temp_85` | extracted layout |
-| ss_rclow | powered | 2.798 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.941165 ns | `hbm/ss_rclow_powered_1_r_supply_1k_temp_0` | extracted layout |
-| tt | unpowered | 2.307 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.6115 ns | `hbm/tt_temp_85` | extracted layout |
-| tt | powered | 2.569 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 1.04588 ns | `hbm/tt_powered_1_r_supply_1k_temp_0` | extracted layout |
+| ss_rclow | powered | 2.798 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 0.941619 ns | `hbm/ss_rclow_powered_1_r_supply_1k_temp_0` | extracted layout |
+| tt | unpowered | 2.307 | xdut.xclamp.x2 | gate-source | gate on xdut.drv, source on 0 | 14.6114 ns | `hbm/tt_temp_85` | extracted layout |
+| tt | powered | 2.569 | xdut.xdriver.x62 | gate-bulk | gate on xdut.vmid, bulk on 0 | 1.04585 ns | `hbm/tt_powered_1_r_supply_1k_temp_0` | extracted layout |
 
 ## HBM into a powered rail
 
@@ -151,10 +151,10 @@ Each line is the worst run of its corner over 0 and 85 C (row powered_hbm_peak, 
 
 | Corner | Supply resistance | Peak rail (V) | Start (V) | Pad at the crest (V) | Supply network at the crest (A) | Share of the crest (%) | Largest DRV (V) | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| ff | 1 kOhm | 5.364 | 3.60 | 4.888 | 0.001 | 0.1 | 1.380 | `hbm/ff_powered_1_r_supply_1k_temp_0` | extracted layout |
+| ff | 1 kOhm | 5.364 | 3.60 | 4.899 | 0.001 | 0.1 | 1.380 | `hbm/ff_powered_1_r_supply_1k_temp_0` | extracted layout |
 | ff_rchigh | 1 kOhm | 5.291 | 3.60 | 5.048 | 0.001 | 0.1 | 1.356 | `hbm/ff_rchigh_powered_1_r_supply_1k_temp_0` | extracted layout |
 | ss | 1 kOhm | 4.922 | 3.00 | 4.529 | 0.002 | 0.1 | 1.818 | `hbm/ss_powered_1_r_supply_1k_temp_0` | extracted layout |
-| ss_rclow | 1 kOhm | 5.614 | 3.60 | 4.912 | 0.001 | 0.1 | 2.032 | `hbm/ss_rclow_powered_1_r_supply_1k_temp_0` | extracted layout |
+| ss_rclow | 1 kOhm | 5.614 | 3.60 | 4.913 | 0.001 | 0.1 | 2.032 | `hbm/ss_rclow_powered_1_r_supply_1k_temp_0` | extracted layout |
 | tt | 1 kOhm | 5.176 | 3.30 | 4.714 | 0.001 | 0.1 | 1.701 | `hbm/tt_powered_1_r_supply_1k_temp_0` | extracted layout |
 
 The powered waveform at tt, from the run `hbm/tt_powered_1_r_supply_1k_temp_0` (extracted layout), with the current that the supply network sinks:
@@ -175,7 +175,7 @@ The powered waveform at tt, from the run `hbm/tt_powered_1_r_supply_1k_temp_0` (
 
 ## I/O-pad diode pair
 
-gomrail_pad (PAD, VDDH, VSS) is the diode pair of one I/O pad: DUP (sky130_fd_pr__diode_pd2nw_05v5, 27 p+ stripes of 0.85 x 58 um in an n-well on VDDH) from PAD to VDDH, and DDN (sky130_fd_pr__diode_pw2nd_05v5, 52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, each in its guard rings, with an n-well bar on VDDH between them. One gomrail serves the pads of its rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice and build/layout/gomrail_pad.gds (top cell gomrail_pad). The pins, placed by layout/gomrail_pad.tcl:
+gomrail_pad (PAD, VDDH, VSS) is the diode pair of one I/O pad: DUP (sky130_fd_pr__diode_pd2nw_05v5, 27 p+ stripes of 0.85 x 58 um in an n-well on VDDH) from PAD to VDDH, and DDN (sky130_fd_pr__diode_pw2nd_05v5, 52 n+ stripes of 0.45 x 58 um in the substrate) from VSS to PAD, each in its guard rings, with an n-well bar on VDDH between them. One gomrail serves the pads of its rail, and each pad holds one gomrail_pad. Its views are cells/gomrail_pad.spice, build/layout/gomrail_pad.gds (top cell gomrail_pad) and build/lef/gomrail_pad.lef (`make lef`). The pins, placed by layout/gomrail_pad.tcl:
 
 | Pin | Layer | Lower left (um) | Upper right (um) | Size (um) |
 |---|---|---|---|---|
@@ -201,19 +201,20 @@ Every row of the pad's configuration:
 | Pad voltage against VSS, 2 kV HBM with the pad positive, through DUP, the bus and the rail clamp, VDDH floating, every corner at 0 and 85 C (pad_ps_peak) | at most 6 | 5.5627 | V | ss_rclow est=1 path=1 temp=85 | extracted layout | met |
 | Magnitude of the pad voltage against VSS, 2 kV HBM with the pad negative, through DDN alone, VDDH floating, every corner at 0 and 85 C (pad_ns_peak) | at most 2.5 | 1.5285 | V | tt est=1 path=2 temp=0 | extracted layout | met |
 | Pad voltage against VDDH, 2 kV HBM with the pad positive, through DUP alone, VSS floating, every corner at 0 and 85 C (pad_pd_peak) | at most 2.5 | 1.4869 | V | tt est=1 path=3 temp=0 | extracted layout | met |
-| Magnitude of the pad voltage against VDDH, 2 kV HBM with the pad negative, through the bus, the rail clamp and DDN, VSS floating, every corner at 0 and 85 C (pad_nd_peak) | at most 6 | 5.6734 | V | ss_rclow est=1 path=4 temp=85 | extracted layout | met |
-| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the PS discharge, every corner at 0 and 85 C (pad_ps_gate_stress) | at most 3 | 2.4919 | V | ss est=1 path=1 temp=85 | extracted layout | met |
-| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the ND discharge, every corner at 0 and 85 C (pad_nd_gate_stress) | at most 3 | 2.4918 | V | ss est=1 path=4 temp=85 | extracted layout | met |
-| As pad_ps_peak, with the kit's diode cards as they are and no series resistance added (pad_ps_peak_card) | at most 6 | 5.2054 | V | ss_rclow est=0 path=1 temp=85 | extracted layout | met (stretch) |
+| Magnitude of the pad voltage against VDDH, 2 kV HBM with the pad negative, through the bus, the rail clamp and DDN, VSS floating, every corner at 0 and 85 C (pad_nd_peak) | at most 6 | 5.6735 | V | ss_rclow est=1 path=4 temp=85 | extracted layout | met |
+| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the PS discharge, every corner at 0 and 85 C (pad_ps_gate_stress) | at most 3 | 2.492 | V | ss est=1 path=1 temp=85 | extracted layout | met |
+| Largest gate-source, gate-drain or gate-bulk voltage of every MOS over the ND discharge, every corner at 0 and 85 C (pad_nd_gate_stress) | at most 3 | 2.4919 | V | ss est=1 path=4 temp=85 | extracted layout | met |
+| As pad_ps_peak, with the kit's diode cards as they are and no series resistance added (pad_ps_peak_card) | at most 6 | 5.2055 | V | ss_rclow est=0 path=1 temp=85 | extracted layout | met (stretch) |
 | As pad_ns_peak, with the kit's diode cards as they are and no series resistance added (pad_ns_peak_card) | at most 2.5 | 0.89926 | V | ss_rclow est=0 path=2 temp=85 | extracted layout | met (stretch) |
 | As pad_pd_peak, with the kit's diode cards as they are and no series resistance added (pad_pd_peak_card) | at most 2.5 | 0.94376 | V | ss_rclow est=0 path=3 temp=85 | extracted layout | met (stretch) |
-| As pad_nd_peak, with the kit's diode cards as they are and no series resistance added (pad_nd_peak_card) | at most 6 | 5.161 | V | ss_rclow est=0 path=4 temp=85 | extracted layout | met (stretch) |
-| Pad A against pad B, 2 kV HBM through A's DUP, the bus, the rail clamp and B's DDN, both rails floating (pad_to_pad_peak) | at most 6 | 7.0826 | V | ss_rclow est=1 pads=2 temp=0 | extracted layout | missed (stretch) |
+| As pad_nd_peak, with the kit's diode cards as they are and no series resistance added (pad_nd_peak_card) | at most 6 | 5.1611 | V | ss_rclow est=0 path=4 temp=85 | extracted layout | met (stretch) |
+| Pad A against pad B, 2 kV HBM through A's DUP, the bus, the rail clamp and B's DDN, both rails floating (pad_to_pad_peak) | at most 6 | 7.0827 | V | ss_rclow est=1 pads=2 temp=0 | extracted layout | missed (stretch) |
 | Pad capacitance at 1.65 V with VDDH at the supply and VSS at 0 V, from the pad's admittance at 1 MHz, the cell with its wiring (pad_cap) | at most 0.5 | 4.409 | pF | tt vpad=1.65 | extracted layout | missed |
 | As pad_cap, with the pad at 0 V and at 3.3 V (pad_cap_ends) | at most 0.5 | 5.0118 | pF | tt vpad=0 | extracted layout | missed (stretch) |
 | Magnitude of the pad current with the pad at 0 V and at VDDH, fast, 85 C, 3.6 V (pad_leak) | at most 10 | 3.016 | nA | ff bias=1 | extracted layout | met |
 | Magnitude of the pad current with the pad at 3.3 V over a 3.0 V VDDH, fast, 85 C (pad_leak_above_rail) | at most 10 | 3648.3 | nA | ff bias=2 | extracted layout | missed |
-| Model's PS pad peak at 2 kV, from the diodes' DC sweeps, the rail's TLP curve and the bench's series resistance, against the transistors' PS peak at the corner (model_pad_ps_error) | at most 10 | 4.1121 | % | ss_rclow | model | met |
+| Model's PS pad peak at 2 kV, from the diodes' DC sweeps, the rail's TLP curve and the bench's series resistance, against the transistors' PS peak at the corner (model_pad_ps_error) | at most 10 | 4.1105 | % | ss_rclow | model | met |
+| Area of the drawn macro, against the footprint of two of the kit's 80 x 200 um GPIO pad cells (macro_area) | at most 32000 | 96645 | um2 | the bounding box of gomrail | extracted layout | missed |
 
 The pad voltage must stay between VSS - 0.3 V and VDDH + 0.3 V. At VDDH + 0.3 V DUP is forward-biased by 0.3 V, and at 85 C it then conducts microamps, far above the 10 nA of the leakage row, which stays open (signoff/pending). Capacitance and leakage from the padcap and padleak benches of the same run:
 
@@ -247,6 +248,7 @@ The macro is one top cell between VDDH and VSS. Its views are:
 | SPICE | cells/gomrail.spice | subcircuit gomrail (VDDH VSS), which includes gomrail_bias.spice, gomrail_detect.spice, gomrail_driver.spice and gomrail_clamp.spice from its own folder |
 | Extracted SPICE | build/pex/gomrail.spice, from `make pex` | the whole macro as Magic extracts it, parallel fingers merged, capacitance kept |
 | GDS | build/layout/gomrail.gds, from `make layout` | top cell gomrail, with the four leaf cells placed in it |
+| LEF | build/lef/gomrail.lef, from `make lef` | the abstract that Magic writes from the GDS: the outline, VDDH and VSS as power and ground pins, and every other shape as obstruction |
 
 A testbench includes cells/gomrail.spice and the kit's device models at its corner, and instantiates gomrail with its two pins.
 
