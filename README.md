@@ -101,7 +101,7 @@ bash .ci/install && make test
 . .venv/bin/activate
 python -m gomrail.model sweep --kv 4
 ```
- ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision d8bc005, in a fresh clone with a copy of shared beside it, an empty HOME, CI=true and no pyenv python on PATH, took 30.4 minutes of wall time and 121 CPU minutes (7033 s user, 232 s system) on 8 cores, with every configuration ending in SIGNOFF PASS but gomrail_pad, which ends in SIGNOFF OPEN on its three rows that are out of reach, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (about 25 minutes: 10 for its rows and 14 for its three planted faults, which rerun their rows at every corner), whose model bench runs one corner on one core, and then gomrail_pad (about 8 minutes). A 2-core machine was not tried. By CPU time it should need about 80 minutes, inside the 120-minute limit.
+ ngspice 45, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with the machine, and the script stops with a message when one of them is missing. CI runs `.ci/run`, which prints the pending list, calls `make test` (the unit tests, then the layouts, the match and the merged extraction of the four drawn cells and the macro, the MIM check, and `signoff run` of every configuration in `signoff/`), and then `make datasheet`. The whole `.ci/run` on revision d8bc005, in a fresh clone with a copy of shared beside it, an empty HOME, CI=true and no pyenv python on PATH, took 30.4 minutes of wall time and 121 CPU minutes (7033 s user, 232 s system) on 8 cores, with every configuration ending in SIGNOFF PASS but gomrail_pad, which ends in SIGNOFF OPEN on its three rows that are out of reach, and its `make datasheet` wrote the committed datasheet. Most of the time is the configuration gomrail (about 24 minutes: 10 for its rows and 14 for its three planted faults, which rerun their rows at every corner), whose model bench runs one corner on one core, and then gomrail_pad (about 8 minutes). A 2-core machine was not tried. By CPU time it should need about an hour, inside the 120-minute limit.
 
 Then `make model` fits the model at every corner (about 4 minutes of CPU time a corner), `python -m gomrail.model sweep --kv 4` prints the model's 4 kV peak against the transistors' at each corner, and `make datasheet` rewrites `doc/datasheet.md` and its plots from the last sign-off, running `make signoff` first when a configuration has no whole run. The sweep, ramp and leak commands take their worst over the five corners of the macro's limits and refuse to run when `build/model` lacks one of them, as it does while `make model` is part done, naming the missing corners. `--corners` names fewer corners to cover (`--corners tt` after `make model CORNER=tt`).
 
