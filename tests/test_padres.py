@@ -59,14 +59,23 @@ def test_drops_keep_the_larger_in_either_order():
 
 # BAD INPUTS
 
-def test_missing_set_line_fails(cases):
+def edited_layout(cases, tmp_path, old, new):
+    """The case layout with one line changed, so that each bad input differs from it by that line alone."""
+    text = (cases / "padres_layout.tcl").read_text()
+    assert old in text
+    path = tmp_path / "layout.tcl"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_missing_set_line_fails(cases, tmp_path):
     with pytest.raises(MeasureError, match="dup_length"):
-        read_geometry(cases / "padres_missing.tcl")
+        read_geometry(edited_layout(cases, tmp_path, "set dup_length 40.0\n", ""))
 
 
-def test_garbled_set_line_fails(cases):
+def test_garbled_set_line_fails(cases, tmp_path):
     with pytest.raises(MeasureError, match="ddn_length"):
-        read_geometry(cases / "padres_garbled.tcl")
+        read_geometry(edited_layout(cases, tmp_path, "set ddn_length 50.0", "set ddn_length 5O.0"))
 
 
 def test_missing_layout_fails(cases, capsys):
