@@ -267,3 +267,8 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The powered runs let ngspice choose its own step, at most 1 ns, which follows the turn-on by truncation error alone. It was checked once against a 10 ps run at ss_rclow, 0 C (within 0.02% on the peak and the gate stress).
      - CI wall and CPU time in the README.
+   * - S1
+     - Supply ripple pumps VMID down, overstressing MU; a 2 ns HBM rise lifts powered peaks above 6 V.
+     - serious
+     - None. The documents exclude ripple from the device rating and rate powered HBM for the 7.5 uH tester.
+     - No bench.

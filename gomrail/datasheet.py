@@ -585,7 +585,10 @@ def plot_ramp(records, points, limits, out):
 # DOCUMENT
 INTRO = """Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
-than 1.98 V at DC or during the supply ramp. An RC detector drives a stacked inverter, which turns on a
+than 1.98 V at DC or during the supply ramp, on a steady supply. Supply ripple is not covered. On the noise
+bench's 3.0 to 3.6 V square, VMID drifts down while the ripple lasts, and MU's gate oxide and drain-source
+then exceed 1.98 V at the typical and hot corners (failing), though the clamp stays off. An RC detector
+drives a stacked inverter, which turns on a
 cascoded pair of wide nfets from VDDH to VSS for about a microsecond after a fast edge. A diode string
 and a MIM ladder hold the stack's taps at thirds of the rail."""
 
@@ -806,7 +809,8 @@ def coverage_table(specs, params):
     network = f"{quantity(params['l_supply'], 'H')} and 10 Ohm or 1 kOhm"
     return ["| Discharge | Rail | Covered by |", "|---|---|---|",
             f"| 2 kV HBM, VDDH positive to VSS | unpowered | rows {', '.join(UNPOWERED_ROWS)} |",
-            f"| 2 kV HBM, VDDH positive to VSS | held at the supply through {network} | rows {', '.join(POWERED_ROWS)} |",
+            f"| 2 kV HBM, VDDH positive to VSS | held at the supply through {network} | rows {', '.join(POWERED_ROWS)}. "
+            "With a 2 ns current rise the powered peak exceeds 6 V at ss_rclow (failing). |",
             "| 4 kV HBM, VDDH positive to VSS | unpowered | printed by the model bench and plotted below, not rated |",
             "| HBM, VSS positive to VDDH | either | not simulated; the discharge takes the clamp's body diodes |",
             "| CDM | either | not simulated |"]
@@ -889,9 +893,12 @@ def write(doc, model):
             "## Operating conditions", "",
             "| Condition | Range |", "|---|---|",
             "| Supply VDDH | 3.0 to 3.6 V |",
+            "| Supply ripple | not rated for device voltage (see above) |",
             "| Temperature | 0 to 85 C |",
             "| Supply ramp from 0 V | 2 us or longer to 3.6 V (rows ramp2_clamp_current and ramp2_stress below); 10 us is the specification's |",
-            f"| HBM | 2 kV ({limits['hbm_current_a']:g} A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply |", "",
+            f"| HBM | 2 kV ({limits['hbm_current_a']:g} A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply, "
+            f"from the hbm bench's tester ({quantity(params['c_hbm'], 'F')}, {quantity(params['r_hbm'], 'Ohm')}, "
+            f"{quantity(params['l_hbm'], 'H')}) |", "",
             "The model's shortest tolerated ramp at each corner, from `python3 -m gomrail.model ramp`:", "",
             *shortest_ramps(ramps), "",
             "A supply edge faster than 2 us fires the clamp. A hot plug from 0 to 3.6 V in 100 ns through 1 Ohm "

@@ -1,6 +1,6 @@
 # Gomrail
 
-Gomrail is a power-rail ESD clamp for the 3.3 V I/O rail of a SKY130 chip, built only from 1.8 V thin-oxide devices (nfet_01v8, pfet_01v8) and the kit's res_high_po, cap_mim_m3_1 and cap_mim_m3_2. Every MOS device sits in a stack, so that no gate oxide or channel holds more than 1.98 V at DC or while the supply ramps. It holds the rail under 6 V at the 1.3 A peak of a 2 kV human-body-model discharge and draws nA in standby.
+Gomrail is a power-rail ESD clamp for the 3.3 V I/O rail of a SKY130 chip, built only from 1.8 V thin-oxide devices (nfet_01v8, pfet_01v8) and the kit's res_high_po, cap_mim_m3_1 and cap_mim_m3_2. Every MOS device sits in a stack, so that no gate oxide or channel holds more than 1.98 V at DC or while the supply ramps, on a steady supply. Supply ripple is not covered. On the noise bench's 3.0 to 3.6 V square, VMID drifts down while the ripple lasts, and MU's gate oxide and drain-source then exceed 1.98 V at the typical and hot corners (failing), though the clamp stays off. It holds the rail under 6 V at the 1.3 A peak of a 2 kV human-body-model discharge and draws nA in standby.
 
 The technique is the high-voltage-tolerant stacked clamp of Chen, "Design of On-Chip ESD Protection Circuits with Consideration of Gate-Oxide Reliability", Chapter 4, with its substrate trigger replaced by a gate drive because ngspice has no snapback model. The discharge is carried by the channels of MU and ML alone.
 
@@ -137,7 +137,7 @@ The macro has two views. The SPICE view is cells/gomrail.spice, the subcircuit g
 - Both pins are met5 stripes placed by layout/gomrail.tcl over the clamp, VSS along the bottom edge and VDDH above it, each 133 um long. The chip's buses must land along the stripes, not at an end, because the whole discharge leaves the clamp through them.
 - The outline is 864.25 x 111.825 um (96,645 um2).
 - Every rating assumes at most 0.5 Ohm of bus in series between the pad and VDDH, as the benches have.
-- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 nH and 10 Ohm or 1 kOhm. After a discharge into the powered rail the clamp holds the rail down (to about 2 V with the 10 Ohm network) for up to 4.2 us, then lets go.
+- The ratings cover a 2 kV HBM from VDDH positive to VSS, into the unpowered rail and into the rail held at the supply through 10 nH and 10 Ohm or 1 kOhm, with the benches' 7.5 uH tester. With a 2 ns current rise the powered peak exceeds 6 V at ss_rclow (failing). After a discharge into the powered rail the clamp holds the rail down (to about 2 V with the 10 Ohm network) for up to 4.2 us, then lets go.
 - Supply edges of 2 us or slower to 3.6 V leave the clamp off. A faster edge, such as a hot plug, fires it and the hold keeps it on for microseconds (datasheet).
 - The hold's two pins are internal: NR1 joins the detector's resistor midpoint to the driver, and VMID reaches the driver as well as the clamp.
 - A discharge from VSS positive to VDDH, which takes the clamp's body diodes, is not simulated, and neither is CDM. The model bench prints 4 kV figures, which are not rated.

@@ -4,7 +4,10 @@ This file is written by `make datasheet` (gomrail/datasheet.py) from the last `m
 
 Gomrail is a power-rail ESD clamp for the 3.3 V I/O supply of a SKY130 chip, built only from
 1.8 V thin-oxide devices. Every MOS device sits in a stack, so that no gate oxide or channel holds more
-than 1.98 V at DC or during the supply ramp. An RC detector drives a stacked inverter, which turns on a
+than 1.98 V at DC or during the supply ramp, on a steady supply. Supply ripple is not covered. On the noise
+bench's 3.0 to 3.6 V square, VMID drifts down while the ripple lasts, and MU's gate oxide and drain-source
+then exceed 1.98 V at the typical and hot corners (failing), though the clamp stays off. An RC detector
+drives a stacked inverter, which turns on a
 cascoded pair of wide nfets from VDDH to VSS for about a microsecond after a fast edge. A diode string
 and a MIM ladder hold the stack's taps at thirds of the rail.
 
@@ -20,9 +23,10 @@ and a MIM ladder hold the stack's taps at thirds of the rail.
 | Condition | Range |
 |---|---|
 | Supply VDDH | 3.0 to 3.6 V |
+| Supply ripple | not rated for device voltage (see above) |
 | Temperature | 0 to 85 C |
 | Supply ramp from 0 V | 2 us or longer to 3.6 V (rows ramp2_clamp_current and ramp2_stress below); 10 us is the specification's |
-| HBM | 2 kV (1.3 A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply |
+| HBM | 2 kV (1.3 A peak), VDDH positive to VSS, into the unpowered rail and into the rail held at the supply, from the hbm bench's tester (100 pF, 1.5 kOhm, 7.5 uH) |
 
 The model's shortest tolerated ramp at each corner, from `python3 -m gomrail.model ramp`:
 
@@ -268,7 +272,7 @@ The ratings cover these discharges:
 | Discharge | Rail | Covered by |
 |---|---|---|
 | 2 kV HBM, VDDH positive to VSS | unpowered | rows hbm_peak, hbm_peak_pad_budget, hbm_gate_stress |
-| 2 kV HBM, VDDH positive to VSS | held at the supply through 10 nH and 10 Ohm or 1 kOhm | rows powered_hbm_peak, powered_gate_stress, powered_release |
+| 2 kV HBM, VDDH positive to VSS | held at the supply through 10 nH and 10 Ohm or 1 kOhm | rows powered_hbm_peak, powered_gate_stress, powered_release. With a 2 ns current rise the powered peak exceeds 6 V at ss_rclow (failing). |
 | 4 kV HBM, VDDH positive to VSS | unpowered | printed by the model bench and plotted below, not rated |
 | HBM, VSS positive to VDDH | either | not simulated; the discharge takes the clamp's body diodes |
 | CDM | either | not simulated |

@@ -164,7 +164,7 @@ The powered rows run 1 us at 0 and 85 C with the supply network's resistance at 
 
 ### Supply noise
 
-The noise bench drives the supply as a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm for 10 us, from the operating point at 3.0 V. HG follows DRV and decays over 3.1 us, so 10 us lets any pumping settle. The rail current is averaged over the last 50 whole cycles, so the ladder's charging current cancels.
+The noise bench drives the supply as a 3.0 to 3.6 V square at 50 MHz with 1 ns edges through 1 Ohm for 10 us, from the operating point at 3.0 V. HG follows DRV and decays over 3.1 us, so 10 us lets HG settle. VMID keeps drifting down for far longer, and the bench reads no device voltage. The rail current is averaged over the last 50 whole cycles, so the ladder's charging current cancels.
 
 | Corner | Largest DRV (V) | Largest DRV over the last 50 cycles (V) | Average rail current (uA) |
 |---|---|---|---|
